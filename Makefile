@@ -1,0 +1,43 @@
+# ladis flow of the guarded input
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+JOBS ?= 2
+SPEC := specs/sensor_input.tcl
+BLOCK := guarded_input
+CONFIG := signoff/$(BLOCK).toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GENERATED := char blocks lef
+
+.PHONY: all char size netlist layout signed signoff test regenerate
+
+all: signoff
+
+char:
+	$(TCLSH) ladis/characterise.tcl -jobs $(JOBS)
+
+size:
+	$(TCLSH) ladis/ladis.tcl size $(SPEC) $(BLOCK)
+
+netlist: size
+	$(TCLSH) ladis/ladis.tcl netlist $(SPEC) $(BLOCK) input_clamp
+
+layout: size
+	$(MAGIC) layout/input_clamp.tcl </dev/null
+
+signed: netlist layout
+	signoff extract $(CONFIG) input_clamp
+	$(TCLSH) ladis/ladis.tcl signed input_clamp
+
+signoff: signed
+	signoff run $(CONFIG)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# every committed generated file rebuilt and compared with the tree
+regenerate: char netlist layout
+	git status --porcelain -- $(GENERATED)
+	git diff --exit-code -- $(GENERATED)
+	test -z "$$(git status --porcelain --untracked-files=all -- $(GENERATED))"

@@ -1,0 +1,101 @@
+Design review findings
+======================
+
+The plan of ladis was read against the requirements before any part was built, and the
+findings below changed it. Each row gives the failing case, how badly it hurts, the fix that
+the design carries, and the test or run that covers it. Where the covering part is not built
+yet, the row says so and names the part. The second table holds the cases of a second reading
+of the plan.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's diode ``rs_int`` is divided by the area in um², so a 2000 um² diode has about
+       0.5 pOhm in series. A resistor-fed anode then solves to 0.155 V instead of 2.5 V with no
+       error, and the pad current reads in steps of 122 uA.
+     - blocks every row of block one
+     - We sign off on our own extracted netlist, in which every kit diode carries ``rs_int`` in
+       Ohm·um² (981, 600). The characterisation decks use the same values.
+     - ``tests/probe.test`` (the probe, with and without the fix, and the known-answer pad-side
+       pair 20 mV from an ideal guard); ``tests/extract.test``; ``make signed`` before every
+       sign-off run. The current-sum check of every current bench belongs to the buffer benches,
+       not built yet.
+   * - 2
+     - The clamp equation had no ohmic term, so it accepted a 1 um² diode and a 50 A clamp
+       current. Contacts and wells add about 0.4 V at 0.5 A in a drawn cell.
+     - blocks the clamp rows in silicon while CI passes
+     - The clamp equations in ``ladis/size_clamp.tcl`` add the card's series term and the drawn
+       path's contact and metal resistance. input_clamp is signed off with ``parasitics = "rc"``.
+     - ``tests/size_clamp.test`` (50 A refused naming the gate-margin equation with the tree
+       unchanged, and a larger clamp current never giving a smaller device); the clamp_cell
+       bench on the rc-extracted cell; the contact count of one drawn diode against the sizing
+       step's count.
+   * - 3
+     - Cutting the four primary diodes to a quarter moves the gate by only about 50 mV, so the
+       clamp rows do not catch it, and the plan named two catchers for one fault.
+     - breaks a named fault
+     - The cut is planted in the layout script alone, so LVS catches the size difference.
+     - the fault ``diodes_quarter`` (``fails = "lvs"``) in ``signoff/guarded_input.toml``
+   * - 4
+     - Dropping the perimeter term moves the predicted leakage by only 9 to 13 % at 27 °C, and a
+       3-sigma leakage prediction against corners without mismatch differs tenfold.
+     - breaks a named fault and the prediction rule
+     - A prediction bench forces the guard 200 mV from the pad with en low, where the
+       diode_pd2nw_05v5 current is mostly perimeter. Offset-driven leakage is compared only
+       with the worst of 40 mismatch samples.
+     - not covered yet: the prediction check and the fault ``is_no_perimeter`` are not built
+       (``ladis:check:prediction``, ``ladis:fault:is_no_perimeter`` in ``signoff/pending``)
+   * - 5
+     - With ``out`` also the guard, a channel change pulls the guard about 1 V away and
+       forward-biases a pad-side diode.
+     - blocks settle_time and the input current in the chip as wired
+     - A separate class-AB channel buffer drives ``out``. The tracking buffer drives only the
+       guard and the shield.
+     - not covered yet: the system testbench (``ladis:study:system_settle``)
+   * - 6
+     - With the guard released in standby it drifts about 50 mV from the pad, and the wake-up
+       of a 100 MOhm, 10 pF electrode takes about 3 ms.
+     - blocks wake_time in use
+     - A transmission gate ties the buffer gate node to the guard while en is low. The wake
+       figure is the worst of an ideal source and the electrode.
+     - not covered yet: the wake bench and the standby gate (``guarded_input:spec:wake_time``)
+   * - 7
+     - With trapezoidal integration the pad current rings at ±5 nA after a step, so t_wake
+       reads anywhere from 7.8 to 100 us.
+     - blocks wake_time
+     - Gear integration in every bench that reports a current, and a rerun with reltol, the
+       largest step and the tolerances ten times tighter.
+     - partly: the clamp_cell bench runs Gear; the known-answer case in ``tests/probe.test``
+       reads a DC junction current within 10 %. The wake rerun check is not built.
+   * - 8
+     - The supply bench sampled only 0.5 and 2.8 V, where one input pair is off, so a buffer
+       drawing 3.2 uA at mid-range passed.
+     - blocks active_current
+     - The supply bench sweeps the leak bench's 50 mV grid with en high and low.
+     - not covered yet: the supply bench (``guarded_input:spec:active_current``)
+   * - 9
+     - The spec reader refused list fields, the 85 °C limit had no field, and characterisation
+       at the spec's temperatures rewrote committed tables before a refusal.
+     - breaks the refusal and byte-identical invariants
+     - Each field has a defined shape, the hot limit has its own field, characterisation runs
+       on a fixed grid, the spec is validated whole first, and the files are written to a
+       staging folder and moved in only when every equation has passed.
+     - ``tests/spec.test`` (missing, unknown, garbled, wrong-length and out-of-grid fields);
+       ``tests/size_clamp.test`` (the tree unchanged after a refused spec); ``make regenerate``
+       in CI
+   * - 10
+     - 264 testbench runs at 15 s each could not fit CI's 60 minutes on two cores.
+     - breaks the CI limit
+     - Runs average under 9 s on one core, a transient operating-point fallback is a defect,
+       and CI prints the time of each step, testbench and fault copy.
+     - ``.ci/run`` prints the step times and the bench and fault times of the sign-off report

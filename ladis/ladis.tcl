@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# ladis command line: size, schematic, signed
+
+namespace eval ::ladis {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+foreach part {spec tables emit size_clamp schematic bench extract} {
+    source [file join $::ladis::root ladis $part.tcl]
+}
+
+proc ::ladis::read_sizes {path} {
+    if {![file exists $path]} {
+        return -code error "sizes file $path not found; run the size step first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        return -code error "sizes file $path is not a dict"
+    }
+    return $body
+}
+
+proc ::ladis::size {spec_file block} {
+    set spec [::ladis::spec::read $spec_file]
+    set result [::ladis::size_clamp::size $spec]
+    set predicted [::ladis::size_clamp::predict $result $spec]
+    set generator ladis/size_clamp.tcl
+    set files [dict create \
+        sizes.tcl [::ladis::emit::sizes_tcl $generator $spec_file [dict get $result sizes]] \
+        sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" [dict get $result report]] \
+        predicted.tcl [::ladis::emit::predicted_tcl $generator $spec_file $predicted]]
+    ::ladis::emit::commit [file join $::ladis::root blocks $block] $files
+}
+
+proc ::ladis::netlist {spec_file block cell} {
+    set spec [::ladis::spec::read $spec_file]
+    set folder [file join blocks $block]
+    set sizes [read_sizes [file join $::ladis::root $folder sizes.tcl]]
+    set ports {pad gate guard vdd vss}
+    set files [dict create \
+        $cell.sch [::ladis::schematic::$cell $sizes] \
+        $cell.sym [::ladis::schematic::symbol $ports] \
+        clamp_cell.sp [::ladis::bench::clamp_cell $spec $spec_file]]
+    ::ladis::emit::commit [file join $::ladis::root $folder] $files
+    set here [pwd]
+    cd $::ladis::root
+    try {
+        ::ladis::schematic::netlist [file join $folder $cell.sch] [file join $folder $cell.spice]
+    } finally {
+        cd $here
+    }
+}
+
+proc ::ladis::signed {cell} {
+    set input [file join $::ladis::root build extracted $cell.spice]
+    set output [file join $::ladis::root build signed $cell.spice]
+    file mkdir [file dirname $output]
+    ::ladis::extract::fix $input $output
+}
+
+proc ::ladis::main {arguments} {
+    set usage "usage: ladis.tcl size SPEC BLOCK | netlist SPEC BLOCK CELL | signed CELL"
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $command {
+        size {
+            if {[llength $rest] != 2} {return -code error $usage}
+            size {*}$rest
+        }
+        netlist {
+            if {[llength $rest] != 3} {return -code error $usage}
+            netlist {*}$rest
+        }
+        signed {
+            if {[llength $rest] != 1} {return -code error $usage}
+            signed {*}$rest
+        }
+        default {
+            return -code error $usage
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::ladis::main $::argv} message]} {
+        puts stderr "ladis: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,155 @@
+# Magic helpers shared by the block layout scripts
+
+namespace eval layout {
+    variable cuts_drawn {}
+
+    # cut rules of the sky130A cifoutput style: border, size, space (um)
+    variable cut_rules {
+        licon {0.0 0.17 0.17}
+        mcon  {0.0 0.17 0.19}
+        via1  {0.055 0.15 0.17}
+        via2  {0.04 0.2 0.2}
+        via3  {0.06 0.2 0.2}
+        via4  {0.19 0.8 0.8}
+    }
+
+    # unit spacing of the kit diode generators with doverlap 0: ring
+    # contact, well surround and diffusion spacing on each side
+    variable diode_margin 1.66
+}
+
+# sizes file, a Tcl dict after its comment lines
+proc layout::read_sizes {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "$path does not hold a Tcl dict"
+    }
+    return $body
+}
+
+proc layout::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc layout::um {value} {
+    return [format %.3fum [grid $value]]
+}
+
+proc layout::to_box {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc layout::rect {layers x1 y1 x2 y2} {
+    to_box $x1 $y1 $x2 $y2
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+proc layout::clear {layers x1 y1 x2 y2} {
+    to_box $x1 $y1 $x2 $y2
+    foreach layer $layers {
+        erase $layer
+    }
+}
+
+# cuts that Magic writes in one contact rectangle
+proc layout::cut_count {kind x1 y1 x2 y2} {
+    variable cut_rules
+    lassign [dict get $cut_rules $kind] border size space
+    set count 1
+    foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
+        set n [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+        set count [expr {$count * max($n, 0)}]
+    }
+    return $count
+}
+
+# Paint one contact rectangle and add its cuts to a named tally.
+proc layout::contact {type kind tally x1 y1 x2 y2} {
+    variable cuts_drawn
+    rect $type $x1 $y1 $x2 $y2
+    set count [cut_count $kind $x1 $y1 $x2 $y2]
+    if {$tally ne ""} {
+        dict incr cuts_drawn "$tally $kind" $count
+    }
+    return $count
+}
+
+proc layout::tally {name kind count} {
+    variable cuts_drawn
+    dict incr cuts_drawn "$name $kind" $count
+}
+
+# Place a generator cell turned by 90 degrees with its origin at (x, y).
+proc layout::place {instance device x y parameters} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $instance {*}$parameters
+    set cell [instance list celldef $instance]
+    select cell $instance
+    delete
+    getcell $cell 90 child 0 0 parent [um $x] [um $y]
+    identify $instance
+    select clear
+    return $cell
+}
+
+# Extent of a generator cell in um after a turn by 90 degrees
+proc layout::turned_bbox {instance} {
+    select cell $instance
+    set values [box values]
+    select clear
+    return [lmap value $values {expr {$value * 0.005}}]
+}
+
+# Diode array drawn by the generator and turned by 90 degrees, so each
+# unit lies with its length l along x. Rows come from nx, columns from ny.
+proc layout::diode_array {name entry x0 y0} {
+    variable diode_margin
+    set w [dict get $entry w]
+    set l [dict get $entry l]
+    set nx [dict get $entry nx]
+    set ny [dict get $entry ny]
+    foreach value [list $w $l] {
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "$name: w and l must lie on a 0.01 um grid, not $value"
+        }
+    }
+    set pitch_x [expr {$l + $diode_margin}]
+    set pitch_y [expr {$w + $diode_margin}]
+    set width [expr {($ny - 1) * $pitch_x + $l}]
+    set height [expr {($nx - 1) * $pitch_y + $w}]
+    return [dict create name $name model [dict get $entry model] \
+        w $w l $l rows $nx columns $ny pitch_x $pitch_x pitch_y $pitch_y \
+        x0 $x0 y0 $y0 x1 [expr {$x0 + $width}] y1 [expr {$y0 + $height}] \
+        cx [expr {$x0 + $width / 2.0}] cy [expr {$y0 + $height / 2.0}]]
+}
+
+proc layout::array_outline {array margin} {
+    dict with array {
+        return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+    }
+}
+
+proc layout::unit_box {array row column} {
+    dict with array {
+        set left [expr {$x0 + $column * $pitch_x}]
+        set bottom [expr {$y0 + $row * $pitch_y}]
+        return [list $left $bottom [expr {$left + $l}] [expr {$bottom + $w}]]
+    }
+}
+
+proc layout::print_tallies {} {
+    variable cuts_drawn
+    foreach key [lsort [dict keys $cuts_drawn]] {
+        puts [format "  %-40s %8d" $key [dict get $cuts_drawn $key]]
+    }
+}

@@ -1,0 +1,101 @@
+# Runs tests/*.test, each in its own tclsh: tclsh tests/all.tcl ?GLOB? ?tcltest options?
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set pattern *.test
+set options {}
+if {[llength $argv] > 0 && ![string match -* [lindex $argv 0]]} {
+    set pattern [lindex $argv 0]
+    set options [lrange $argv 1 end]
+} else {
+    set options $argv
+}
+if {![string match *.test $pattern]} {
+    append pattern .test
+}
+set timeout [expr {[info exists env(LADIS_TEST_TIMEOUT)] ? $env(LADIS_TEST_TIMEOUT) : 900}]
+
+proc collect {channel} {
+    global output done
+    append output [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set done [expr {[catch {close $channel} message options] ? $options : {}}]
+    }
+}
+
+proc run_file {path} {
+    global output done timeout options root
+    set output {}
+    set done {}
+    set command [list | [info nameofexecutable] $path {*}$options 2>@1]
+    set channel [open $command r]
+    set pid [pid $channel]
+    fconfigure $channel -blocking 0 -translation auto
+    fileevent $channel readable [list collect $channel]
+    set timer [after [expr {$timeout * 1000}] [list set done timeout]]
+    vwait done
+    after cancel $timer
+
+    if {$done eq "timeout"} {
+        foreach process $pid {catch {exec kill $process}}
+        catch {close $channel}
+        return [list error "timed out after $timeout s" $output]
+    }
+    set pattern {(?n)^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)\s*$}
+    set counts [regexp -all -inline $pattern $output]
+    if {[llength $counts] == 0} {
+        set reason "no tcltest summary"
+        if {$done ne {}} {
+            append reason ", exit [lindex [dict get $done -errorcode] end]"
+        }
+        return [list error $reason $output]
+    }
+    lassign [lrange $counts end-4 end] - total passed skipped failed
+    if {$done ne {} && $failed == 0} {
+        return [list error "exit status [lindex [dict get $done -errorcode] end]" $output]
+    }
+    return [list counts [list $passed $failed $skipped] $output]
+}
+
+cd $root
+set files [lsort [glob -nocomplain -directory $here -types f $pattern]]
+if {[llength $files] == 0} {
+    puts "no test file matches tests/$pattern"
+    puts "0 passed, 0 failed"
+    exit 1
+}
+
+set passed 0
+set failed 0
+set skipped 0
+set errored {}
+foreach path $files {
+    set name [file tail $path]
+    set start [clock milliseconds]
+    lassign [run_file $path] kind result log
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    # a file that did not finish counts as one failure
+    if {$kind eq "error"} {
+        lappend errored $name
+        incr failed
+        puts "$name: ERROR, $result ($seconds s)"
+        puts [string trimright $log]
+        continue
+    }
+    lassign $result file_passed file_failed file_skipped
+    incr passed $file_passed
+    incr failed $file_failed
+    incr skipped $file_skipped
+    puts "$name: $file_passed passed, $file_failed failed, $file_skipped skipped ($seconds s)"
+    if {$file_failed > 0} {
+        puts [string trimright $log]
+    }
+}
+
+if {[llength $errored] > 0} {
+    puts "files that did not finish: [join $errored {, }]"
+}
+puts "$passed passed, $failed failed, $skipped skipped"
+exit [expr {$failed > 0 || $passed == 0}]

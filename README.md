@@ -1,0 +1,48 @@
+# ladis
+
+ladis (Leakage-Aware Diode and Input-Switch sizer) turns the specification of a sensor input pin into sized, drawn and verified cells on the SKY130 5 V devices. It reads a Tcl dict, characterises the kit's devices with ngspice, sizes each device by a written equation, and writes the xschem schematic and symbol, the SPICE netlist, the testbenches and a Magic layout. The blocks are signed off by the `signoff` command.
+
+The first cell is `input_clamp`, the pad protection of the guarded analog input. The pad connects to a guard node through two pad-side diodes, and the guard node connects to the rails through two outer diodes. The guard is held at the input voltage by the tracking buffer (not built yet), so the pad-side diodes see only its offset. A res_high_po resistor joins the pad to the buffer gate, and two secondary diodes clamp the gate to the guard.
+
+| Port | Direction | Description |
+|---|---|---|
+| pad | inout | sensor electrode at the bond pad |
+| gate | output | buffer gate, behind the series resistor |
+| guard | inout | guard node, driven by the tracking buffer |
+| vdd | supply | 3.3 V |
+| vss | ground | 0 V and substrate |
+
+| Device | Kit device | Anode | Cathode |
+|---|---|---|---|
+| pad_vdd | diode_pd2nw_05v5 | pad | guard (n-well) |
+| pad_vss | diode_pw2nd_05v5 | guard (isolated p-well over deep n-well) | pad |
+| outer_vdd | diode_pd2nw_05v5 | guard | vdd (n-well) |
+| outer_vss | diode_pw2nd_05v5 | vss (substrate) | guard |
+| sec_vdd | diode_pd2nw_05v5 | gate | guard (n-well) |
+| sec_vss | diode_pw2nd_05v5 | guard (isolated p-well) | gate |
+| rseries | res_high_po_2p85 | pad to gate | |
+
+Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`.
+
+## Set-up and use
+
+The project runs on the chip machine, which carries ngspice, Magic, Netgen, KLayout, xschem and the sky130A kit in `$PDK_ROOT`. It also needs `signoff`, the machine's sign-off command, which runs the kit's DRC and LVS, extracts the layout and simulates our testbenches over corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that `signoff/pending` lists.
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | characterises the devices, sizes the cells, writes the netlists and layouts, extracts them and runs `signoff run signoff/guarded_input.toml` |
+| `make test` | runs the unit tests (`tclsh tests/all.tcl`) |
+
+The steps can also be run one at a time with `make char`, `make size`, `make netlist`, `make layout` and `make signed`. `make regenerate` rebuilds every committed generated file and fails if any differs from the tree. `.ci/run` is the CI script.
+
+The limits are the locked files in `signoff/`, copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+
+## Deviation from the kit: the diodes' series resistance
+
+The kit's diode cards set `rs_int` to 981e-12 (diode_pw2nd_05v5) and 600e-12 (diode_pd2nw_05v5), and ngspice divides it by the instance area, which the extraction writes in um². A 2000 um² diode then has about 0.5 pOhm in series. That conductance breaks the solution of any node fed through a resistor, and ngspice reports no error.
+
+The probe is `tests/probe.test`. A 2000 um² diode_pw2nd_05v5 whose anode is fed from 2.5 V through 66 kOhm solves to 0.155 V with the kit's value, and the pad current reads in steps of 122 uA. With `rs_int` given in Ohm·um² (981 and 600, the card's numbers without the 1e-12) the same node solves to 2.500 V.
+
+We therefore sign off on our own extracted netlist. `make signed` takes the netlist of `signoff extract` and sets `rs_int=981` or `rs_int=600` on every kit diode (`ladis/extract.tcl`), and the configuration points `extracted` at the result in `build/signed/`. The characterisation decks and the sizing equations use the same series term.
