@@ -141,7 +141,7 @@ proc ::ladis::extract::fix {input output args} {
         set value [dict get $rs_int [dict get $instance model]]
 
         # replace the value where it stands, or add it to the last line
-        set pattern {(?i)(^|\s)(rs_int\s*=\s*)(\{[^\}]*\}|'[^']*'|"[^"]*"|[^\s]+)}
+        set pattern {(?i)(^\+?|\s)(rs_int\s*=\s*)(\{[^\}]*\}|'[^']*'|"[^"]*"|[^\s]+)}
         set replaced 0
         foreach index $indices {
             set line [lindex $lines $index]

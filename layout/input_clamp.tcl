@@ -51,9 +51,11 @@ proc tap_grid {array tap_type contact_type tally {up_to_m3 0}} {
                 set top [expr {$bottom + $w}]
                 layout::contact $contact_type licon $tally \
                     [expr {$edge - 0.98}] $bottom [expr {$edge - 0.68}] $top
-                foreach {type kind} {mcon mcon via1 via1 via2 via2} {
-                    if {$kind eq "via2" && !$up_to_m3} continue
+                foreach {type kind} {mcon mcon via1 via1} {
                     layout::contact $type $kind $tally [expr {$edge - 1.26}] $bottom [expr {$edge - 0.40}] $top
+                }
+                if {$up_to_m3} {
+                    layout::contact via2 via2 $tally [expr {$edge - 1.20}] $bottom [expr {$edge - 0.46}] $top
                 }
             }
         }
@@ -139,23 +141,18 @@ proc diode_parameters {entry guard_ring} {
     return $parameters
 }
 
-proc rows_height {entry} {
-    return [expr {[dict get $entry nx] * ([dict get $entry w] + $layout::diode_margin) - $layout::diode_margin + [dict get $entry w] - [dict get $entry w]}]
-}
-
-# Substrate ring and cell edges
+# Height of each diode array, units only
 set ring_width 0.6
 set rows_of [dict create]
 foreach name {pad_vdd pad_vss outer_vdd outer_vss sec_vdd sec_vss} {
     set entry [dict get $sizes $name]
-    dict set rows_of $name [expr {([dict get $entry nx] - 1) * ([dict get $entry w] + 1.66) + [dict get $entry w]}]
-    dict set length_of $name [expr {([dict get $entry ny] - 1) * ([dict get $entry l] + 1.66) + [dict get $entry l]}]
+    dict set rows_of $name [expr {([dict get $entry nx] - 1) * ([dict get $entry w] + $layout::diode_margin) + [dict get $entry w]}]
 }
 
 # Resistor, measured once at the origin and placed later
 set resistor [dict get $sizes rseries]
 set resistor_parameters [dict create w [dict get $resistor w] l [dict get $resistor l] n_guard 1]
-layout::place rseries [dict get $resistor model] 0 0 $resistor_parameters
+set resistor_cell [layout::place rseries [dict get $resistor model] 0 0 $resistor_parameters]
 lassign [layout::turned_bbox rseries] rx0 ry0 rx1 ry1
 select cell rseries
 delete
@@ -222,7 +219,10 @@ ring_side 0 0 $cell_width $ring_width 1
 ring_side 0 [expr {$cell_height - $ring_width}] $cell_width $cell_height 1
 ring_side 0 0 $ring_width $cell_height 0
 ring_side $inner_right 0 $cell_width $cell_height 0
-ring_side 0 $strip_y0 $cell_width $strip_y1 1
+layout::rect {psd locali metal1} 0 $strip_y0 $cell_width $strip_y1
+set strip_middle [expr {($strip_y0 + $strip_y1) / 2.0}]
+layout::contact psc licon vss_strip [expr {$ring_width + 0.3}] [expr {$strip_middle - 0.085}] [expr {$inner_right - 0.3}] [expr {$strip_middle + 0.085}]
+layout::contact mcon mcon vss_strip [expr {$ring_width + 0.3}] [expr {$strip_middle - 0.2}] [expr {$inner_right - 0.3}] [expr {$strip_middle + 0.2}]
 
 # Tub: deep n-well, its n-well ring and the isolated p-well
 layout::rect dnwell $tub_x0 $tub_y0 $tub_x1 $tub_y1
@@ -258,7 +258,9 @@ foreach array [list $outer_vss $pad_vss $pad_vdd $outer_vdd $sec_vdd $sec_vss] {
     set name [dict get $array name]
     place_array $array [diode_parameters [dict get $sizes $name] 0]
 }
-layout::place rseries [dict get $resistor model] $resistor_cx $resistor_cy $resistor_parameters
+getcell $resistor_cell 90 child 0 0 parent [layout::um $resistor_cx] [layout::um $resistor_cy]
+identify rseries
+select clear
 
 # n-well of outer_vdd, widened over its tap grid
 lassign [layout::array_outline $outer_vdd 1.5] ax0 ay0 ax1 ay1
@@ -284,6 +286,20 @@ layout::rect {metal1 metal2} $px0 [expr {$tap_middle - 0.3}] [expr {$px0 + 0.98}
 lassign [layout::array_outline $sec_vss 1.32] sx0 sy0 sx1 sy1
 layout::rect {metal1 metal2} [expr {$sx1 - 0.98}] [expr {$tap_middle - 0.3}] [expr {$tub_x1 - 0.015}] [expr {$sy0 + 0.98}]
 
+# Guard plate in m3 over every array
+#
+# The holes for the pad and gate stacks keep 0.4 um around each island,
+# the spacing of m3 wider than 3 um.
+set guard_x1 [expr {max([dict get $outer_vdd x1], [dict get $outer_vss x1], $tub_x1) + 1.32}]
+set guard_y0 [expr {[dict get $outer_vss y0] + 0.03}]
+set guard_y1 [expr {[dict get $outer_vdd y1] - 0.03}]
+layout::rect metal3 $x_left $guard_y0 $guard_x1 $guard_y1
+foreach array [list $pad_vdd $pad_vss $sec_vdd $sec_vss] {
+    foreach hole [unit_islands $array 0.4] {
+        layout::clear metal3 {*}$hole
+    }
+}
+
 unit_stack $outer_vdd metal3 outer_vdd_unit
 unit_stack $outer_vss metal3 outer_vss_unit
 unit_stack $pad_vdd metal4 pad_vdd_unit
@@ -292,33 +308,29 @@ unit_stack $sec_vdd metal4 sec_vdd_unit
 unit_stack $sec_vss metal4 sec_vss_unit
 
 # Rails
-proc rail {x0 y0 x1 y1 split tally} {
-    layout::rect {metal1 metal2} $x0 $y0 $x1 $y1
-    layout::contact via1 via1 $tally [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-    layout::rect {metal3 metal4} $split $y0 $x1 $y1
-    foreach via {via2 via3} {
-        layout::contact $via $via $tally [expr {$split + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+#
+# Vias between the rail layers go in rows rather than over the whole
+# strap, which keeps the GDS and the extraction small. The gaps hold the
+# port labels, because Magic moves a label that lies on a via to the via.
+proc via_rows {types tally x0 y0 x1 y1} {
+    for {set bottom [expr {$y0 + 0.3}]} {$bottom + 1.0 <= $y1 - 0.3} {set bottom [expr {$bottom + 4.0}]} {
+        foreach type $types {
+            layout::contact $type $type $tally [expr {$x0 + 0.3}] $bottom [expr {$x1 - 0.3}] [expr {$bottom + 1.0}]
+        }
     }
+}
+
+proc rail {x0 y0 x1 y1 split upper_y0 tally} {
+    layout::rect {metal1 metal2} $x0 $y0 $x1 $y1
+    via_rows via1 $tally $x0 $y0 $x1 $y1
+    layout::rect {metal3 metal4} $split $upper_y0 $x1 $y1
+    via_rows {via2 via3} $tally $split $upper_y0 $x1 $y1
 }
 set rail_split [expr {$bus + 0.5}]
-rail 0 0 [expr {$inner_right + $ring_width}] $bus $rail_split vss_rail
-rail [expr {$ring_width + 0.5}] $vdd_y0 [expr {$inner_right - 0.5}] $vdd_y1 $rail_split vdd_rail
+rail 0 0 [expr {$inner_right + $ring_width}] $bus $rail_split 0 vss_rail
+rail [expr {$ring_width + 0.5}] $vdd_y0 [expr {$inner_right - 0.5}] $vdd_y1 $rail_split [expr {$vdd_y0 + 0.2}] vdd_rail
 lassign [layout::array_outline $outer_vss 1.32] dx0 dy0 dx1 dy1
 layout::rect {metal1 metal2} $dx0 [expr {$bus - 0.1}] $dx1 [expr {$dy0 + 0.98}]
-
-# Guard plate in m3 over every array, with holes for the pad and gate stacks
-set guard_x1 [expr {max([dict get $outer_vdd x1], [dict get $outer_vss x1], $tub_x1) + 1.32}]
-set guard_y0 [expr {[dict get $outer_vss y0] - 0.34 + 0.3}]
-set guard_y1 [expr {[dict get $outer_vdd y1] + 0.1}]
-layout::rect metal3 $x_left $guard_y0 $guard_x1 $guard_y1
-foreach array [list $pad_vdd $pad_vss $sec_vdd $sec_vss] {
-    foreach hole [unit_islands $array 0.3] {
-        layout::clear metal3 {*}$hole
-    }
-    foreach island [unit_islands $array 0] {
-        layout::rect metal3 {*}$island
-    }
-}
 
 # Resistor ends, found from the generator's m1
 select top cell
@@ -336,7 +348,7 @@ set plus_end [find_metal1 [lindex $resistor_box 0] [lindex $resistor_box 1] $res
 set minus_end [find_metal1 $resistor_cx [lindex $resistor_box 1] [lindex $resistor_box 2] [lindex $resistor_box 3]]
 foreach {end tally} [list $plus_end resistor_plus $minus_end resistor_minus] {
     lassign $end ex0 ey0 ex1 ey1
-    layout::clear metal3 [expr {$ex0 - 0.3}] [expr {$ey0 - 0.3}] [expr {$ex1 + 0.3}] [expr {$ey1 + 0.3}]
+    layout::clear metal3 [expr {$ex0 - 0.4}] [expr {$ey0 - 0.4}] [expr {$ex1 + 0.4}] [expr {$ey1 + 0.4}]
     foreach {via metal} {via1 metal2 via2 metal3 via3 metal4} {
         layout::contact $via $via $tally [expr {$ex0 + 0.06}] [expr {$ey0 + 0.06}] [expr {$ex1 - 0.06}] [expr {$ey1 - 0.06}]
         layout::rect $metal $ex0 $ey0 $ex1 $ey1
@@ -345,8 +357,7 @@ foreach {end tally} [list $plus_end resistor_plus $minus_end resistor_minus] {
 
 # Pad bus on the left edge and the pad plate over the pad-side arrays
 layout::rect {metal3 metal4 metal5} 0 0 $bus $cell_height
-layout::contact via3 via3 pad_bus 0.3 0.3 [expr {$bus - 0.3}] [expr {$cell_height - 0.3}]
-layout::contact via4 via4 pad_bus 0.3 0.3 [expr {$bus - 0.3}] [expr {$cell_height - 0.3}]
+via_rows {via3 via4} pad_bus 0 0 $bus $cell_height
 set pad_y0 [expr {[dict get $pad_vss y0] - 1.32}]
 set pad_y1 [expr {[dict get $pad_vdd y1] + 1.32}]
 set pad_x1 [expr {[lindex $plus_end 2] + 0.5}]
@@ -374,16 +385,18 @@ proc port_label {name index layer x0 y0 x1 y1} {
     port use [expr {$name in {vdd vss} ? ($name eq "vdd" ? "power" : "ground") : "signal"}]
     port class inout
 }
-port_label pad 1 metal4 1.0 $pad_y0 [expr {$bus - 1.0}] $pad_y1
-port_label gate 2 metal4 [expr {$gate_x0 + 0.5}] $gate_y0 [expr {$gate_x1 - 0.5}] $gate_y1
-port_label guard 3 metal3 [expr {$x_left + 1.0}] [expr {$strip_y0}] [expr {$x_left + 10.0}] [expr {$strip_y1}]
-port_label vdd 4 metal1 [expr {$ring_width + 1.0}] [expr {$vdd_y0 + 1.0}] [expr {$ring_width + 10.0}] [expr {$vdd_y1 - 1.0}]
-port_label vss 5 metal1 1.0 1.0 10.0 [expr {$bus - 1.0}]
+set pad_gap [expr {0.3 + 4.0 * ceil(($pad_y0 - 1.3) / 4.0)}]
+port_label pad 1 metal4 1.0 [expr {$pad_gap + 1.2}] [expr {$bus - 1.0}] [expr {$pad_gap + 3.8}]
+port_label gate 2 metal4 [dict get $sec_vdd x0] [expr {[dict get $sec_vdd y1] + 0.4}] \
+    [dict get $sec_vdd x1] [expr {[dict get $sec_vdd y1] + 1.2}]
+port_label guard 3 metal3 [expr {$x_left + 1.0}] $strip_y0 [expr {$x_left + 10.0}] $strip_y1
+port_label vdd 4 metal1 [expr {$ring_width + 1.0}] [expr {$vdd_y0 + 1.5}] [expr {$ring_width + 10.0}] [expr {$vdd_y0 + 4.1}]
+port_label vss 5 metal1 1.0 1.5 10.0 4.1
 
 # Outputs
 select top cell
-property FIXED_BBOX "0 0 [layout::grid [expr {$cell_width / 0.005}]] [layout::grid [expr {$cell_height / 0.005}]]"
 cd $out_dir
+catch {cellname delete (UNNAMED)}
 writeall force
 gds datestamp 1
 gds write input_clamp.gds

@@ -5,7 +5,7 @@ set root [file dirname $here]
 set pattern *.test
 set options {}
 if {[llength $argv] > 0 && ![string match -* [lindex $argv 0]]} {
-    set pattern [lindex $argv 0]
+    set pattern [file tail [lindex $argv 0]]
     set options [lrange $argv 1 end]
 } else {
     set options $argv
@@ -25,7 +25,7 @@ proc collect {channel} {
 }
 
 proc run_file {path} {
-    global output done timeout options root
+    global output done timeout options
     set output {}
     set done {}
     set command [list | [info nameofexecutable] $path {*}$options 2>@1]

@@ -97,8 +97,8 @@ R0 pad gate 1k
 
 test extract-2.2 {continuation lines: added to the last line, or replaced where it stands} -body {
     fixed [file join $cases extract_continuation.spice]
-} -result [list 2 "* input cell with diode instances over several lines
-[format $note 2]
+} -result [list 3 "* input cell with diode instances over several lines
+[format $note 3]
 .subckt wrapped_cell pad guard vss
 X0 guard pad
 + sky130_fd_pr__diode_pw2nd_05v5
@@ -107,6 +107,8 @@ X0 guard pad
 + area=2000 rs_int=981
 X1 pad guard sky130_fd_pr__diode_pd2nw_05v5 perim=180
 + area=2000 rs_int=600
+X2 guard vss sky130_fd_pr__diode_pw2nd_05v5 area=10000 perim=400
++rs_int=981
 Cw0 pad
 + vss 1.2e-14
 .ends wrapped_cell

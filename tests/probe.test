@@ -110,7 +110,8 @@ foreach {name netlist} [list pair_kit $pair_cell pair $pair_fixed] {
 .options gmin=1e-16 abstol=1e-16 chgtol=1e-16
 vpad pad 0 $pad
 vguard guard 0 [expr {$pad + $step}]
-* both wells and the substrate of the probe cell are the guard here
+* probe_pair: diode_pd2nw_05v5 from pad to guard and diode_pw2nd_05v5 from guard
+* to pad, each 2000 um^2 and 180 um. Both its wells and the substrate are the guard.
 x1 pad guard guard probe_pair
 .control
 set num_threads=1
@@ -171,9 +172,9 @@ test probe-1.2 {with rs_int in Ohm*um^2 the fed anode solves to 2.500 V} -body {
     expr {abs($anode - 2.5) <= 1e-3 ? "solved" : "solved to $anode V"}
 } -result solved
 
-test probe-2.1 {the fixture holds one diode of each kind} -body {
-    lsort [lmap diode [pair_diodes $pair_fixed] {lindex $diode 0}]
-} -result {diode_pd2nw_05v5 diode_pw2nd_05v5}
+test probe-2.1 {the fixture holds one diode of each kind, 2000 um^2 and 180 um} -body {
+    lsort [pair_diodes $pair_fixed]
+} -result {{diode_pd2nw_05v5 2000 180} {diode_pw2nd_05v5 2000 180}}
 
 test probe-2.2 {guard 20 mV above the pad: the pad current matches the tables within 10 %} -body {
     set measured [figure pair above]

@@ -43,6 +43,6 @@ The limits are the locked files in `signoff/`, copied from the shared lock with 
 
 The kit's diode cards set `rs_int` to 981e-12 (diode_pw2nd_05v5) and 600e-12 (diode_pd2nw_05v5), and ngspice divides it by the instance area, which the extraction writes in um². A 2000 um² diode then has about 0.5 pOhm in series. That conductance breaks the solution of any node fed through a resistor, and ngspice reports no error.
 
-The probe is `tests/probe.test`. A 2000 um² diode_pw2nd_05v5 whose anode is fed from 2.5 V through 66 kOhm solves to 0.155 V with the kit's value, and the pad current reads in steps of 122 uA. With `rs_int` given in Ohm·um² (981 and 600, the card's numbers without the 1e-12) the same node solves to 2.500 V.
+The probe is `tests/probe.test`. A 2000 um² diode_pw2nd_05v5 whose anode is fed from 2.5 V through 66 kOhm, with its cathode at 2.5 V, solves to 0.155 V with the kit's value. With `rs_int` given in Ohm·um² (981 and 600, the card's numbers without the 1e-12) the same node solves to 2.500 V. The same test holds a pad-side pair 20 mV from an ideal guard. Fixed, it reads the pad current that the characterised saturation currents give (3.36 pA and 1.91 pA for the two signs at tt and 27 °C). Unfixed, it reads exactly 0 A.
 
 We therefore sign off on our own extracted netlist. `make signed` takes the netlist of `signoff extract` and sets `rs_int=981` or `rs_int=600` on every kit diode (`ladis/extract.tcl`), and the configuration points `extracted` at the result in `build/signed/`. The characterisation decks and the sizing equations use the same series term.
