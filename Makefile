@@ -9,8 +9,11 @@ BLOCK := guarded_input
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED := char blocks lef
+# c by default; rc shows the well resistance of Magic's diodes (README)
+PARASITICS ?= c
+VARS := -D input_clamp_parasitics=$(PARASITICS)
 
-.PHONY: all char size netlist layout signed signoff test regenerate
+.PHONY: all char size netlist layout signed signoff test regenerate unchanged
 
 all: signoff
 
@@ -27,17 +30,19 @@ layout: size
 	$(MAGIC) layout/input_clamp.tcl </dev/null
 
 signed: netlist layout
-	signoff extract $(CONFIG) input_clamp
+	signoff extract $(VARS) -D input_clamp_signed= $(CONFIG) input_clamp
 	$(TCLSH) ladis/ladis.tcl signed input_clamp
 
 signoff: signed
-	signoff run $(CONFIG)
+	signoff run $(VARS) $(CONFIG)
 
 test:
 	$(TCLSH) tests/all.tcl
 
 # every committed generated file rebuilt and compared with the tree
 regenerate: char netlist layout
-	git status --porcelain -- $(GENERATED)
-	git diff --exit-code -- $(GENERATED)
+	$(MAKE) unchanged
+
+unchanged:
+	git status --porcelain --untracked-files=all -- $(GENERATED)
 	test -z "$$(git status --porcelain --untracked-files=all -- $(GENERATED))"

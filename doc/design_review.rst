@@ -22,7 +22,7 @@ Findings of the first review
    * - 1
      - The kit's diode ``rs_int`` is divided by the area in um², so a 2000 um² diode has about
        0.5 pOhm in series. A resistor-fed anode then solves to 0.155 V instead of 2.5 V with no
-       error, and the pad current reads in steps of 122 uA.
+       error (``tests/probe.test``), and the review saw the pad current read in steps of 122 uA.
      - blocks every row of block one
      - We sign off on our own extracted netlist, in which every kit diode carries ``rs_int`` in
        Ohm·um² (981, 600). The characterisation decks use the same values.
@@ -35,11 +35,13 @@ Findings of the first review
        current. Contacts and wells add about 0.4 V at 0.5 A in a drawn cell.
      - blocks the clamp rows in silicon while CI passes
      - The clamp equations in ``ladis/size_clamp.tcl`` add the card's series term and the drawn
-       path's contact and metal resistance. input_clamp is signed off with ``parasitics = "rc"``.
+       path's contact and metal resistance. Magic's rc extraction fails on the diodes' wells,
+       so input_clamp is signed off with ``parasitics = "c"`` and the computed path resistance
+       sits in the clamp_cell bench (a 'tool:' row in ``signoff/pending``).
      - ``tests/size_clamp.test`` (50 A refused naming the gate-margin equation with the tree
-       unchanged, and a larger clamp current never giving a smaller device); the clamp_cell
-       bench on the rc-extracted cell; the contact count of one drawn diode against the sizing
-       step's count.
+       unchanged, and a larger clamp current never giving a smaller device);
+       ``tests/contacts.test`` (the contacts of one drawn unit of each diode against the
+       sizing step's count); the clamp_cell bench on the extracted cell at 3.3 and 3.6 V.
    * - 3
      - Cutting the four primary diodes to a quarter moves the gate by only about 50 mV, so the
        clamp rows do not catch it, and the plan named two catchers for one fault.
@@ -99,3 +101,49 @@ Findings of the first review
      - Runs average under 9 s on one core, a transient operating-point fallback is a defect,
        and CI prints the time of each step, testbench and fault copy.
      - ``.ci/run`` prints the step times and the bench and fault times of the sign-off report
+
+Cases of the second reading
+---------------------------
+
+These cases were found by reading the plan, with nothing simulated. Each is kept where it
+held for the plan, with the rule that the part must follow once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 31 31
+
+   * - #
+     - Case
+     - Rule for the design
+     - Status
+   * - 1
+     - No bench compares ``out`` with the pad, so a channel buffer that saturates at 2.5 V, or
+       one whose output is stuck, passes every row while ``out`` is 300 mV wrong.
+     - A gating DC check of ``out`` minus pad over the leak grid, at the corners and under
+       mismatch, with a stated error limit. The wake bench fails when the final ``out`` lies
+       outside it.
+     - not built yet: the channel buffer and its benches (``ladis:cell:guarded_input``)
+   * - 2
+     - After wake-up the guard moves from the pad to pad plus offset. Through the pad-side
+       junctions (about 4 pF) this steps a 10 pF, 100 MOhm electrode, and about 27 pA remains
+       at 50 us for a 10 mV offset. A bench that reads the current at the pad pin hides it.
+     - The buffer's gain and input pairs are sized for Cj/(Cj + 10 pF)·(systematic + 3σ offset)
+       ≤ 1 mV, and the wake bench reads the current in the electrode's 100 MOhm resistor.
+     - not built yet: the tracking buffer sizing and the wake bench (``ladis:size:equations``,
+       ``guarded_input:spec:wake_time``)
+   * - 3
+     - The standby transmission gate's source and drain junctions to VDD and VSS clamp the
+       buffer gate node below the secondary diodes. Under +0.5 A they take about four times the
+       resistor's rated current into a small, unrated junction.
+     - Both transistors of the standby gate sit in guard-node wells (an n-well and an isolated
+       p-well at the guard), so their junctions clamp to the guard beside the secondary diodes.
+     - not built yet: the standby gate (``ladis:cell:guarded_input``)
+   * - 4
+     - The crossings use 3.0 V only with ff at 85 °C and never 3.6 V. At 3.6 V the clamped gate
+       rises by 0.3 V, and at ss, 0 °C and 3.0 V a switch sized at 3.3 V misses 5 kOhm.
+     - The positive clamp is sized at 3.6 V and the clamp bench also runs at 3.6 V. Ron is sized
+       at 3.0 V, and the crossings add ss at 0 °C and 3.0 V for both blocks.
+     - clamp half fixed: ``ladis/size_clamp.tcl`` sizes the outer diode to VDD at 3.6 V, and
+       the stretch row ``clamp_cell_gate_max_3v6`` runs the clamp_cell bench at 3.6 V. The
+       Ron half and the crossings are not built yet (``ladis:size:equations``,
+       ``ladis:study:crossings``).

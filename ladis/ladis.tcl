@@ -32,9 +32,9 @@ proc ::ladis::size {spec_file block} {
     set predicted [::ladis::size_clamp::predict $result $spec]
     set generator ladis/size_clamp.tcl
     set files [dict create \
-        sizes.tcl [::ladis::emit::sizes_tcl $generator $spec_file [dict get $result sizes]] \
+        sizes.tcl [::ladis::emit::dict_file $generator $spec_file [dict get $result sizes]] \
         sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" [dict get $result report]] \
-        predicted.tcl [::ladis::emit::predicted_tcl $generator $spec_file $predicted]]
+        predicted.tcl [::ladis::emit::dict_file $generator $spec_file $predicted]]
     ::ladis::emit::commit [file join $::ladis::root blocks $block] $files
 }
 
@@ -46,7 +46,7 @@ proc ::ladis::netlist {spec_file block cell} {
     set files [dict create \
         $cell.sch [::ladis::schematic::$cell $sizes] \
         $cell.sym [::ladis::schematic::symbol $ports] \
-        clamp_cell.sp [::ladis::bench::clamp_cell $spec $spec_file]]
+        clamp_cell.sp [::ladis::bench::clamp_cell $spec $sizes $spec_file]]
     ::ladis::emit::commit [file join $::ladis::root $folder] $files
     set here [pwd]
     cd $::ladis::root

@@ -64,7 +64,8 @@ proc ::ladis::size_clamp::round_up {value} {
     return [expr {ceil($value/$grid - 1e-9)*$grid}]
 }
 
-# contacts of one unit
+# Contacts of one unit: the diffusion filled at the contact pitch, and the
+# generator's tap ring, which reaches one contact past each side.
 
 proc ::ladis::size_clamp::contact_count {length} {
     set usable [expr {$length - 2*[rule contact_enclosure] - [rule contact_size]}]
@@ -74,7 +75,7 @@ proc ::ladis::size_clamp::contact_count {length} {
 
 proc ::ladis::size_clamp::unit_contacts {w l} {
     set inner [expr {[contact_count $w]*[contact_count $l]}]
-    set ring [expr {2*([contact_count $w] + [contact_count $l])}]
+    set ring [expr {2*([contact_count $w] + [contact_count $l]) + 4}]
     return [list $inner $ring]
 }
 
@@ -279,7 +280,11 @@ proc ::ladis::size_clamp::size {spec} {
     }
     dict set sizes rseries [dict create model [rule resistor_model] plus pad minus gate body guard w $width l $length]
     lassign [unit_contacts [rule unit_w] [rule unit_l]] inner ring
-    dict set sizes bus [dict create width $bus_width unit_contacts $inner ring_contacts $ring]
+    set paths {}
+    foreach {key units} [list path_pad $pad_units path_vdd $outer_vdd_units path_vss $outer_vss_units] {
+        dict set paths $key [format %.4f [dict get [path_resistance $units $bus_width] total]]
+    }
+    dict set sizes bus [dict merge [dict create width $bus_width unit_contacts $inner ring_contacts $ring] $paths]
 
     return [dict create sizes $sizes report $report \
         positive $positive_state negative $negative_state resistance $resistance]

@@ -66,7 +66,7 @@ proc layout::cut_count {kind x1 y1 x2 y2} {
     lassign [dict get $cut_rules $kind] border size space
     set count 1
     foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
-        set n [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+        set n [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-4))}]
         set count [expr {$count * max($n, 0)}]
     }
     return $count
@@ -147,9 +147,31 @@ proc layout::unit_box {array row column} {
     }
 }
 
-proc layout::print_tallies {} {
-    variable cuts_drawn
-    foreach key [lsort [dict keys $cuts_drawn]] {
-        puts [format "  %-40s %8d" $key [dict get $cuts_drawn $key]]
+# Magic writes the time of writing as the modification date of the library
+# and of every structure, whatever `gds datestamp` says. Copy the fixed
+# creation date over it so that the same layout gives the same file.
+proc layout::freeze_gds_dates {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    set offset 0
+    set patches {}
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            error "$path: broken GDS record at byte $offset"
+        }
+        # BGNLIB and BGNSTR hold two dates of six 16-bit words each
+        if {($type == 0x01 || $type == 0x05) && $length == 28} {
+            lappend patches [expr {$offset + 16}] [string range $data [expr {$offset + 4}] [expr {$offset + 15}]]
+        }
+        incr offset $length
     }
+    set channel [open $path r+b]
+    foreach {position stamp} $patches {
+        seek $channel $position
+        puts -nonewline $channel $stamp
+    }
+    close $channel
 }

@@ -18,8 +18,9 @@ select top cell
 # Tap grid of one diode array
 #
 # The generator gives each unit its own narrow ring. We fill the space
-# between neighbouring rings with tap, li, m1 and m2 of the ring net and
-# add a middle row of contacts, so the ring net becomes one mesh. No
+# from one ring to the next (0.34 to 1.32 um from a unit's edge) with tap,
+# li, m1 and m2 of the ring net and add a middle row of contacts, so the
+# ring net becomes one mesh. No
 # contact rectangle of ours overlaps a generator contact: Magic cuts each
 # cell on its own, and overlapping cut arrays would break the licon rules.
 proc tap_grid {array tap_type contact_type tally {up_to_m3 0}} {
@@ -169,26 +170,26 @@ set outer_vss [layout::diode_array outer_vss [dict get $sizes outer_vss] $x_unit
 set outer_vss_top [array_top $outer_vss]
 
 set tub_y0 [expr {$outer_vss_top + 0.7}]
-set c_y0 [expr {$tub_y0 + 2.65}]
-set pad_vss [layout::diode_array pad_vss [dict get $sizes pad_vss] $x_units $c_y0]
-set c_top [expr {$c_y0 + max([dict get $rows_of pad_vss], [dict get $rows_of sec_vss]) + 1.32}]
+set pwell_row_y0 [expr {$tub_y0 + 2.65}]
+set pad_vss [layout::diode_array pad_vss [dict get $sizes pad_vss] $x_units $pwell_row_y0]
+set pwell_row_top [expr {$pwell_row_y0 + max([dict get $rows_of pad_vss], [dict get $rows_of sec_vss]) + 1.32}]
 
-set guard_nwell_y0 [expr {$c_top + 0.3}]
-set b_y0 [expr {$guard_nwell_y0 + 1.62}]
-set pad_vdd [layout::diode_array pad_vdd [dict get $sizes pad_vdd] $x_units $b_y0]
-set b_rows [expr {max([dict get $rows_of pad_vdd], [dict get $rows_of sec_vdd])}]
-set resistor_cy [expr {$b_y0 + $b_rows / 2.0}]
-set b_top [expr {max($b_y0 + $b_rows + 1.32, $resistor_cy + $resistor_half)}]
+set guard_nwell_y0 [expr {$pwell_row_top + 0.3}]
+set nwell_row_y0 [expr {$guard_nwell_y0 + 1.62}]
+set pad_vdd [layout::diode_array pad_vdd [dict get $sizes pad_vdd] $x_units $nwell_row_y0]
+set nwell_row_height [expr {max([dict get $rows_of pad_vdd], [dict get $rows_of sec_vdd])}]
+set resistor_cy [expr {$nwell_row_y0 + $nwell_row_height / 2.0}]
+set nwell_row_top [expr {max($nwell_row_y0 + $nwell_row_height + 1.32, $resistor_cy + $resistor_half)}]
 
 set resistor_x0 [expr {max([array_right $pad_vdd], [array_right $pad_vss]) + 1.5}]
 set resistor_cx [expr {$resistor_x0 + $resistor_length / 2.0}]
 set sec_x0 [expr {$resistor_x0 + $resistor_length + 1.5 + 1.32}]
-set sec_vdd [layout::diode_array sec_vdd [dict get $sizes sec_vdd] $sec_x0 $b_y0]
-set sec_vss [layout::diode_array sec_vss [dict get $sizes sec_vss] $sec_x0 $c_y0]
+set sec_vdd [layout::diode_array sec_vdd [dict get $sizes sec_vdd] $sec_x0 $nwell_row_y0]
+set sec_vss [layout::diode_array sec_vss [dict get $sizes sec_vss] $sec_x0 $pwell_row_y0]
 
 set tub_x0 [expr {$x_left - 1.33}]
 set tub_x1 [expr {max([array_right $sec_vdd], [array_right $sec_vss]) + 0.3 + 1.03}]
-set tub_y1 [expr {$b_top + 0.5}]
+set tub_y1 [expr {$nwell_row_top + 0.5}]
 set guard_nwell_y1 [expr {$tub_y1 + 0.4}]
 
 set strip_y0 [expr {$tub_y1 + 2.2}]
@@ -313,45 +314,67 @@ unit_stack $sec_vss metal4 sec_vss_unit
 # strap, which keeps the GDS and the extraction small. The gaps hold the
 # port labels, because Magic moves a label that lies on a via to the via.
 proc via_rows {types tally x0 y0 x1 y1} {
-    for {set bottom [expr {$y0 + 0.3}]} {$bottom + 1.0 <= $y1 - 0.3} {set bottom [expr {$bottom + 4.0}]} {
+    for {set bottom [expr {$y0 + 0.3}]} {$bottom + 1.2 <= $y1 - 0.3} {set bottom [expr {$bottom + 4.0}]} {
         foreach type $types {
-            layout::contact $type $type $tally [expr {$x0 + 0.3}] $bottom [expr {$x1 - 0.3}] [expr {$bottom + 1.0}]
+            layout::contact $type $type $tally [expr {$x0 + 0.3}] $bottom [expr {$x1 - 0.3}] [expr {$bottom + 1.2}]
         }
     }
 }
 
 proc rail {x0 y0 x1 y1 split upper_y0 tally} {
     layout::rect {metal1 metal2} $x0 $y0 $x1 $y1
-    via_rows via1 $tally $x0 $y0 $x1 $y1
+    via_rows via1 $tally $x0 $upper_y0 $x1 $y1
     layout::rect {metal3 metal4} $split $upper_y0 $x1 $y1
     via_rows {via2 via3} $tally $split $upper_y0 $x1 $y1
 }
 set rail_split [expr {$bus + 0.5}]
 rail 0 0 [expr {$inner_right + $ring_width}] $bus $rail_split 0 vss_rail
-rail [expr {$ring_width + 0.5}] $vdd_y0 [expr {$inner_right - 0.5}] $vdd_y1 $rail_split [expr {$vdd_y0 + 0.2}] vdd_rail
+rail [expr {$ring_width + 0.5}] $vdd_y0 [expr {$inner_right - 0.5}] $vdd_y1 $rail_split [expr {$vdd_y0 + 0.98}] vdd_rail
 lassign [layout::array_outline $outer_vss 1.32] dx0 dy0 dx1 dy1
 layout::rect {metal1 metal2} $dx0 [expr {$bus - 0.1}] $dx1 [expr {$dy0 + 0.98}]
 
-# Resistor ends, found from the generator's m1
+# Resistor ends and guard ring, found from the generator's paint
 select top cell
 expand
-proc find_metal1 {x0 y0 x1 y1} {
+proc find_paint {layer x0 y0 x1 y1} {
     layout::to_box $x0 $y0 $x1 $y1
-    select area metal1
+    select area $layer
     set found [lmap value [select bbox] {expr {$value * 0.005}}]
     select clear
     return $found
 }
-set resistor_box [list [expr {$resistor_cx - $resistor_length / 2.0}] [expr {$resistor_cy - $resistor_half}] \
-    [expr {$resistor_cx + $resistor_length / 2.0}] [expr {$resistor_cy + $resistor_half}]]
-set plus_end [find_metal1 [lindex $resistor_box 0] [lindex $resistor_box 1] $resistor_cx [lindex $resistor_box 3]]
-set minus_end [find_metal1 $resistor_cx [lindex $resistor_box 1] [lindex $resistor_box 2] [lindex $resistor_box 3]]
+lassign [list [expr {$resistor_cx - $resistor_length / 2.0}] [expr {$resistor_cy - $resistor_half}] \
+    [expr {$resistor_cx + $resistor_length / 2.0}] [expr {$resistor_cy + $resistor_half}]] rx0 ry0 rx1 ry1
+set plus_end [find_paint metal1 $rx0 $ry0 $resistor_cx $ry1]
+set minus_end [find_paint metal1 $resistor_cx $ry0 $rx1 $ry1]
 foreach {end tally} [list $plus_end resistor_plus $minus_end resistor_minus] {
     lassign $end ex0 ey0 ex1 ey1
     layout::clear metal3 [expr {$ex0 - 0.4}] [expr {$ey0 - 0.4}] [expr {$ex1 + 0.4}] [expr {$ey1 + 0.4}]
     foreach {via metal} {via1 metal2 via2 metal3 via3 metal4} {
         layout::contact $via $via $tally [expr {$ex0 + 0.06}] [expr {$ey0 + 0.06}] [expr {$ex1 - 0.06}] [expr {$ey1 - 0.06}]
         layout::rect $metal $ex0 $ey0 $ex1 $ey1
+    }
+}
+
+# The generator leaves the resistor's n+ ring in li alone. Tie its long
+# sides up to the guard plate, so the ring is on guard by metal and not
+# only through the well. Its li is all contact, so we look for nsc.
+set body_x0 [expr {[lindex $plus_end 2] + 0.5}]
+set body_x1 [expr {[lindex $minus_end 0] - 0.5}]
+foreach {side outward} {1 1 -1 -1} {
+    set probe_y [expr {$resistor_cy + $side * ($resistor_half - 0.25)}]
+    lassign [find_paint nsc $body_x0 [expr {$probe_y - 0.1}] $body_x1 [expr {$probe_y + 0.1}]] - li_y0 - li_y1
+    if {$outward > 0} {
+        set strip [list [expr {$li_y0 - 0.06}] [expr {$li_y1 + 0.5}]]
+    } else {
+        set strip [list [expr {$li_y0 - 0.5}] [expr {$li_y1 + 0.06}]]
+    }
+    lassign $strip strip_bottom strip_top
+    layout::contact mcon mcon resistor_ring $body_x0 $li_y0 $body_x1 $li_y1
+    layout::rect {metal1 metal2} $body_x0 $strip_bottom $body_x1 $strip_top
+    foreach via {via1 via2} {
+        layout::contact $via $via resistor_ring [expr {$body_x0 + 0.1}] [expr {$strip_bottom + 0.08}] \
+            [expr {$body_x1 - 0.1}] [expr {$strip_top - 0.08}]
     }
 }
 
@@ -373,51 +396,92 @@ set gate_y1 [expr {[dict get $sec_vdd y1] + 1.32}]
 layout::rect metal4 $gate_x0 $gate_y0 $gate_x1 $gate_y1
 set shield_x0 [expr {$pad_x1 + 0.5}]
 set shield_x1 [expr {$gate_x0 - 0.5}]
-layout::rect metal4 $shield_x0 [lindex $resistor_box 1] $shield_x1 [lindex $resistor_box 3]
-layout::contact via3 via3 shield [expr {$shield_x0 + 0.06}] [expr {[lindex $resistor_box 1] + 0.06}] \
-    [expr {$shield_x1 - 0.06}] [expr {[lindex $resistor_box 3] - 0.06}]
+layout::rect metal4 $shield_x0 $ry0 $shield_x1 $ry1
+layout::contact via3 via3 shield [expr {$shield_x0 + 0.06}] [expr {$ry0 + 0.06}] [expr {$shield_x1 - 0.06}] [expr {$ry1 - 0.06}]
 
 # Ports
 proc port_label {name index layer x0 y0 x1 y1} {
+    set use [dict create pad signal gate signal guard signal vdd power vss ground]
     layout::to_box $x0 $y0 $x1 $y1
     label $name c $layer
     port make $index
-    port use [expr {$name in {vdd vss} ? ($name eq "vdd" ? "power" : "ground") : "signal"}]
+    port use [dict get $use $name]
     port class inout
 }
 set pad_gap [expr {0.3 + 4.0 * ceil(($pad_y0 - 1.3) / 4.0)}]
-port_label pad 1 metal4 1.0 [expr {$pad_gap + 1.2}] [expr {$bus - 1.0}] [expr {$pad_gap + 3.8}]
+port_label pad 1 metal4 1.0 [expr {$pad_gap + 1.4}] [expr {$bus - 1.0}] [expr {$pad_gap + 3.8}]
 port_label gate 2 metal4 [dict get $sec_vdd x0] [expr {[dict get $sec_vdd y1] + 0.4}] \
     [dict get $sec_vdd x1] [expr {[dict get $sec_vdd y1] + 1.2}]
 port_label guard 3 metal3 [expr {$x_left + 1.0}] $strip_y0 [expr {$x_left + 10.0}] $strip_y1
-port_label vdd 4 metal1 [expr {$ring_width + 1.0}] [expr {$vdd_y0 + 1.5}] [expr {$ring_width + 10.0}] [expr {$vdd_y0 + 4.1}]
-port_label vss 5 metal1 1.0 1.5 10.0 4.1
+port_label vdd 4 metal1 [expr {$ring_width + 1.0}] [expr {$vdd_y0 + 2.7}] [expr {$ring_width + 10.0}] [expr {$vdd_y0 + 5.1}]
+port_label vss 5 metal1 1.0 1.7 10.0 4.1
 
 # Outputs
+#
+# The boundary takes in the p+ implant around the substrate ring, which
+# reaches 0.125 um past the diffusion.
 select top cell
+property FIXED_BBOX [list -25 -25 [expr {round($cell_width * 200) + 25}] [expr {round($cell_height * 200) + 25}]]
 cd $out_dir
 catch {cellname delete (UNNAMED)}
 writeall force
-gds datestamp 1
+gds datestamp 946684800
 gds write input_clamp.gds
+layout::freeze_gds_dates input_clamp.gds
 cd $root
-lef write [file join $root lef input_clamp.lef]
+set lef_path [file join $root lef input_clamp.lef]
+lef write $lef_path
+set channel [open $lef_path]
+set lef_text [read $channel]
+close $channel
+set channel [open $lef_path w]
+puts -nonewline $channel "# generated by layout/input_clamp.tcl from blocks/guarded_input/sizes.tcl; do not edit\n$lef_text"
+close $channel
 
 # Clamp path figures
-puts "input_clamp: [format %.2f $cell_width] x [format %.2f $cell_height] um, [format %.0f [expr {$cell_width * $cell_height}]] um2"
-puts "contacts and vias drawn, by stage (Magic's cut rules):"
-layout::print_tallies
-puts "clamp path metal (length along the current x width, um):"
-proc segment {name layers length width} {
-    puts [format "  %-34s %-14s %9.2f x %9.2f" $name $layers $length $width]
+#
+# Cuts are counted with Magic's own cut rules from every contact rectangle
+# drawn here and by the generators, so the tables match the GDS.
+set cell_area [expr {($cell_width + 0.25) * ($cell_height + 0.25)}]
+puts [format "input_clamp: %.2f x %.2f um with implant margins, %.0f um2" \
+    [expr {$cell_width + 0.25}] [expr {$cell_height + 0.25}] $cell_area]
+
+proc print_path {title stages} {
+    set kinds {licon mcon via1 via2 via3 via4}
+    puts $title
+    puts [format "  %-16s %8s %8s %8s %8s %8s %8s" stage {*}$kinds]
+    foreach stage $stages {
+        set counts {}
+        foreach kind $kinds {
+            set key "$stage $kind"
+            lappend counts [expr {[dict exists $layout::cuts_drawn $key] ? [dict get $layout::cuts_drawn $key] : "-"}]
+        }
+        puts [format "  %-16s %8s %8s %8s %8s %8s %8s" $stage {*}$counts]
+    }
 }
-set pad_rows [expr {[dict get $pad_vdd y1] - [dict get $pad_vss y0]}]
-segment "pad bus" m3+m4+m5 [expr {$pad_y1 - $pad_y0}] $bus
-segment "pad plate, bus to far unit" m4+m5 [expr {[dict get $pad_vdd x1] - $bus}] [expr {$pad_y1 - $pad_y0}]
-segment "guard, pad_vdd to outer_vdd" m3 [expr {[dict get $outer_vdd y0] - [dict get $pad_vdd y1]}] [expr {[dict get $pad_vdd x1] - [dict get $pad_vdd x0]}]
-segment "guard, pad_vss to outer_vss" m3 [expr {[dict get $pad_vss y0] - [dict get $outer_vss y1]}] [expr {[dict get $pad_vss x1] - [dict get $pad_vss x0]}]
-segment "outer_vdd ring mesh to vdd rail" m1+m2 [expr {[dict get $outer_vdd y1] - [dict get $outer_vdd y0]}] 0.98
-segment "outer_vss ring mesh to vss rail" m1+m2 [expr {[dict get $outer_vss y1] - [dict get $outer_vss y0]}] 0.98
-segment "vdd rail" m1+m2+m3+m4 [expr {$inner_right - $ring_width - 1.0}] [expr {$vdd_y1 - $vdd_y0}]
-segment "vss rail" m1+m2+m3+m4 $cell_width $bus
+print_path "cuts on the path of a positive pulse (pad to vdd):" \
+    {pad_bus pad_plate pad_vdd_unit pad_vdd_ring outer_vdd_unit outer_vdd_ring vdd_rail}
+print_path "cuts on the path of a negative pulse (vss to pad):" \
+    {vss_rail outer_vss_ring outer_vss_unit pad_vss_ring pad_vss_unit pad_plate pad_bus}
+print_path "other cuts:" \
+    {sec_vdd_unit sec_vdd_ring sec_vss_unit sec_vss_ring tub_ring resistor_plus resistor_minus resistor_ring shield vss_ring vss_strip}
+
+puts "metal on the clamp path (um, length along the current by width):"
+proc segment {name layers length width {note ""}} {
+    puts [format "  %-28s %-12s %8.2f x %8.2f  %s" $name $layers $length $width $note]
+}
+set pad_height [expr {$pad_y1 - $pad_y0}]
+segment "pad bus" m3+m4+m5 $bus $pad_height "fed along the left edge"
+segment "pad plate" m4+m5 [expr {[dict get $pad_vdd x1] - $bus}] $pad_height "unit stacks take the current evenly along it"
+segment "guard, pad_vdd to outer_vdd" m3 [expr {[dict get $outer_vdd cy] - [dict get $pad_vdd cy]}] \
+    [expr {[dict get $pad_vdd x1] - [dict get $pad_vdd x0]}] "centre to centre"
+segment "guard, pad_vss to outer_vss" m3 [expr {[dict get $pad_vss cy] - [dict get $outer_vss cy]}] \
+    [expr {[dict get $pad_vss x1] - [dict get $pad_vss x0]}] "centre to centre"
+foreach array [list $outer_vdd $outer_vss] {
+    set strips [expr {[dict get $array columns] + 1}]
+    set length [expr {([dict get $array rows] - 1) * [dict get $array pitch_y]}]
+    segment "[dict get $array name] ring mesh" m1+m2 $length 0.98 "$strips strips in parallel, from the inner ring rows to the rail side"
+}
+segment "vdd rail" m1+m2+m3+m4 [expr {$inner_right - $ring_width - 1.0}] [expr {$vdd_y1 - $vdd_y0}] "m3 and m4 start at x = $rail_split"
+segment "vss rail" m1+m2+m3+m4 $cell_width $bus "m3 and m4 start at x = $rail_split"
 quit -noprompt

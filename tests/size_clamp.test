@@ -91,6 +91,18 @@ test refuse-50A-tree {a refused spec leaves the tree byte-identical} -body {
     list $code [string match *gate_margin* $message] [expr {$before eq $after}]
 } -result {1 1 1}
 
+test identical {the same spec gives byte-identical size files} -body {
+    set folder [scratch_tree]
+    set good [file join $folder specs good.tcl]
+    write_spec $good $sensor
+    exec tclsh [file join $folder ladis ladis.tcl] size $good guarded_input
+    set first [tree_digest [file join $folder blocks]]
+    exec tclsh [file join $folder ladis ladis.tcl] size $good guarded_input
+    set second [tree_digest [file join $folder blocks]]
+    file delete -force $folder
+    list [expr {$first eq $second}] [expr {[string length $first] > 1000}]
+} -result {1 1}
+
 test pulse-just-past {a pulse just past the rated length is refused, at the length it sizes} -body {
     set past [catch {::ladis::size_clamp::size [with_clamp $sensor 0.5 1.01e-6]} message]
     set at [catch {::ladis::size_clamp::size [with_clamp $sensor 0.5 1e-6]}]
@@ -138,6 +150,6 @@ test worst-both-orders {the worst forward drop is the largest whichever grid poi
 
 test contact-count {contacts of one 5 by 40 um unit by the layout rule} -body {
     ::ladis::size_clamp::unit_contacts 5.0 40.0
-} -result {1638 262}
+} -result {1638 266}
 
 cleanupTests

@@ -5,5 +5,5 @@ outer_vdd {model sky130_fd_pr__diode_pd2nw_05v5 anode guard cathode vdd well vdd
 outer_vss {model sky130_fd_pr__diode_pw2nd_05v5 anode vss cathode guard well substrate w 5.0 l 40.0 nx 2 ny 16 area 6400.0 perim 2880.0}
 sec_vdd {model sky130_fd_pr__diode_pd2nw_05v5 anode gate cathode guard well guard_nwell w 5.0 l 10.0 nx 2 ny 2 area 200.0 perim 120.0}
 sec_vss {model sky130_fd_pr__diode_pw2nd_05v5 anode guard cathode gate well guard_pwell w 5.0 l 10.0 nx 2 ny 2 area 200.0 perim 120.0}
-rseries {model sky130_fd_pr__res_high_po_2p85 plus pad minus gate body guard w 2.85 l 60.81}
-bus {width 20.0 unit_contacts 1638 ring_contacts 262}
+rseries {model sky130_fd_pr__res_high_po_2p85 plus pad minus gate body guard w 2.85 l 60.63}
+bus {width 20.0 unit_contacts 1638 ring_contacts 266 path_pad 0.2951 path_vdd 0.1311 path_vss 0.1311}

@@ -46,3 +46,9 @@ The kit's diode cards set `rs_int` to 981e-12 (diode_pw2nd_05v5) and 600e-12 (di
 The probe is `tests/probe.test`. A 2000 um² diode_pw2nd_05v5 whose anode is fed from 2.5 V through 66 kOhm, with its cathode at 2.5 V, solves to 0.155 V with the kit's value. With `rs_int` given in Ohm·um² (981 and 600, the card's numbers without the 1e-12) the same node solves to 2.500 V. The same test holds a pad-side pair 20 mV from an ideal guard. Fixed, it reads the pad current that the characterised saturation currents give (3.36 pA and 1.91 pA for the two signs at tt and 27 °C). Unfixed, it reads exactly 0 A.
 
 We therefore sign off on our own extracted netlist. `make signed` takes the netlist of `signoff extract` and sets `rs_int=981` or `rs_int=600` on every kit diode (`ladis/extract.tcl`), and the configuration points `extracted` at the result in `build/signed/`. The characterisation decks and the sizing equations use the same series term.
+
+## Wiring resistance of the clamp path
+
+input_clamp is signed off on an extraction with capacitance only (`parasitics = "c"`), and the clamp bench places the computed contact and metal resistance of the clamp path at the pad and the two rails. The sizing step computes these resistances from the drawn contact counts and metal planes and writes them to `blocks/guarded_input/sizes.tcl` (`path_pad`, `path_vdd`, `path_vss`). `tests/contacts.test` draws one unit of each diode with the kit's generator and counts its contacts against the sizing step's count.
+
+We do not use Magic's resistance extraction here because it fails on the diodes. It joins each diode's well terminal at a single point and reaches it through the well's sheet resistance, so the well side of every diode array reads several ohms on top of the card's series term. `doc/studies/well_resistance.py` computes the resistance from each port to each diode group's terminals in an rc-extracted netlist. `make PARASITICS=rc` runs the whole flow with rc extraction for a look at this, and the open item stands in `signoff/pending` as a 'tool:' row.

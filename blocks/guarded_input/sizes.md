@@ -6,7 +6,7 @@
 |---|---|---|---|---|
 | bus_width | W_bus = max(W_min, I_clamp / J_metal), at most W_max | I_clamp = 0.5 A, J_metal = 25e-3 A/um, W_min = 10.0 um, W_max = 60.0 um | 20.0 um | clamp path metal |
 | pad_units | N_pad = I_clamp / (J_diode * A_unit), even | I_clamp = 0.5 A, J_diode = 0.25e-3 A/um2, A_unit = 200.0 um2 | 10 | pulse rating of the pad-side diodes |
-| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 0.0001 A, margin = 0.10 V, R_path = 0.1321 Ohm | 32 | clamp_gate_max: guard 4.647 V, headroom 0.753 V for 0.747 V |
-| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 0.0001 A, margin = 0.10 V, R_path = 0.1321 Ohm | 32 | clamp_gate_min: guard -0.956 V, headroom 0.644 V for 0.644 V |
-| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 0.0001 A, headroom 0.753 V and 0.644 V | 4 | gate clamp at the buffer gate |
-| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner | V_pad - V_gate = 0.603 V (positive 0.528, negative 0.603), I_R = 0.0001 A, W = 2.85 um | 60.81 um (R >= 6027 Ohm) | secondary diode current |
+| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 0.0001 A, margin = 0.10 V, R_path = 0.1311 Ohm | 32 | clamp_gate_max: guard 4.646 V, headroom 0.754 V for 0.747 V |
+| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 0.0001 A, margin = 0.10 V, R_path = 0.1311 Ohm | 32 | clamp_gate_min: guard -0.955 V, headroom 0.645 V for 0.644 V |
+| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 0.0001 A, headroom 0.754 V and 0.645 V | 4 | gate clamp at the buffer gate |
+| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner | V_pad - V_gate = 0.601 V (positive 0.526, negative 0.601), I_R = 0.0001 A, W = 2.85 um | 60.63 um (R >= 6010 Ohm) | secondary diode current |
