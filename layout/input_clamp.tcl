@@ -370,7 +370,7 @@ foreach {side outward} {1 1 -1 -1} {
         set strip [list [expr {$li_y0 - 0.5}] [expr {$li_y1 + 0.06}]]
     }
     lassign $strip strip_bottom strip_top
-    layout::contact mcon mcon resistor_ring $body_x0 $li_y0 $body_x1 $li_y1
+    layout::contact mcon mcon resistor_ring [expr {$body_x0 + 0.06}] $li_y0 [expr {$body_x1 - 0.06}] $li_y1
     layout::rect {metal1 metal2} $body_x0 $strip_bottom $body_x1 $strip_top
     foreach via {via1 via2} {
         layout::contact $via $via resistor_ring [expr {$body_x0 + 0.1}] [expr {$strip_bottom + 0.08}] \
