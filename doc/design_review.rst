@@ -143,7 +143,7 @@ held for the plan, with the rule that the part must follow once it is built.
        rises by 0.3 V, and at ss, 0 °C and 3.0 V a switch sized at 3.3 V misses 5 kOhm.
      - The positive clamp is sized at 3.6 V and the clamp bench also runs at 3.6 V. Ron is sized
        at 3.0 V, and the crossings add ss at 0 °C and 3.0 V for both blocks.
-     - clamp half fixed: ``ladis/size_clamp.tcl`` sizes the outer diode to VDD at 3.6 V, and
-       the stretch row ``clamp_cell_gate_max_3v6`` runs the clamp_cell bench at 3.6 V. The
-       Ron half and the crossings are not built yet (``ladis:size:equations``,
-       ``ladis:study:crossings``).
+     - clamp half fixed: ``ladis/size_clamp.tcl`` sizes the outer diode to VDD at 3.6 V over
+       0 to 85 °C, and the stretch rows ``clamp_cell_gate_max_3v6`` (27 °C) and
+       ``clamp_cell_gate_max_cold`` (0 °C) run the clamp_cell bench at 3.6 V. The Ron half and
+       the crossings are not built yet (``ladis:size:equations``, ``ladis:study:crossings``).

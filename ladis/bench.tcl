@@ -49,7 +49,9 @@ Cgate gate 0 1p
 Iclamp 0 inject PWL(@PWL@)
 Rpath_pad inject pad @PATH_PAD@
 
-.option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12 chgtol=1e-16
+* voltages only, so the default current tolerances; tighter ones stall the
+* step at the pw2nd diodes' inner nodes at ss and 0 C
+.option method=gear reltol=1e-4
 .tran 0.1n @STOP@ 0 0.5n
 
 .meas tran gate_max MAX v(gate) from=0 to=@SPLIT@

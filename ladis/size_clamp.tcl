@@ -13,7 +13,7 @@ namespace eval ::ladis::size_clamp {
         rail_tolerance      0.3
         pulse_max           1e-6
         diode_rating        0.25e-3
-        secondary_current   100e-6
+        secondary_current   50e-6
         metal_rating        25e-3
         bus_width_min       10.0
         bus_width_max       60.0
@@ -22,10 +22,10 @@ namespace eval ::ladis::size_clamp {
         unit_w              5.0
         unit_l              40.0
         unit_pitch          8.0
-        unit_columns        2
+        unit_columns        4
         secondary_w         5.0
         secondary_l         10.0
-        secondary_units     4
+        secondary_units     16
         units_max           400
         contact_pitch       0.34
         contact_size        0.17
@@ -37,6 +37,7 @@ namespace eval ::ladis::size_clamp {
         grid                0.01
         processes           {tt ss ff}
         resistor_corners    {tt ll hh}
+        temperatures        {0 27 85}
     }
 
     # primary and secondary diodes: polarity, role, model short name, nets
@@ -87,14 +88,19 @@ proc ::ladis::size_clamp::geometry {units w l} {
     return [list $area $perim]
 }
 
-# Drawn clamp path resistance of N units. The inner contacts carry the p+
-# side and the ring the n+ side; both are costed at the p+ contact's 585 Ohm,
-# the worse of the two kinds. The array is covered by a met2 and met3 plane
+# Drawn clamp path resistance of N units. The inner contacts land on the
+# unit's own diffusion and the ring's on the tap of the other kind (p+ inside
+# and n+ ring for diode_pd2nw_05v5, the reverse for diode_pw2nd_05v5), each at
+# the kit's contact resistance. The array is covered by a met2 and met3 plane
 # tapped evenly along its length, which gives a third of its end-to-end
 # resistance, and a feed strap of the bus width joins it to the pad or rail.
-proc ::ladis::size_clamp::path_resistance {units bus_width} {
+proc ::ladis::size_clamp::path_resistance {model units bus_width} {
     lassign [unit_contacts [rule unit_w] [rule unit_l]] inner ring
-    set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_p]/($ring*$units)}]
+    if {[string match *pd2nw* $model]} {
+        set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_n]/($ring*$units)}]
+    } else {
+        set contacts [expr {[rule licon_n]/($inner*$units) + [rule licon_p]/($ring*$units)}]
+    }
     set columns [expr {min($units, [rule unit_columns])}]
     set rows [expr {int(ceil(double($units)/$columns))}]
     set length [expr {$rows*[rule unit_pitch]}]
@@ -142,8 +148,8 @@ proc ::ladis::size_clamp::stack {polarity current rail outer_units pad_units bus
     }
     lassign [geometry $outer_units [rule unit_w] [rule unit_l]] outer_area outer_perim
     lassign [geometry $pad_units [rule unit_w] [rule unit_l]] pad_area pad_perim
-    set outer_path [path_resistance $outer_units $bus_width]
-    set pad_path [path_resistance $pad_units $bus_width]
+    set outer_path [path_resistance [dict get $diodes $outer model] $outer_units $bus_width]
+    set pad_path [path_resistance [dict get $diodes $pad model] $pad_units $bus_width]
     set outer_drop [expr {[vf_worst [dict get $diodes $outer model] $current $outer_area $outer_perim] \
         + $current*[dict get $outer_path total]}]
     set pad_drop [expr {[vf_worst [dict get $diodes $pad model] $current $pad_area $pad_perim] \
@@ -172,7 +178,8 @@ proc ::ladis::size_clamp::size {spec} {
     variable diodes
     variable temperatures
     set report {}
-    set temperatures [lsort -real -unique [list [dict get $spec temperature] [lindex [dict get $spec hot_leakage_limit] 1]]]
+    set temperatures [lsort -real -unique [concat [rule temperatures] [dict get $spec temperature] \
+        [lindex [dict get $spec hot_leakage_limit] 1]]]
     lassign [dict get $spec clamp_current] current duration
     set rail [dict get $spec rail]
 
@@ -192,11 +199,12 @@ proc ::ladis::size_clamp::size {spec} {
     # pad-side diodes from the pulse rating
     set unit_area [expr {[rule unit_w]*[rule unit_l]}]
     set pad_units [expr {int(ceil($current/([rule diode_rating]*$unit_area) - 1e-9))}]
-    if {$pad_units % 2} {incr pad_units}
+    set columns [rule unit_columns]
+    set pad_units [expr {$columns*int(ceil(double($pad_units)/$columns))}]
     set rated_units $pad_units
     set pad_units [expr {min($pad_units, [rule units_max])}]
-    lappend report pad_units [list equation "N_pad = I_clamp / (J_diode * A_unit), even" \
-        inputs "I_clamp = $current A, J_diode = [rule diode_rating] A/um2, A_unit = $unit_area um2" \
+    lappend report pad_units [list equation "N_pad = I_clamp / (J_diode * A_unit), in whole rows" \
+        inputs "I_clamp = $current A, J_diode = [rule diode_rating] A/um2, A_unit = $unit_area um2, [rule unit_columns] units a row" \
         value $pad_units serves "pulse rating of the pad-side diodes"]
 
     # outer diodes: smallest count that leaves the secondary drop at I_R
@@ -205,7 +213,7 @@ proc ::ladis::size_clamp::size {spec} {
     foreach polarity {positive negative} {
         set need [secondary_drop $polarity $target]
         set best {}
-        for {set units $pad_units} {$units <= [rule units_max]} {incr units 2} {
+        for {set units $pad_units} {$units <= [rule units_max]} {incr units $columns} {
             set state [stack $polarity $current $rail $units $pad_units $bus_width]
             set room [headroom $polarity [dict get $state guard]]
             if {$best eq "" || $room > [lindex $best 1]} {set best [list $units $room]}
@@ -226,14 +234,15 @@ proc ::ladis::size_clamp::size {spec} {
     lassign [dict get $chosen positive] outer_vdd_units positive_state positive_room positive_need
     lassign [dict get $chosen negative] outer_vss_units negative_state negative_room negative_need
     lappend report outer_vdd_units [list equation "VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin" \
-        inputs [format "VDD_max = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm" \
+        inputs [format "VDD_max = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm, worst of %s at %s C" \
             [expr {$rail + [rule rail_tolerance]}] $current $target [rule gate_margin] \
-            [dict get $positive_state outer_path total]] \
+            [dict get $positive_state outer_path total] [join [rule processes] /] [join $temperatures /]] \
         value $outer_vdd_units serves [format "clamp_gate_max: guard %.3f V, headroom %.3f V for %.3f V" \
             [dict get $positive_state guard] $positive_room $positive_need]]
     lappend report outer_vss_units [list equation "VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin" \
-        inputs [format "VSS_min = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm" \
-            [expr {-[rule rail_tolerance]}] $current $target [rule gate_margin] [dict get $negative_state outer_path total]] \
+        inputs [format "VSS_min = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm, worst of %s at %s C" \
+            [expr {-[rule rail_tolerance]}] $current $target [rule gate_margin] [dict get $negative_state outer_path total] \
+            [join [rule processes] /] [join $temperatures /]] \
         value $outer_vss_units serves [format "clamp_gate_min: guard %.3f V, headroom %.3f V for %.3f V" \
             [expr {-[dict get $negative_state guard]}] $negative_room $negative_need]]
 
@@ -281,8 +290,16 @@ proc ::ladis::size_clamp::size {spec} {
     dict set sizes rseries [dict create model [rule resistor_model] plus pad minus gate body guard w $width l $length]
     lassign [unit_contacts [rule unit_w] [rule unit_l]] inner ring
     set paths {}
-    foreach {key units} [list path_pad $pad_units path_vdd $outer_vdd_units path_vss $outer_vss_units] {
-        dict set paths $key [format %.4f [dict get [path_resistance $units $bus_width] total]]
+    foreach name {pad_vdd pad_vss outer_vdd outer_vss} {
+        set units [expr {[dict get $sizes $name nx]*[dict get $sizes $name ny]}]
+        set model [dict get $sizes $name model]
+        set path($name) [dict get [path_resistance $model $units $bus_width] total]
+    }
+
+    # one pad resistor serves both signs, so it takes the larger
+    foreach {key value} [list path_pad [expr {max($path(pad_vdd), $path(pad_vss))}] \
+            path_vdd $path(outer_vdd) path_vss $path(outer_vss)] {
+        dict set paths $key [format %.4f $value]
     }
     dict set sizes bus [dict merge [dict create width $bus_width unit_contacts $inner ring_contacts $ring] $paths]
 
@@ -308,7 +325,7 @@ proc ::ladis::size_clamp::predict_gate {result spec polarity process temp} {
         set entry [dict get $sizes $name]
         set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
         set units [expr {[dict get $entry nx]*[dict get $entry ny]}]
-        set path [dict get [path_resistance $units $bus] total]
+        set path [dict get [path_resistance $model $units $bus] total]
         lappend drops [expr {[::ladis::tables::vf $model $process $temp $current \
             [dict get $entry area] [dict get $entry perim]] + $current*$path}]
     }

@@ -22,7 +22,7 @@ The first cell is `input_clamp`, the pad protection of the guarded analog input.
 | sec_vss | diode_pw2nd_05v5 | guard (isolated p-well) | gate |
 | rseries | res_high_po_2p85 | pad to gate | |
 
-Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`.
+Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer diodes are the smallest that keep the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The secondary diodes carry 50 uA at that point, and the series resistor is sized for that current. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`.
 
 ## Set-up and use
 
