@@ -15,7 +15,7 @@ VARS := -D input_clamp_parasitics=$(PARASITICS)
 
 .PHONY: all char size netlist layout signed signoff test regenerate unchanged
 
-all: signoff
+all: char signoff
 
 char:
 	$(TCLSH) ladis/characterise.tcl -jobs $(JOBS)

@@ -1,6 +1,6 @@
 # ladis
 
-ladis (Leakage-Aware Diode and Input-Switch sizer) turns the specification of a sensor input pin into sized, drawn and verified cells on the SKY130 5 V devices. It reads a Tcl dict, characterises the kit's devices with ngspice, sizes each device by a written equation, and writes the xschem schematic and symbol, the SPICE netlist, the testbenches and a Magic layout. The blocks are signed off by the `signoff` command.
+ladis (Leakage-Aware Diode and Input-Switch sizer) turns the specification of a sensor input pin into sized and drawn cells on the SKY130 5 V devices. It reads a Tcl dict, characterises the kit's devices with ngspice, sizes each device by a written equation, and writes the xschem schematic and symbol, the SPICE netlist, the testbenches and a Magic layout. The blocks are signed off by the `signoff` command.
 
 The first cell is `input_clamp`, the pad protection of the guarded analog input. The pad connects to a guard node through two pad-side diodes, and the guard node connects to the rails through two outer diodes. The guard is held at the input voltage by the tracking buffer (not built yet), so the pad-side diodes see only its offset. A res_high_po resistor joins the pad to the buffer gate, and two secondary diodes clamp the gate to the guard.
 
