@@ -52,3 +52,17 @@ We therefore sign off on our own extracted netlist. `make signed` takes the netl
 input_clamp is signed off on an extraction with capacitance only (`parasitics = "c"`), and the clamp bench places the computed contact and metal resistance of the clamp path at the pad and the two rails. The sizing step computes these resistances from the drawn contact counts and metal planes and writes them to `blocks/guarded_input/sizes.tcl` (`path_pad`, `path_vdd`, `path_vss`). `tests/contacts.test` draws one unit of each diode with the kit's generator and counts its contacts against the sizing step's count.
 
 We do not use Magic's resistance extraction here because it fails on the diodes. It joins each diode's well terminal at a single point and reaches it through the well's sheet resistance, so the well side of every diode array reads several ohms on top of the card's series term. `doc/studies/well_resistance.py` computes the resistance from each port to each diode group's terminals in an rc-extracted netlist. `make PARASITICS=rc` runs the whole flow with rc extraction for a look at this, and the open item stands in `signoff/pending` as a 'tool:' row.
+
+## Results
+
+The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 11fee43 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.
+
+| Corner | Rail | Temperature | gate_max | Margin | gate_min | Margin |
+|---|---|---|---|---|---|---|
+| tt | 3.3 V | 27 °C | 4.946 V | 0.554 V | -1.508 V | 0.492 V |
+| ss | 3.3 V | 27 °C | 4.942 V | 0.558 V | -1.504 V | 0.496 V |
+| ff | 3.3 V | 27 °C | 4.951 V | 0.549 V | -1.513 V | 0.487 V |
+| ff | 3.6 V | 27 °C | 5.251 V | 0.249 V | | |
+| ff | 3.6 V | 0 °C | 5.388 V | 0.112 V | | |
+
+The sizing step predicts 4.951 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
