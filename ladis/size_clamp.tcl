@@ -1,11 +1,11 @@
 # Pad protection sizing of the guarded input (input_clamp)
 
 namespace eval ::ladis::size_clamp {
-    variable here [file dirname [file normalize [info script]]]
-
     # Design rules of the clamp. The gate limits are the 5 V devices' rating and
     # the same numbers as the locked clamp rows. The pulse ratings are our own
     # choice for pulses up to pulse_max and are kept apart from the spec.
+    # unit_pitch is the drawn pitch across the units, the unit width and the
+    # generator's 1.66 um margin (layout/common.tcl).
     variable rules {
         gate_max            5.5
         gate_min            -2.0
@@ -21,7 +21,7 @@ namespace eval ::ladis::size_clamp {
         feed_length         20.0
         unit_w              5.0
         unit_l              40.0
-        unit_pitch          8.0
+        unit_pitch          6.66
         unit_columns        4
         secondary_w         5.0
         secondary_l         10.0
@@ -40,7 +40,7 @@ namespace eval ::ladis::size_clamp {
         temperatures        {0 27 85}
     }
 
-    # primary and secondary diodes: polarity, role, model short name, nets
+    # diodes of the cell: kit model, nets and the well they sit in
     variable diodes {
         pad_vdd   {model diode_pd2nw_05v5 anode pad   cathode guard well guard_nwell}
         pad_vss   {model diode_pw2nd_05v5 anode guard cathode pad   well guard_pwell}
@@ -125,18 +125,6 @@ proc ::ladis::size_clamp::vf_worst {model current area perim} {
     return $worst
 }
 
-proc ::ladis::size_clamp::vf_best {model current area perim} {
-    variable temperatures
-    set best 1e9
-    foreach process [rule processes] {
-        foreach temp $temperatures {
-            set v [::ladis::tables::vf $model $process $temp $current $area $perim]
-            if {$v < $best} {set best $v}
-        }
-    }
-    return $best
-}
-
 # guard and pad magnitudes under the clamp current, one polarity
 
 proc ::ladis::size_clamp::stack {polarity current rail outer_units pad_units bus_width} {
@@ -190,11 +178,10 @@ proc ::ladis::size_clamp::size {spec} {
 
     # clamp bus width
     set bus_width [expr {max([rule bus_width_min], $current/[rule metal_rating])}]
-    set bus_width [round_up $bus_width]
+    set bus_width [expr {min([round_up $bus_width], [rule bus_width_max])}]
     lappend report bus_width [list equation "W_bus = max(W_min, I_clamp / J_metal), at most W_max" \
         inputs "I_clamp = $current A, J_metal = [rule metal_rating] A/um, W_min = [rule bus_width_min] um, W_max = [rule bus_width_max] um" \
         value "$bus_width um" serves "clamp path metal"]
-    set bus_width [expr {min($bus_width, [rule bus_width_max])}]
 
     # pad-side diodes from the pulse rating
     set unit_area [expr {[rule unit_w]*[rule unit_l]}]

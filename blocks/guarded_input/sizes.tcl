@@ -5,5 +5,5 @@ outer_vdd {model sky130_fd_pr__diode_pd2nw_05v5 anode guard cathode vdd well vdd
 outer_vss {model sky130_fd_pr__diode_pw2nd_05v5 anode vss cathode guard well substrate w 5.0 l 40.0 nx 4 ny 8 area 6400.0 perim 2880.0}
 sec_vdd {model sky130_fd_pr__diode_pd2nw_05v5 anode gate cathode guard well guard_nwell w 5.0 l 10.0 nx 4 ny 4 area 800.0 perim 480.0}
 sec_vss {model sky130_fd_pr__diode_pw2nd_05v5 anode guard cathode gate well guard_pwell w 5.0 l 10.0 nx 4 ny 4 area 800.0 perim 480.0}
-rseries {model sky130_fd_pr__res_high_po_2p85 plus pad minus gate body guard w 2.85 l 116.77}
-bus {width 20.0 unit_contacts 1638 ring_contacts 266 path_pad 0.2285 path_vdd 0.064 path_vss 0.1107}
+rseries {model sky130_fd_pr__res_high_po_2p85 plus pad minus gate body guard w 2.85 l 116.75}
+bus {width 20.0 unit_contacts 1638 ring_contacts 266 path_pad 0.2282 path_vdd 0.0631 path_vss 0.1101}

@@ -53,6 +53,8 @@ input_clamp is signed off on an extraction with capacitance only (`parasitics = 
 
 We do not use Magic's resistance extraction here because it fails on the diodes. It joins each diode's well terminal at a single point and reaches it through the well's sheet resistance, so the well side of every diode array reads several ohms on top of the card's series term. `doc/studies/well_resistance.py` computes the resistance from each port to each diode group's terminals in an rc-extracted netlist. `make PARASITICS=rc` runs the whole flow with rc extraction for a look at this, and the open item stands in `signoff/pending` as a 'tool:' row.
 
+Where the rc extraction can be read, it gives less than the computed path. In the run of `make PARASITICS=rc` of the same cell, the metal and contacts from the pad port to the anodes of pad_vdd read 0.058 Ohm and to the cathodes of pad_vss 0.036 Ohm, against the computed `path_pad` of 0.23 Ohm. The rail ports reach their diodes only through the well side, so their share of the path cannot be read from this extraction.
+
 ## Results
 
 The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 11fee43 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.

@@ -6,7 +6,7 @@
 |---|---|---|---|---|
 | bus_width | W_bus = max(W_min, I_clamp / J_metal), at most W_max | I_clamp = 0.5 A, J_metal = 25e-3 A/um, W_min = 10.0 um, W_max = 60.0 um | 20.0 um | clamp path metal |
 | pad_units | N_pad = I_clamp / (J_diode * A_unit), in whole rows | I_clamp = 0.5 A, J_diode = 0.25e-3 A/um2, A_unit = 200.0 um2, 4 units a row | 12 | pulse rating of the pad-side diodes |
-| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.0640 Ohm, worst of tt/ss/ff at 0/27/85 C | 44 | clamp_gate_max: guard 4.646 V, headroom 0.754 V for 0.754 V |
-| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.1107 Ohm, worst of tt/ss/ff at 0/27/85 C | 32 | clamp_gate_min: guard -0.972 V, headroom 0.628 V for 0.623 V |
-| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 5e-05 A, headroom 0.754 V and 0.628 V | 16 | gate clamp at the buffer gate |
-| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner | V_pad - V_gate = 0.566 V (positive 0.455, negative 0.566), I_R = 5e-05 A, W = 2.85 um | 116.77 um (R >= 11315 Ohm) | secondary diode current |
+| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.0631 Ohm, worst of tt/ss/ff at 0/27/85 C | 44 | clamp_gate_max: guard 4.645 V, headroom 0.755 V for 0.754 V |
+| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.1101 Ohm, worst of tt/ss/ff at 0/27/85 C | 32 | clamp_gate_min: guard -0.972 V, headroom 0.628 V for 0.623 V |
+| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 5e-05 A, headroom 0.755 V and 0.628 V | 16 | gate clamp at the buffer gate |
+| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner | V_pad - V_gate = 0.566 V (positive 0.455, negative 0.566), I_R = 5e-05 A, W = 2.85 um | 116.75 um (R >= 11312 Ohm) | secondary diode current |
