@@ -57,14 +57,18 @@ Where the rc extraction can be read, it gives less than the computed path. In th
 
 ## Results
 
-The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 11fee43 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.
+The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 9841942 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.
 
 | Corner | Rail | Temperature | gate_max | Margin | gate_min | Margin |
 |---|---|---|---|---|---|---|
-| tt | 3.3 V | 27 °C | 4.946 V | 0.554 V | -1.508 V | 0.492 V |
-| ss | 3.3 V | 27 °C | 4.942 V | 0.558 V | -1.504 V | 0.496 V |
-| ff | 3.3 V | 27 °C | 4.951 V | 0.549 V | -1.513 V | 0.487 V |
+| tt | 3.3 V | 27 °C | 4.946 V | 0.554 V | -1.507 V | 0.493 V |
+| ss | 3.3 V | 27 °C | 4.942 V | 0.558 V | -1.503 V | 0.497 V |
+| ff | 3.3 V | 27 °C | 4.951 V | 0.549 V | -1.512 V | 0.488 V |
+| tt | 3.6 V | 27 °C | 5.246 V | 0.254 V | | |
+| ss | 3.6 V | 27 °C | 5.242 V | 0.258 V | | |
 | ff | 3.6 V | 27 °C | 5.251 V | 0.249 V | | |
+| tt | 3.6 V | 0 °C | 5.383 V | 0.117 V | | |
+| ss | 3.6 V | 0 °C | 5.380 V | 0.120 V | | |
 | ff | 3.6 V | 0 °C | 5.388 V | 0.112 V | | |
 
-The sizing step predicts 4.951 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
+The sizing step predicts 4.950 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
