@@ -13,7 +13,7 @@ GENERATED := char blocks lef
 PARASITICS ?= c
 VARS := -D input_clamp_parasitics=$(PARASITICS)
 
-.PHONY: all char size netlist layout signed signoff test regenerate unchanged
+.PHONY: all char size netlist layout signed extract signoff test regenerate unchanged
 
 all: char signoff
 
@@ -29,7 +29,10 @@ netlist: size
 layout: size
 	$(MAGIC) layout/input_clamp.tcl </dev/null
 
-signed: netlist layout
+signed: netlist layout extract
+
+# extraction of what is already built
+extract:
 	signoff extract $(VARS) -D input_clamp_signed= $(CONFIG) input_clamp
 	$(TCLSH) ladis/ladis.tcl signed input_clamp
 

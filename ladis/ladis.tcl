@@ -4,26 +4,8 @@
 namespace eval ::ladis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach part {spec tables emit size_clamp schematic bench extract} {
+foreach part {spec tables sizes emit size_clamp schematic bench extract} {
     source [file join $::ladis::root ladis $part.tcl]
-}
-
-proc ::ladis::read_sizes {path} {
-    if {![file exists $path]} {
-        return -code error "sizes file $path not found; run the size step first"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        return -code error "sizes file $path is not a dict"
-    }
-    return $body
 }
 
 proc ::ladis::size {spec_file block} {
@@ -41,7 +23,7 @@ proc ::ladis::size {spec_file block} {
 proc ::ladis::netlist {spec_file block cell} {
     set spec [::ladis::spec::read $spec_file]
     set folder [file join blocks $block]
-    set sizes [read_sizes [file join $::ladis::root $folder sizes.tcl]]
+    set sizes [::ladis::sizes::read [file join $::ladis::root $folder sizes.tcl]]
     set ports {pad gate guard vdd vss}
     set files [dict create \
         $cell.sch [::ladis::schematic::$cell $sizes] \

@@ -18,22 +18,6 @@ namespace eval layout {
     variable diode_margin 1.66
 }
 
-# sizes file, a Tcl dict after its comment lines
-proc layout::read_sizes {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match #* [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        error "$path does not hold a Tcl dict"
-    }
-    return $body
-}
-
 proc layout::grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

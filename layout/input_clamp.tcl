@@ -2,8 +2,9 @@
 
 set root [pwd]
 source [file join $root layout common.tcl]
+source [file join $root ladis sizes.tcl]
 
-set sizes [layout::read_sizes [file join $root blocks guarded_input sizes.tcl]]
+set sizes [::ladis::sizes::read [file join $root blocks guarded_input sizes.tcl]]
 set bus [dict get $sizes bus width]
 set out_dir [file join $root build guarded_input]
 file mkdir $out_dir [file join $root lef]
