@@ -145,5 +145,8 @@ held for the plan, with the rule that the part must follow once it is built.
        at 3.0 V, and the crossings add ss at 0 °C and 3.0 V for both blocks.
      - clamp half fixed: ``ladis/size_clamp.tcl`` sizes the outer diode to VDD at 3.6 V over
        0 to 85 °C, and the stretch rows ``clamp_cell_gate_max_3v6`` (27 °C) and
-       ``clamp_cell_gate_max_cold`` (0 °C) run the clamp_cell bench at 3.6 V. The Ron half and
-       the crossings are not built yet (``ladis:size:equations``, ``ladis:study:crossings``).
+       ``clamp_cell_gate_max_cold`` (0 °C) run the clamp_cell bench at 3.6 V. The transistor
+       tables carry Ron at gate drives of 3.0, 3.3 and 3.6 V (``char/nfet_g5v0d10v5.tcl``,
+       ``char/pfet_g5v0d10v5.tcl``), and ``::ladis::tables::ron_tg_max`` takes the drive. The
+       switch sizing and the crossings are not built yet (``ladis:size:equations``,
+       ``ladis:study:crossings``).

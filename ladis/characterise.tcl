@@ -29,10 +29,35 @@ namespace eval ::ladis::characterise {
     variable current_min 0.5
     variable rs_current 0.1
 
+    # junction capacitance, reverse bias
+    variable cap_biases {0 0.5 1.65 2.8 3.3}
+    variable cap_frequency 1e6
+
     # resistors
     variable widths {0.35 0.69 1.41 2.85 5.73}
     variable lengths {10 100}
     variable resistor_bias 1.0
+
+    # transistors
+    variable fets {nfet_g5v0d10v5 n pfet_g5v0d10v5 p}
+    variable rail 3.3
+    variable fet_lengths {0.5 1 2 4}
+    variable gmid_width 10
+    variable gmid_vds 1.65
+    variable vt_widths {0.42 1 2 5 10 20}
+    variable vt_vds 0.1
+    variable vt_current 1e-7
+    variable gate_step 0.001
+    variable mismatch_sizes {{1 0.5} {2 1} {4 2} {8 4} {20 5} {40 10}}
+    variable mismatch_samples 40
+    variable mismatch_seed 1
+    variable mismatch_step 0.002
+    variable mismatch_stop 2.0
+    variable ron_length 0.5
+    variable ron_widths {0.42 1 2 5 10 20 50}
+    variable ron_vds 0.01
+    variable ron_drives {3 3.3 3.6}
+    variable ron_inputs {start 0.5 stop 2.8 step 0.1}
 }
 
 proc ::ladis::characterise::lib_path {} {
@@ -69,8 +94,32 @@ proc ::ladis::characterise::densities {} {
     return $list
 }
 
-proc ::ladis::characterise::run_name {process temp} {
-    return ${process}_$temp
+# ID/W of the gm/ID table, four a decade from 100 pA/um to 10 uA/um
+proc ::ladis::characterise::fet_densities {} {
+    set list {}
+    for {set k 0} {$k <= 20} {incr k} {
+        lappend list [format %.6g [expr {10.0**(-10.0 + $k/4.0)}]]
+    }
+    return $list
+}
+
+proc ::ladis::characterise::ron_input_list {} {
+    variable ron_inputs
+    set start [dict get $ron_inputs start]
+    set step [dict get $ron_inputs step]
+    set count [expr {round(([dict get $ron_inputs stop] - $start)/$step) + 1}]
+    set list {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend list [format %.6g [expr {$start + $k*$step}]]
+    }
+    return $list
+}
+
+proc ::ladis::characterise::run_name {process temp {kind ""}} {
+    if {$kind eq ""} {
+        return ${process}_$temp
+    }
+    return ${process}_${temp}_$kind
 }
 
 # deck
@@ -84,6 +133,8 @@ proc ::ladis::characterise::deck {process temp with_diodes} {
     variable widths
     variable lengths
     variable resistor_bias
+    variable cap_biases
+    variable cap_frequency
 
     set lines [list "* ladis characterisation, $process at $temp C" \
         ".lib [lib_path] $process" \
@@ -120,6 +171,28 @@ proc ::ladis::characterise::deck {process temp with_diodes} {
             lappend sweeps "dc vfwd_$tag 0 [dict get $sweep stop] [dict get $sweep step]" \
                 "wrdata fwd_$model.txt i(vfwd_$tag)"
         }
+
+        # The cathode sits at the reverse bias and the anode carries the AC
+        # drive, so the cathode source reads j*w*C.
+        lappend lines "" "* junction capacitance at reverse bias"
+        set capacitances {}
+        set reads {}
+        foreach {model settings} $diodes {
+            set tag [lindex [split $model _] 1]
+            foreach {geometry size} $geometries {
+                foreach reverse $cap_biases {
+                    set name ${tag}_${geometry}_[string map {. p} $reverse]
+                    lappend lines "vca$name aca$name 0 dc 0 ac 1" "vcc$name cca$name 0 dc $reverse"
+                    lappend lines [format "xca%s aca%s cca%s sky130_fd_pr__%s area=%s perim=%s rs_int=%s" \
+                        $name $name $name $model [dict get $size area] [dict get $size perim] \
+                        [dict get $settings rs_int]]
+                    lappend reads "let cap_$name = imag(i(vcc$name))/(2*pi*$cap_frequency)"
+                    lappend capacitances cap_$name
+                }
+            }
+        }
+        lappend sweeps "ac lin 1 $cap_frequency $cap_frequency" {*}$reads \
+            "wrdata cap.txt [join $capacitances]"
         lappend lines ""
     }
 
@@ -140,14 +213,160 @@ proc ::ladis::characterise::deck {process temp with_diodes} {
     return [join $lines \n]\n
 }
 
-proc ::ladis::characterise::write_run {folder process temp with_diodes} {
+# Transistors sit with source and bulk at ground, and the pfet sees the
+# negative of every voltage, so both decks sweep one gate source. Each
+# device's current is read in its own source source, which carries no
+# drain junction leakage.
+proc ::ladis::characterise::fet_instance {model name drain gate bulk width length} {
+    set source s$name
+    return [list "vs$name $source 0 dc 0" \
+        [format "x%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s" \
+            $name $drain $gate $source $bulk $model $width $length]]
+}
+
+proc ::ladis::characterise::fet_tag {model} {
+    return [string index $model 0]
+}
+
+proc ::ladis::characterise::ron_name {model drive width} {
+    return [fet_tag $model]ron_[width_tag $drive]_[width_tag $width]
+}
+
+proc ::ladis::characterise::drain_current {model name} {
+    return "@m.x$name.msky130_fd_pr__$model\[id\]"
+}
+
+proc ::ladis::characterise::fet_deck {process temp} {
+    variable fets
+    variable rail
+    variable fet_lengths
+    variable gmid_width
+    variable gmid_vds
+    variable vt_widths
+    variable vt_vds
+    variable gate_step
+    variable ron_length
+    variable ron_widths
+    variable ron_vds
+    variable ron_drives
+    variable ron_inputs
+
+    set lines [list "* ladis characterisation of the 5 V transistors, $process at $temp C" \
+        ".lib [lib_path] $process" \
+        ".temp $temp" \
+        ".option gmin=1e-15 abstol=1e-15 reltol=1e-6" "" \
+        "vg g 0 dc 0" "egp gp 0 g 0 -1" \
+        "vdg dg 0 dc $gmid_vds" "vdgp dgp 0 dc -$gmid_vds" \
+        "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds" ""]
+    set gate_vectors {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        set suffix [expr {$polarity eq "p" ? "p" : ""}]
+        lappend lines "* $model, gm/ID at W = $gmid_width um and Vt at constant current"
+        foreach length $fet_lengths {
+            set name ${tag}gm_[length_tag $length]
+            lappend lines {*}[fet_instance $model $name dg$suffix g$suffix 0 $gmid_width $length]
+            lappend gate_vectors i(vs$name)
+            foreach width $vt_widths {
+                set name ${tag}vt_[width_tag $width]_[length_tag $length]
+                lappend lines {*}[fet_instance $model $name dv$suffix g$suffix 0 $width $length]
+                lappend gate_vectors i(vs$name)
+            }
+        }
+        lappend lines ""
+    }
+
+    # The channel current is the model's own drain current, read from the
+    # device rather than its sources. Where a switch is off, the junction
+    # leakage to the bulk is thousands of times the channel current.
+    set half [expr {$ron_vds/2.0}]
+    lappend lines "* on-resistance at L = $ron_length um, $half V either side of the input" \
+        "vin in 0 dc [dict get $ron_inputs start]"
+    foreach drive $ron_drives {
+        lappend lines "vrail[width_tag $drive] rail[width_tag $drive] 0 dc $drive"
+    }
+    set ron_vectors {}
+    foreach {model polarity} $fets {
+        foreach drive $ron_drives {
+            if {$polarity eq "n"} {
+                set gate rail[width_tag $drive]
+                set bulk 0
+            } else {
+                set gate 0
+                set bulk rail[width_tag $drive]
+            }
+            foreach width $ron_widths {
+                set name [ron_name $model $drive $width]
+                lappend lines "vd$name d$name in dc $half" "vs$name in s$name dc $half" \
+                    [format "x%s d%s %s s%s %s sky130_fd_pr__%s w=%s l=%s" \
+                        $name $name $gate $name $bulk $model $width $ron_length]
+                lappend ron_vectors [drain_current $model $name]
+            }
+        }
+    }
+
+    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" \
+        "dc vg 0 $rail $gate_step" "wrdata gate.txt [join $gate_vectors]" \
+        "save [join $ron_vectors]" \
+        "dc vin [dict get $ron_inputs start] [dict get $ron_inputs stop] [dict get $ron_inputs step]" \
+        "wrdata ron.txt [join $ron_vectors]" \
+        "echo ladis run complete" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Every instance draws its own threshold offset from the kit's mismatch
+# sections, and the fixed seed makes the draws the same on every rerun.
+proc ::ladis::characterise::mismatch_deck {process temp} {
+    variable fets
+    variable vt_vds
+    variable mismatch_sizes
+    variable mismatch_samples
+    variable mismatch_seed
+    variable mismatch_step
+    variable mismatch_stop
+
+    set lines [list "* ladis mismatch samples of the 5 V transistors, $process at $temp C" \
+        ".lib [lib_path] ${process}_mm" \
+        ".temp $temp" \
+        ".option seed=$mismatch_seed gmin=1e-15 abstol=1e-15 reltol=1e-6" "" \
+        "vg g 0 dc 0" "egp gp 0 g 0 -1" \
+        "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds" ""]
+    set vectors {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        set suffix [expr {$polarity eq "p" ? "p" : ""}]
+        lappend lines "* $model"
+        foreach size $mismatch_sizes {
+            lassign $size width length
+            for {set sample 0} {$sample < $mismatch_samples} {incr sample} {
+                set name ${tag}mm_[width_tag $width]_[length_tag $length]_$sample
+                lappend lines {*}[fet_instance $model $name dv$suffix g$suffix 0 $width $length]
+                lappend vectors i(vs$name)
+            }
+        }
+        lappend lines ""
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" \
+        "dc vg 0 $mismatch_stop $mismatch_step" "wrdata gate.txt [join $vectors]" \
+        "echo ladis run complete" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc ::ladis::characterise::write_run {folder process temp kind} {
+    switch -- $kind {
+        diodes {set text [deck $process $temp 1]}
+        resistors {set text [deck $process $temp 0]}
+        fet {set text [fet_deck $process $temp]}
+        mm {set text [mismatch_deck $process $temp]}
+        default {error "characterise: unknown run kind '$kind'"}
+    }
     file delete -force $folder
     file mkdir $folder
     set init [open [file join $folder .spiceinit] w]
     puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $init
     set out [open [file join $folder deck.spice] w]
-    puts -nonewline $out [deck $process $temp $with_diodes]
+    puts -nonewline $out $text
     close $out
 }
 
@@ -452,6 +671,222 @@ proc ::ladis::characterise::reduce_resistors {folder op} {
     return $result
 }
 
+proc ::ladis::characterise::reduce_capacitance {folder model} {
+    variable geometries
+    variable cap_biases
+    set run [file tail $folder]
+    set tag [lindex [split $model _] 1]
+    set names {}
+    foreach {geometry size} $geometries {
+        foreach reverse $cap_biases {
+            lappend names cap_${tag}_${geometry}_[string map {. p} $reverse]
+        }
+    }
+    set data [read_data $folder cap.txt $names 1]
+
+    lassign [dict keys $geometries] first second
+    set a1 [dict get $geometries $first area]
+    set p1 [dict get $geometries $first perim]
+    set a2 [dict get $geometries $second area]
+    set p2 [dict get $geometries $second perim]
+    set det [expr {double($a1)*$p2 - double($a2)*$p1}]
+    set result {}
+    foreach reverse $cap_biases {
+        set suffix [string map {. p} $reverse]
+        set c1 [lindex [dict get $data cap_${tag}_${first}_$suffix] 0]
+        set c2 [lindex [dict get $data cap_${tag}_${second}_$suffix] 0]
+        set area_term [expr {($c1*$p2 - $c2*$p1)/$det}]
+        set perim_term [expr {($a1*$c2 - $a2*$c1)/$det}]
+        if {!($area_term > 0.0) || !($perim_term > 0.0)} {
+            error "characterise: run $run: $model at $reverse V reverse solves to $area_term F/um2 and $perim_term F/um"
+        }
+        lappend result [list $reverse $area_term $perim_term]
+    }
+    return $result
+}
+
+# Gate voltage where a device's current first reaches TARGET, with the
+# current interpolated on a log scale, and d(ln ID)/dVgs there.
+proc ::ladis::characterise::crossing {run what volts currents target} {
+    set count [llength $currents]
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $currents $k] >= $target} {
+            break
+        }
+    }
+    if {$k >= $count - 1 || $k < 2} {
+        error "characterise: run $run: $what does not cross [format %.6g $target] A inside the gate sweep"
+    }
+    set logs {}
+    foreach index [list [expr {$k - 2}] [expr {$k - 1}] $k [expr {$k + 1}]] {
+        set current [lindex $currents $index]
+        if {!($current > 0.0)} {
+            error "characterise: run $run: $what reads $current A at [lindex $volts $index] V"
+        }
+        lappend logs [expr {log($current)}]
+    }
+    lassign $logs l0 l1 l2 l3
+    set v1 [lindex $volts [expr {$k - 1}]]
+    set v2 [lindex $volts $k]
+    set step [expr {$v2 - $v1}]
+    set fraction [expr {(log($target) - $l1)/($l2 - $l1)}]
+    set slope1 [expr {($l2 - $l0)/(2.0*$step)}]
+    set slope2 [expr {($l3 - $l1)/(2.0*$step)}]
+    return [list [expr {$v1 + $fraction*$step}] [expr {$slope1 + $fraction*($slope2 - $slope1)}]]
+}
+
+proc ::ladis::characterise::magnitudes {data name polarity} {
+    set sign [expr {$polarity eq "p" ? -1.0 : 1.0}]
+    set list {}
+    foreach value [dict get $data $name] {
+        lappend list [expr {$sign*$value}]
+    }
+    return $list
+}
+
+proc ::ladis::characterise::reduce_fet {folder} {
+    variable fets
+    variable fet_lengths
+    variable gmid_width
+    variable vt_widths
+    variable vt_current
+    variable gate_step
+    variable rail
+    variable ron_widths
+    variable ron_drives
+    set run [file tail $folder]
+    check_log $folder
+
+    set names {}
+    set ron_names {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        foreach length $fet_lengths {
+            lappend names i(vs${tag}gm_[length_tag $length])
+            foreach width $vt_widths {
+                lappend names i(vs${tag}vt_[width_tag $width]_[length_tag $length])
+            }
+        }
+        foreach drive $ron_drives {
+            foreach width $ron_widths {
+                lappend ron_names [drain_current $model [ron_name $model $drive $width]]
+            }
+        }
+    }
+    set gate [read_data $folder gate.txt $names [expr {round($rail/$gate_step) + 1}]]
+    set inputs [ron_input_list]
+    set ron [read_data $folder ron.txt $ron_names [llength $inputs]]
+    set volts [dict get $gate scale]
+
+    set result {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        set gmid {}
+        set vt {}
+        foreach length $fet_lengths {
+            set name i(vs${tag}gm_[length_tag $length])
+            set currents [magnitudes $gate $name $polarity]
+            set pairs {}
+            foreach density [fet_densities] {
+                lassign [crossing $run "$model W $gmid_width L $length" $volts $currents \
+                    [expr {$density*$gmid_width}]] vgs slope
+                lappend pairs [list $slope $vgs]
+            }
+            dict set gmid $length $pairs
+            set row {}
+            foreach width $vt_widths {
+                set name i(vs${tag}vt_[width_tag $width]_[length_tag $length])
+                set currents [magnitudes $gate $name $polarity]
+                lappend row [lindex [crossing $run "$model W $width L $length" $volts $currents \
+                    [expr {$vt_current*$width/$length}]] 0]
+            }
+            dict set vt $length $row
+        }
+
+        set resistances {}
+        foreach drive $ron_drives {
+            foreach width $ron_widths {
+                dict set resistances $drive $width [ron_row $run "$model W $width at a $drive V drive" \
+                    $inputs [dict get $ron [drain_current $model [ron_name $model $drive $width]]]]
+            }
+        }
+        dict set result $model [dict create gmid $gmid vt $vt ron $resistances]
+    }
+    return $result
+}
+
+proc ::ladis::characterise::ron_row {run what inputs currents} {
+    variable ron_vds
+    set row {}
+    foreach input $inputs channel $currents {
+        if {![string is double -strict $channel] || !($channel > 0.0)} {
+            error "characterise: run $run: $what reads a channel current of '$channel' A at $input V"
+        }
+        lappend row [expr {$ron_vds/$channel}]
+    }
+    return $row
+}
+
+proc ::ladis::characterise::reduce_mismatch {folder} {
+    variable fets
+    variable vt_current
+    variable mismatch_sizes
+    variable mismatch_samples
+    variable mismatch_step
+    variable mismatch_stop
+    set run [file tail $folder]
+    check_log $folder
+
+    set names {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        foreach size $mismatch_sizes {
+            lassign $size width length
+            for {set sample 0} {$sample < $mismatch_samples} {incr sample} {
+                lappend names i(vs${tag}mm_[width_tag $width]_[length_tag $length]_$sample)
+            }
+        }
+    }
+    set data [read_data $folder gate.txt $names [expr {round($mismatch_stop/$mismatch_step) + 1}]]
+    set volts [dict get $data scale]
+
+    set result {}
+    foreach {model polarity} $fets {
+        set tag [fet_tag $model]
+        set sigmas {}
+        foreach size $mismatch_sizes {
+            lassign $size width length
+            set values {}
+            for {set sample 0} {$sample < $mismatch_samples} {incr sample} {
+                set name i(vs${tag}mm_[width_tag $width]_[length_tag $length]_$sample)
+                lappend values [lindex [crossing $run "$model W $width L $length sample $sample" $volts \
+                    [magnitudes $data $name $polarity] [expr {$vt_current*$width/$length}]] 0]
+            }
+            lappend sigmas [deviation $values]
+        }
+        dict set result $model $sigmas
+    }
+    return $result
+}
+
+# sample standard deviation, n - 1
+proc ::ladis::characterise::deviation {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "characterise: a deviation needs two values, got $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum/$count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean)**2}]
+    }
+    return [expr {sqrt($squares/($count - 1))}]
+}
+
 proc ::ladis::characterise::reduce_run {folder with_diodes temp} {
     variable diodes
     variable geometries
@@ -476,7 +911,9 @@ proc ::ladis::characterise::reduce_run {folder with_diodes temp} {
     set result [dict create resistors [reduce_resistors $folder $op]]
     if {$with_diodes} {
         foreach {model settings} $diodes {
-            dict set result $model [reduce_diode $folder $op $model $temp]
+            set point [reduce_diode $folder $op $model $temp]
+            dict set point cj [reduce_capacitance $folder $model]
+            dict set result $model $point
         }
     }
     return $result
@@ -500,6 +937,12 @@ proc ::ladis::characterise::diode_point_text {point} {
         lappend rows [join [lrange $pairs $k [expr {$k + 5}]]]
     }
     append text "\n        " [join $rows "\n        "] "\}"
+    set entries {}
+    foreach entry [dict get $point cj] {
+        lassign $entry reverse area_term perim_term
+        lappend entries "\{[number $reverse] [number $area_term] [number $perim_term]\}"
+    }
+    append text "\n        cj \{[join $entries]\}"
     return $text
 }
 
@@ -512,16 +955,20 @@ proc ::ladis::characterise::diode_table {model results processes temps} {
     variable reference
     variable sweep
     variable rs_current
+    variable cap_biases
+    variable cap_frequency
     set lines [list $header \
         "# $kit combined models, processes [join $processes] at [join $temps] C" \
-        "# points maps {process temp} to js jsw n rs and vf, the {density volts} pairs of the reference diode"]
+        "# points maps {process temp} to js jsw n rs, vf, the {density volts} pairs of the reference diode," \
+        "# and cj, the {reverse-bias area-term perimeter-term} triples of the junction capacitance"]
     lappend lines "device sky130_fd_pr__$model" "model $model" "kit $kit"
-    lappend lines "units {js A/um2 jsw A/um n 1 rs Ohm*um2 vf {A/um2 V} area um2 perim um temp C}"
+    lappend lines "units {js A/um2 jsw A/um n 1 rs Ohm*um2 vf {A/um2 V} cj {V F/um2 F/um} area um2 perim um temp C}"
     set leakage {}
     foreach {geometry size} $geometries {
         lappend leakage $size
     }
     lappend lines "leakage {bias $bias geometries {$leakage} n {ratio of the currents at +-$bias V on the first geometry}}"
+    lappend lines "capacitance {biases {$cap_biases} frequency $cap_frequency geometries {$leakage}}"
     lappend lines "instance {rs_int [dict get $diodes $model rs_int]}"
     lappend lines "reference {$reference}"
     lappend lines "sweep {stop [dict get $sweep stop] step [dict get $sweep step] rs {fit above $rs_current A}}"
@@ -530,6 +977,95 @@ proc ::ladis::characterise::diode_table {model results processes temps} {
         foreach temp $temps {
             set point [dict get $results [list $process $temp] $model]
             lappend lines "    {$process $temp} \{[diode_point_text $point]\}"
+        }
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc ::ladis::characterise::number_row {values} {
+    set list {}
+    foreach value $values {
+        lappend list [number $value]
+    }
+    return [join $list]
+}
+
+proc ::ladis::characterise::transistor_point_text {key point} {
+    variable fet_lengths
+    variable ron_widths
+    variable ron_drives
+    set lines [list "    {$key} \{" "        gmid \{"]
+    foreach length $fet_lengths {
+        set pairs {}
+        foreach pair [dict get $point gmid $length] {
+            lappend pairs "\{[number_row $pair]\}"
+        }
+        lappend lines "            $length \{"
+        for {set k 0} {$k < [llength $pairs]} {incr k 6} {
+            lappend lines "                [join [lrange $pairs $k [expr {$k + 5}]]]"
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}" "        vt \{"
+    foreach length $fet_lengths {
+        lappend lines "            $length {[number_row [dict get $point vt $length]]}"
+    }
+    lappend lines "        \}" "        sigma {[number_row [dict get $point sigma]]}" "        ron \{"
+    foreach drive $ron_drives {
+        lappend lines "            $drive \{"
+        foreach width $ron_widths {
+            lappend lines "                $width {[number_row [dict get $point ron $drive $width]]}"
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}" "    \}"
+    return [join $lines \n]
+}
+
+proc ::ladis::characterise::transistor_table {model polarity results processes temps} {
+    variable header
+    variable kit
+    variable fet_lengths
+    variable gmid_width
+    variable gmid_vds
+    variable vt_widths
+    variable vt_vds
+    variable vt_current
+    variable gate_step
+    variable mismatch_sizes
+    variable mismatch_samples
+    variable mismatch_seed
+    variable mismatch_step
+    variable ron_length
+    variable ron_widths
+    variable ron_drives
+    variable ron_vds
+    if {$polarity eq "n"} {
+        set ron_bias "gate drive bulk 0"
+    } else {
+        set ron_bias "gate 0 bulk drive"
+    }
+    set lines [list $header \
+        "# $kit combined models, processes [join $processes] at [join $temps] C, mismatch from the _mm sections" \
+        "# points maps {process temp} to gmid, one {gm/ID |Vgs|} pair a density at each length," \
+        "# vt at each length and width, sigma of Vt at each size, and ron at each gate drive, width" \
+        "# and input; voltages are magnitudes, source and bulk tied except in ron"]
+    lappend lines "device sky130_fd_pr__$model" "model $model" "kit $kit" "polarity $polarity"
+    lappend lines "units {density A/um gmid 1/V vgs V vt V sigma V area um2 ron Ohm width um length um input V temp C}"
+    lappend lines "conditions \{" \
+        "    gmid {width $gmid_width vds $gmid_vds vsb 0 step $gate_step}" \
+        "    vt {vds $vt_vds vsb 0 current $vt_current step $gate_step}" \
+        "    sigma {samples $mismatch_samples seed $mismatch_seed vds $vt_vds step $mismatch_step}" \
+        "    ron {length $ron_length vds $ron_vds $ron_bias}" "\}"
+    lappend lines "lengths {$fet_lengths}" "densities {[fet_densities]}" "widths {$vt_widths}" \
+        "sizes {$mismatch_sizes}" "drives {$ron_drives}" "ron_widths {$ron_widths}" \
+        "inputs {[ron_input_list]}"
+    lappend lines "processes {$processes}" "temps {$temps}" "points \{"
+    foreach process $processes {
+        foreach temp $temps {
+            lappend lines [transistor_point_text [list $process $temp] \
+                [dict get $results [list $process $temp] $model]]
         }
     }
     lappend lines "\}"
@@ -586,6 +1122,7 @@ proc ::ladis::characterise::resistor_tc {results width process temps} {
 proc ::ladis::characterise::run {args} {
     variable root
     variable diodes
+    variable fets
     variable processes
     variable passive_processes
     variable temps
@@ -609,28 +1146,55 @@ proc ::ladis::characterise::run {args} {
     set resistor_processes [concat $diode_processes [dict get $options -passive]]
     set grid_temps [dict get $options -temps]
 
-    # decks
+    # decks, the longest first
     set runs {}
-    foreach process $resistor_processes {
-        set with_diodes [expr {[lsearch -exact $diode_processes $process] >= 0}]
-        foreach temp $grid_temps {
-            set folder [file join $build [run_name $process $temp]]
-            write_run $folder $process $temp $with_diodes
-            lappend runs [list $process $temp $with_diodes $folder]
+    foreach kind {mm fet diodes} {
+        foreach process $diode_processes {
+            foreach temp $grid_temps {
+                lappend runs [list $process $temp $kind [file join $build [run_name $process $temp $kind]]]
+            }
         }
     }
-
+    foreach process $resistor_processes {
+        if {[lsearch -exact $diode_processes $process] < 0} {
+            foreach temp $grid_temps {
+                lappend runs [list $process $temp resistors [file join $build [run_name $process $temp]]]
+            }
+        }
+    }
     set folders {}
     foreach entry $runs {
-        lappend folders [lindex $entry 3]
+        lassign $entry process temp kind folder
+        write_run $folder $process $temp $kind
+        lappend folders $folder
     }
     run_decks $folders $jobs
 
     # results
     set results {}
     foreach entry $runs {
-        lassign $entry process temp with_diodes folder
-        dict set results [list $process $temp] [reduce_run $folder $with_diodes $temp]
+        lassign $entry process temp kind folder
+        set key [list $process $temp]
+        switch -- $kind {
+            diodes - resistors {
+                set part [reduce_run $folder [expr {$kind eq "diodes"}] $temp]
+            }
+            fet {
+                set part [reduce_fet $folder]
+            }
+            mm {
+                set part {}
+                dict for {model sigma} [reduce_mismatch $folder] {
+                    dict set part $model [dict create sigma $sigma]
+                }
+            }
+        }
+        dict for {name value} $part {
+            if {[dict exists $results $key $name]} {
+                set value [dict merge [dict get $results $key $name] $value]
+            }
+            dict set results $key $name $value
+        }
     }
 
     set out [dict get $options -out]
@@ -639,6 +1203,11 @@ proc ::ladis::characterise::run {args} {
     foreach {model settings} $diodes {
         set path [file join $out $model.tcl]
         write_file $path [diode_table $model $results $diode_processes $grid_temps]
+        lappend written $path
+    }
+    foreach {model polarity} $fets {
+        set path [file join $out $model.tcl]
+        write_file $path [transistor_table $model $polarity $results $diode_processes $grid_temps]
         lappend written $path
     }
     set path [file join $out res_high_po.tcl]

@@ -10,8 +10,6 @@ set ::ladis::tables::dir [file join $root char]
 set scratch [file join $root build char test]
 file mkdir $scratch
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-
 # Card values from continuous/models_diodes.spice and models_resistors.spice
 # of sky130A. Note that the cards leave ns out, and ngspice then scales the
 # sidewall current with an emission coefficient of 1 in its temperature law
@@ -106,18 +104,18 @@ test characterise-resistor-tc "tc of the sheet at tt against the card's tc1" -bo
 
 # determinism and the committed table
 
-test characterise-rerun "two runs of the tt 27 C deck give the same files and table text" -constraints ngspice -body {
+test characterise-rerun "two runs of the tt 27 C deck give the same files and table text" -body {
     set folders {}
     foreach name {rerun_1 rerun_2} {
         set folder [file join $scratch $name]
-        ::ladis::characterise::write_run $folder tt 27 1
+        ::ladis::characterise::write_run $folder tt 27 diodes
         lappend folders $folder
     }
     ::ladis::characterise::run_decks $folders 2
     set texts {}
     foreach folder $folders {
         set text ""
-        foreach file {deck.spice op.txt fwd_diode_pw2nd_05v5.txt fwd_diode_pd2nw_05v5.txt} {
+        foreach file {deck.spice op.txt fwd_diode_pw2nd_05v5.txt fwd_diode_pd2nw_05v5.txt cap.txt} {
             set in [open [file join $folder $file]]
             append text [read $in]
             close $in
@@ -131,10 +129,10 @@ test characterise-rerun "two runs of the tt 27 C deck give the same files and ta
     expr {[lindex $texts 0] eq [lindex $texts 1] ? "same" : "different"}
 } -result same
 
-test characterise-committed "the rerun's tt 27 C points are the committed ones" -constraints ngspice -body {
+test characterise-committed "the rerun's tt 27 C points are the committed ones" -body {
     set folder [file join $scratch rerun_1]
     if {![file exists [file join $folder ngspice.log]]} {
-        ::ladis::characterise::write_run $folder tt 27 1
+        ::ladis::characterise::write_run $folder tt 27 diodes
         ::ladis::characterise::run_decks [list $folder] 1
     }
     set result [::ladis::characterise::reduce_run $folder 1 27]
@@ -151,7 +149,32 @@ test characterise-committed "the rerun's tt 27 C points are the committed ones" 
     set stale
 } -result {}
 
-# strict reading
+test characterise-fet-committed "rerun tt 27 C transistor and mismatch points are the committed ones" -body {
+    set folders {}
+    foreach kind {fet mm} {
+        set folder [file join $scratch rerun_$kind]
+        ::ladis::characterise::write_run $folder tt 27 $kind
+        lappend folders $folder
+    }
+    ::ladis::characterise::run_decks $folders 2
+    set result [::ladis::characterise::reduce_fet [lindex $folders 0]]
+    dict for {model sigma} [::ladis::characterise::reduce_mismatch [lindex $folders 1]] {
+        dict set result $model sigma $sigma
+    }
+    set stale {}
+    foreach model {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+        set in [open [file join $root char $model.tcl]]
+        set committed [read $in]
+        close $in
+        set text [::ladis::characterise::transistor_point_text {tt 27} [dict get $result $model]]
+        if {[string first $text\n $committed] < 0} {
+            lappend stale $model
+        }
+    }
+    set stale
+} -result {}
+
+# measurements on made-up sweeps
 
 proc fake_run {name files} {
     set folder [file join $::scratch $name]
@@ -164,6 +187,94 @@ proc fake_run {name files} {
     }
     return $folder
 }
+
+test characterise-crossing-hand "an exponential current of 20/V crosses where ln(I/I0)/20 says" -body {
+    set volts {}
+    set currents {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set v [expr {$k*0.01}]
+        lappend volts $v
+        lappend currents [expr {1e-12*exp(20.0*$v)}]
+    }
+    lassign [::ladis::characterise::crossing hand x $volts $currents 1e-9] vgs slope
+    set expected [expr {log(1e3)/20.0}]
+    list [expr {abs($vgs - $expected) < 1e-6}] [expr {abs($slope - 20.0) < 1e-6}]
+} -result {1 1}
+
+test characterise-crossing-unreached "a current that never reaches the target is refused" -body {
+    ::ladis::characterise::crossing hand "nokit W 1" {0 0.1 0.2 0.3 0.4} {1e-12 1e-11 1e-10 1e-9 1e-8} 1e-6
+} -returnCodes error -result "characterise: run hand: nokit W 1 does not cross 1e-06 A inside the gate sweep"
+
+test characterise-crossing-start "a current above the target at the start of the sweep is refused" -body {
+    ::ladis::characterise::crossing hand "nokit W 1" {0 0.1 0.2 0.3 0.4} {1e-6 1e-5 1e-4 1e-3 1e-2} 1e-9
+} -returnCodes error -match glob -result "*does not cross 1e-09 A inside the gate sweep"
+
+test characterise-crossing-negative "a negative current beside the crossing is refused" -body {
+    ::ladis::characterise::crossing hand "nokit W 1" {0 0.1 0.2 0.3 0.4 0.5} {1e-12 -1e-12 1e-10 1e-9 1e-8 1e-7} 1e-9
+} -returnCodes error -result "characterise: run hand: nokit W 1 reads -1e-12 A at 0.1 V"
+
+test characterise-ron-hand "Ron is 10 mV over the channel current" -body {
+    set result {}
+    foreach ron [::ladis::characterise::ron_row hand x {0.5 2.8} {1e-5 2.5e-6}] {
+        lappend result [format %.6g $ron]
+    }
+    set result
+} -result {1000 4000}
+
+test characterise-ron-zero "a channel current of zero is refused" -body {
+    ::ladis::characterise::ron_row hand "nokit W 10" {0.5 0.6} {1e-5 0.0}
+} -returnCodes error -result "characterise: run hand: nokit W 10 reads a channel current of '0.0' A at 0.6 V"
+
+test characterise-ron-short "a row shorter than the inputs is refused" -body {
+    ::ladis::characterise::ron_row hand "nokit W 10" {0.5 0.6 0.7} {1e-5 1e-5}
+} -returnCodes error -result "characterise: run hand: nokit W 10 reads a channel current of '' A at 0.7 V"
+
+test characterise-deviation "the sample deviation of 1 2 3 4 is sqrt(5/3), in either order" -body {
+    list [format %.6f [::ladis::characterise::deviation {1 2 3 4}]] \
+        [format %.6f [::ladis::characterise::deviation {4 3 2 1}]]
+} -result {1.290994 1.290994}
+
+test characterise-deviation-one "a deviation of one sample is refused" -body {
+    ::ladis::characterise::deviation {0.8}
+} -returnCodes error -result "characterise: a deviation needs two values, got 1"
+
+proc cap_file {area_term perim_term} {
+    set names {}
+    set values {}
+    foreach geometry {square stripe} perim {400 20002} {
+        foreach reverse {0 0.5 1.65 2.8 3.3} {
+            lappend names cap_pw2nd_${geometry}_[string map {. p} $reverse]
+            lappend values [expr {$area_term*10000 + $perim_term*$perim}]
+        }
+    }
+    return " frequency [join $names]\n 1e6 [join $values]\n"
+}
+
+test characterise-cap-solve "two geometries solve back to the area and perimeter terms" -body {
+    set folder [fake_run cap_hand [list cap.txt [cap_file 1.35e-15 3.6e-17]]]
+    set result {}
+    foreach entry [::ladis::characterise::reduce_capacitance $folder diode_pw2nd_05v5] {
+        lassign $entry reverse area_term perim_term
+        lappend result [format "%s %.4g %.4g" $reverse $area_term $perim_term]
+    }
+    set result
+} -result {{0 1.35e-15 3.6e-17} {0.5 1.35e-15 3.6e-17} {1.65 1.35e-15 3.6e-17} {2.8 1.35e-15 3.6e-17} {3.3 1.35e-15 3.6e-17}}
+
+test characterise-cap-negative "a negative perimeter term is refused" -body {
+    set folder [fake_run cap_negative [list cap.txt [cap_file 1.35e-15 -1e-18]]]
+    ::ladis::characterise::reduce_capacitance $folder diode_pw2nd_05v5
+} -returnCodes error -match glob -result "*run cap_negative: diode_pw2nd_05v5 at 0 V reverse solves to *"
+
+test characterise-cap-missing "a run without its capacitance file is refused" -body {
+    ::ladis::characterise::reduce_capacitance [fake_run cap_missing {}] diode_pw2nd_05v5
+} -returnCodes error -result "characterise: run cap_missing wrote no cap.txt"
+
+test characterise-kind "an unknown kind of run is refused" -body {
+    ::ladis::characterise::write_run [file join $scratch nokit] tt 27 nokit
+} -returnCodes error -result "characterise: unknown run kind 'nokit'"
+
+# strict reading
+
 
 test characterise-log-error "an ngspice error line stops the step naming the run" -body {
     set folder [fake_run bad_log {ngspice.log "Error: unknown subckt: x1\nladis run complete\n"}]
@@ -212,12 +323,12 @@ test characterise-zero-current "a zero leakage current is refused, never filled 
     ::ladis::characterise::reduce_diode [file join $scratch zero] $op diode_pw2nd_05v5 27
 } -returnCodes error -match glob -result "*run zero: diode_pw2nd_05v5 square reads 0.0 A*"
 
-test characterise-failed-run "a deck that ngspice rejects stops the step naming the run" -constraints ngspice -body {
+test characterise-failed-run "a deck that ngspice rejects stops the step naming the run" -body {
     set folder [fake_run broken {deck.spice "* broken\nx1 a 0 nokit_diode\n.end\n"}]
     ::ladis::characterise::run_decks [list $folder] 1
 } -returnCodes error -match glob -result "*run broken*"
 
-test characterise-jobs "a job count below one is refused" -constraints ngspice -body {
+test characterise-jobs "a job count below one is refused" -body {
     ::ladis::characterise::run_decks {} 0
 } -returnCodes error -result "characterise: -jobs must be a whole number of at least 1, got '0'"
 

@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $root ladis tables.tcl]
 
 set committed [file join $root char]
+set cases [file join $here cases tables_small]
 set scratch [file join $root build char tables_test]
 file delete -force $scratch
 file mkdir $scratch
@@ -27,6 +28,31 @@ proc committed_text {name} {
     close $in
     return $text
 }
+
+proc case_text {name} {
+    set in [open [file join $::cases $name.tcl]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc clear {} {
+    file delete {*}[glob -nocomplain -directory $::scratch *]
+}
+
+# numbers agree to 1e-9 of the expected value
+proc near {expected actual} {
+    if {[catch {llength $actual} count] || $count != [llength $expected]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-9*abs($e)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
 
 proc between {value a b} {
     expr {($value - $a)*($value - $b) < 0.0}
@@ -148,6 +174,17 @@ test tables-current "a negative current is refused" -body {
     ::ladis::tables::vf diode_pw2nd_05v5 tt 27 -1e-3 2000 180
 } -returnCodes error -result "tables: forward current -1e-3 A is negative"
 
+test tables-fet-committed "the committed transistor tables load and answer on their grid" -setup {
+    use $committed
+} -body {
+    set result {}
+    foreach model {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+        ::ladis::tables::load $model
+        lappend result [expr {[::ladis::tables::vt $model ff 85 0.42 4] > 0.0}]
+    }
+    lappend result [expr {[::ladis::tables::ron_tg ss 0 3 50 50 2.8] > 0.0}]
+} -result {1 1 1}
+
 # table files
 
 test tables-missing "a missing table file is refused" -setup {
@@ -219,6 +256,255 @@ test tables-wrong-device "a table of another device is refused" -setup {
 test tables-name "a name with a path in it is refused" -body {
     ::ladis::tables::load ../char/res_high_po
 } -returnCodes error -result "tables: '../char/res_high_po' is not a table name"
+
+# transistor and capacitance lookups on the hand-written tables
+
+use $cases
+
+test tables-gmid-between "gmid between lengths and densities" -body {
+    ::ladis::tables::gmid nfet_g5v0d10v5 tt 27 2 1e-7
+} -match near -result 18
+
+test tables-vgs-between "vgs between lengths and densities" -body {
+    ::ladis::tables::vgs nfet_g5v0d10v5 tt 27 2 1e-7
+} -match near -result 0.95
+
+test tables-gmid-temp "gmid and vgs at 56 C lie halfway between 27 and 85 C" -body {
+    list [::ladis::tables::gmid nfet_g5v0d10v5 tt 56 2 1e-7] [::ladis::tables::vgs nfet_g5v0d10v5 tt 56 2 1e-7]
+} -match near -result {16.5 0.9}
+
+test tables-gmid-corners "the grid corners return the stored gmid" -body {
+    list [::ladis::tables::gmid nfet_g5v0d10v5 tt 27 0.5 1e-9] [::ladis::tables::gmid nfet_g5v0d10v5 tt 27 4 1e-5]
+} -match near -result {26 11}
+
+test tables-vt-between "vt between widths and lengths, bilinear in 1/W and 1/L" -body {
+    list [::ladis::tables::vt nfet_g5v0d10v5 tt 27 5 2] [::ladis::tables::vt pfet_g5v0d10v5 tt 27 5 2]
+} -match near -result {0.89 1.09}
+
+test tables-sigma-between "sigma_vt between sizes, sigma*sqrt(area) linear in log area" -body {
+    ::ladis::tables::sigma_vt nfet_g5v0d10v5 tt 27 16
+} -match near -result 0.0025
+
+test tables-ron-between "ron between widths and inputs, linear in conductance" -body {
+    ::ladis::tables::ron nfet_g5v0d10v5 tt 27 3 4 1.0
+} -match near -result 400
+
+test tables-ron-temp "ron at 56 C blends the conductance of 27 and 85 C" -body {
+    ::ladis::tables::ron nfet_g5v0d10v5 tt 56 3 1 0.5
+} -match near -result 1440
+
+test tables-ron-drive "ron at a 3.3 V drive blends the conductance of 3 and 3.6 V" -body {
+    ::ladis::tables::ron nfet_g5v0d10v5 tt 27 3.3 10 1.5
+} -match near -result 160
+
+test tables-ron-tg "ron_tg of a 4 um nfet and a 1 um pfet at 0.5 V" -body {
+    ::ladis::tables::ron_tg tt 27 3 4 1 0.5
+} -match near -result [expr {4800.0/17}]
+
+test tables-ron-tg-max-low "ron_tg_max finds the greatest at the low end" -body {
+    ::ladis::tables::ron_tg_max tt 27 3 1 4 0.5 2.5
+} -match near -result {600 0.5}
+
+test tables-ron-tg-max-high "ron_tg_max finds the greatest at the high end" -body {
+    ::ladis::tables::ron_tg_max tt 27 3 4 1 0.5 2.5
+} -match near -result {600 2.5}
+
+test tables-ron-tg-max-ends "ron_tg_max tries ends that are off the grid" -body {
+    ::ladis::tables::ron_tg_max tt 27 3 4 1 1.0 2.0
+} -match near -result [list [expr {4800.0/9}] 2.0]
+
+test tables-ron-tg-max-backwards "a range that runs backwards is refused" -body {
+    ::ladis::tables::ron_tg_max tt 27 3 4 4 2.0 1.0
+} -returnCodes error -result "tables: input range 2.0 to 1.0 V runs backwards"
+
+test tables-cap-between "junction_cap between biases" -body {
+    ::ladis::tables::junction_cap diode_pw2nd_05v5 tt 27 2 100 40
+} -match near -result 5.2e-14
+
+test tables-cap-temp "junction_cap at 56 C lies halfway between 27 and 85 C" -body {
+    ::ladis::tables::junction_cap diode_pw2nd_05v5 tt 56 2 100 40
+} -match near -result 6.24e-14
+
+# just outside the grid
+
+test tables-gmid-length "a length just below the grid is refused" -body {
+    ::ladis::tables::gmid nfet_g5v0d10v5 tt 27 0.49 1e-8
+} -returnCodes error -result "tables: length 0.49 um is outside the characterised 0.5 to 4 um of nfet_g5v0d10v5"
+
+test tables-vgs-density "a density just above the grid is refused" -body {
+    ::ladis::tables::vgs pfet_g5v0d10v5 tt 27 1 1.01e-5
+} -returnCodes error -result "tables: density 1.01e-5 A/um is outside the characterised 1e-09 to 1e-05 A/um of pfet_g5v0d10v5"
+
+test tables-vt-width "a width just below the vt grid is refused" -body {
+    ::ladis::tables::vt nfet_g5v0d10v5 tt 27 0.99 1
+} -returnCodes error -result "tables: width 0.99 um is outside the characterised 1 to 10 um of nfet_g5v0d10v5"
+
+test tables-vt-length "a length just above the vt grid is refused" -body {
+    ::ladis::tables::vt pfet_g5v0d10v5 tt 27 2 4.01
+} -returnCodes error -result "tables: length 4.01 um is outside the characterised 0.5 to 4 um of pfet_g5v0d10v5"
+
+test tables-sigma-area "an area just above the sizes is refused" -body {
+    ::ladis::tables::sigma_vt nfet_g5v0d10v5 tt 27 64.1
+} -returnCodes error -result "tables: area 64.1 um2 is outside the characterised 1 to 64 um2 of nfet_g5v0d10v5"
+
+test tables-ron-width "a width just above the ron grid is refused" -body {
+    ::ladis::tables::ron nfet_g5v0d10v5 tt 27 3 10.01 1
+} -returnCodes error -result "tables: width 10.01 um is outside the characterised 1 to 10 um of nfet_g5v0d10v5"
+
+test tables-ron-drive-high "a drive just above the grid is refused" -body {
+    ::ladis::tables::ron nfet_g5v0d10v5 tt 27 3.61 10 1.5
+} -returnCodes error -result "tables: drive 3.61 V is outside the characterised 3 to 3.6 V of nfet_g5v0d10v5"
+
+test tables-ron-input "an input just below the grid is refused" -body {
+    ::ladis::tables::ron pfet_g5v0d10v5 tt 27 3 4 0.49
+} -returnCodes error -result "tables: input 0.49 V is outside the characterised 0.5 to 2.5 V of pfet_g5v0d10v5"
+
+test tables-ron-tg-max-input "a range reaching past the inputs is refused" -body {
+    ::ladis::tables::ron_tg_max tt 27 3 4 4 0.5 2.51
+} -returnCodes error -result "tables: input 2.51 V is outside the characterised 0.5 to 2.5 V of nfet_g5v0d10v5"
+
+test tables-cap-bias "a forward bias is refused" -body {
+    ::ladis::tables::junction_cap diode_pw2nd_05v5 tt 27 -0.01 100 40
+} -returnCodes error -result "tables: reverse bias -0.01 V is outside the characterised 0 to 3 V of diode_pw2nd_05v5"
+
+test tables-fet-temp "a temperature just below the transistor grid is refused" -body {
+    ::ladis::tables::vt nfet_g5v0d10v5 tt 26.9 2 1
+} -returnCodes error -result "tables: temperature 26.9 C is outside the characterised 27 to 85 C of nfet_g5v0d10v5"
+
+test tables-fet-process "an unknown process is refused for a transistor" -body {
+    ::ladis::tables::ron_tg nokit 27 3 4 4 1
+} -returnCodes error -result "tables: process 'nokit' is not characterised for nfet_g5v0d10v5 (tt ss)"
+
+test tables-fet-model "an unknown transistor model is refused" -body {
+    ::ladis::tables::gmid nokit tt 27 1 1e-8
+} -returnCodes error -result "tables: unknown transistor model 'nokit', expected one of nfet_g5v0d10v5, pfet_g5v0d10v5"
+
+test tables-cap-model "an unknown diode model is refused for junction_cap" -body {
+    ::ladis::tables::junction_cap nokit tt 27 1 100 40
+} -returnCodes error -match glob -result "tables: unknown diode model 'nokit'*"
+
+test tables-not-number "every new lookup refuses a word for a number" -body {
+    set wrong {}
+    foreach {call message} {
+        {gmid nfet_g5v0d10v5 tt 27 long 1e-8} "length 'long' is not a number"
+        {vgs nfet_g5v0d10v5 tt 27 1 dense} "density 'dense' is not a number"
+        {vt pfet_g5v0d10v5 tt 27 wide 1} "width 'wide' is not a number"
+        {sigma_vt nfet_g5v0d10v5 tt 27 big} "area 'big' is not a number"
+        {ron pfet_g5v0d10v5 tt 27 3 4 mid} "input 'mid' is not a number"
+        {ron pfet_g5v0d10v5 tt 27 high 4 1} "drive 'high' is not a number"
+        {ron_tg tt 27 3 4 wide 1} "pfet width 'wide' is not a number"
+        {ron_tg_max tt 27 3 4 4 0.5 top} "high input 'top' is not a number"
+        {junction_cap diode_pw2nd_05v5 tt 27 1 100 long} "perimeter 'long' is not a number"
+        {gmid nfet_g5v0d10v5 tt warm 1 1e-8} "temperature 'warm' is not a number"
+    } {
+        catch {::ladis::tables::[lindex $call 0] {*}[lrange $call 1 end]} result
+        if {$result ne "tables: $message"} {
+            lappend wrong "$call: $result"
+        }
+    }
+    set wrong
+} -result {}
+
+# transistor and capacitance table files
+
+test tables-fet-missing "a missing transistor table is refused" -setup {
+    use $scratch
+} -body {
+    ::ladis::tables::vt nfet_g5v0d10v5 tt 27 2 1
+} -cleanup {
+    use $cases
+} -returnCodes error -match glob -result "tables: no table nfet_g5v0d10v5 (*missing)"
+
+test tables-tg-missing "ron_tg without the pfet table is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [case_text nfet_g5v0d10v5]
+} -body {
+    ::ladis::tables::ron_tg tt 27 3 4 4 1
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "tables: no table pfet_g5v0d10v5 (*missing)"
+
+test tables-fet-cut "a transistor table cut short is refused" -setup {
+    use $scratch
+    set text [case_text nfet_g5v0d10v5]
+    write nfet_g5v0d10v5 [string range $text 0 [expr {[string length $text]/2}]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*nfet_g5v0d10v5.tcl is not a Tcl dict"
+
+test tables-fet-word "a transistor table with a word for a number is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"0.014 0.006 0.001" "low 0.006 0.001"} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*non-number 'low' for sigma at tt 27 C"
+
+test tables-fet-short-list "a vt list of the wrong length is refused" -setup {
+    use $scratch
+    write pfet_g5v0d10v5 [string map {"{1.1 1.08 1.04}" "{1.1 1.08}"} [case_text pfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load pfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has 2 vt values at length 1 tt 27 C, expected 3"
+
+test tables-fet-point "a transistor table missing a grid point is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"{ss 85}" "{ss 86}"} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has no points ss 85"
+
+test tables-fet-polarity "an nfet table that says p is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"polarity n" "polarity p"} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has polarity 'p', expected n"
+
+test tables-cj-missing "a diode point without cj is refused" -setup {
+    use $scratch
+    write diode_pw2nd_05v5 [string map {"cj {{0 1.2e-15 1.2e-16} {1 8e-16 8e-17} {3 6e-16 6e-17}}" ""} [case_text diode_pw2nd_05v5]]
+} -body {
+    ::ladis::tables::load diode_pw2nd_05v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has no points tt 85 cj"
+
+test tables-cj-short-list "a cj list of the wrong length is refused" -setup {
+    use $scratch
+    write diode_pw2nd_05v5 [string map {" {3 4e-16 4e-17}" ""} [case_text diode_pw2nd_05v5]]
+} -body {
+    ::ladis::tables::load diode_pw2nd_05v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has 2 cj entries at tt 27 C, expected 3"
+
+test tables-cj-biases "a diode table without capacitance biases is refused" -setup {
+    use $scratch
+    write diode_pw2nd_05v5 [string map {"biases {0 1 3} " ""} [case_text diode_pw2nd_05v5]]
+} -body {
+    ::ladis::tables::load diode_pw2nd_05v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has no capacitance biases"
 
 file delete -force $scratch
 cleanupTests

@@ -55,6 +55,40 @@ We do not use Magic's resistance extraction here because it fails on the diodes.
 
 Where the rc extraction can be read, it gives less than the computed path. In the run of `make PARASITICS=rc` of the same cell, the metal and contacts from the pad port to the anodes of pad_vdd read 0.058 Ohm and to the cathodes of pad_vss 0.036 Ohm, against the computed `path_pad` of 0.23 Ohm. The rail ports reach their diodes only through the well side, so their share of the path cannot be read from this extraction.
 
+## Device tables
+
+`make char` runs ngspice on a fixed grid of tt, ss and ff at 0, 27 and 85 °C (with the ll and hh corners for the resistor) and writes the tables in `char/`. The grid does not follow the spec, so a spec never rewrites a table. The sizing steps read the tables through `ladis/tables.tcl`, which interpolates inside the grid and refuses any point outside it, naming the value and the range.
+
+| Table | Figures | Conditions |
+|---|---|---|
+| diode_pw2nd_05v5, diode_pd2nw_05v5 | js, jsw, n, rs, forward voltage against current density | ±10 mV on two geometries of equal area and different perimeter, and a forward sweep of a 400 µm² diode to 0.5 A |
+| | junction capacitance per area and per perimeter | AC at 1 MHz on the same two geometries at 0, 0.5, 1.65, 2.8 and 3.3 V reverse bias |
+| nfet_g5v0d10v5, pfet_g5v0d10v5 | gm/ID and \|Vgs\| against ID/W, 100 pA/µm to 10 µA/µm | W = 10 µm, L = 0.5, 1, 2 and 4 µm, \|Vds\| = 1.65 V, source and bulk tied |
+| | Vt against W (0.42 to 20 µm) and L | constant current of 100 nA·W/L at \|Vds\| = 0.1 V |
+| | σ(Vt) at six sizes from 1 × 0.5 to 40 × 10 µm | 40 samples of each size from the kit's tt_mm, ss_mm and ff_mm sections, `.option seed=1` |
+| | Ron against W (0.42 to 50 µm, L = 0.5 µm) from 0.5 to 2.8 V | gate drive of 3.0, 3.3 and 3.6 V, the nfet's gate at the drive and its bulk at 0 V, the pfet's gate at 0 V and its bulk at the drive, ±5 mV about the input |
+| res_high_po | sheet and end resistance against width, tc of the sheet | 1 V on lengths of 10 and 100 µm |
+
+gm/ID is the slope of ln ID against Vgs in a 1 mV sweep of the gate, read in the source, where no junction leakage flows. Ron is read from the kit model's own drain current (`@m[id]`) rather than from the sources, because an off switch leaks thousands of times its channel current into the bulk. Every run writes its deck, log and data to `build/char/`, and a run whose log shows an ngspice error, a failed gmin or source step, or a missing vector stops the step.
+
+The figures below are read at tt and 27 °C with the lookups of `ladis/tables.tcl` from the committed tables, which `make char` rebuilds byte for byte.
+
+| Figure | nfet_g5v0d10v5 | pfet_g5v0d10v5 |
+|---|---|---|
+| Vt, W = 10 µm, L = 1 µm | 0.781 V | 1.046 V |
+| gm/ID at 10 nA/µm, L = 1 µm | 18.0 /V | 20.0 /V |
+| \|Vgs\| at 10 nA/µm, L = 1 µm | 0.643 V | 0.909 V |
+| σ(Vt) at 100 µm² | 0.91 mV | 1.36 mV |
+
+| Input | Ron of a transmission gate of two 10 µm devices at a 3.3 V drive |
+|---|---|
+| 0.5 V | 250 Ω |
+| 1.65 V | 548 Ω |
+| 2.8 V | 854 Ω |
+| largest over 0.5 to 2.8 V | 1310 Ω at 2.2 V (1719 Ω at 1.9 V with a 3.0 V drive) |
+
+The six σ(Vt) points of the nfet lie between 0.83 and 1.18 times the card's 8.2 mV·µm over √(W·L), and those of the pfet between 1.01 and 1.40 times its 12 mV·µm. The 1.40 belongs to the pfet's smallest size, whose 40 offsets are the 241st to 280th draws of the seed. In a probe deck with five sizes a device, the same 40 draws fell on the pfet's 2 × 1 µm size and read 1.41 there, so the spread is in those draws and not in the device. The sample σ of 40 draws has a standard error of about 11 %, and the point is kept as drawn.
+
 ## Results
 
 The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 9841942 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.
