@@ -236,6 +236,14 @@ proc ::ladis::characterise::drain_current {model name} {
     return "@m.x$name.msky130_fd_pr__$model\[id\]"
 }
 
+# title, models, the gate source and the drain of the Vt devices
+proc ::ladis::characterise::fet_preamble {title section temp options} {
+    variable vt_vds
+    return [list "* $title" ".lib [lib_path] $section" ".temp $temp" \
+        ".option ${options}gmin=1e-15 abstol=1e-15 reltol=1e-6" "" \
+        "vg g 0 dc 0" "egp gp 0 g 0 -1" "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds"]
+}
+
 proc ::ladis::characterise::fet_deck {process temp} {
     variable fets
     variable rail
@@ -243,7 +251,6 @@ proc ::ladis::characterise::fet_deck {process temp} {
     variable gmid_width
     variable gmid_vds
     variable vt_widths
-    variable vt_vds
     variable gate_step
     variable ron_length
     variable ron_widths
@@ -251,13 +258,9 @@ proc ::ladis::characterise::fet_deck {process temp} {
     variable ron_drives
     variable ron_inputs
 
-    set lines [list "* ladis characterisation of the 5 V transistors, $process at $temp C" \
-        ".lib [lib_path] $process" \
-        ".temp $temp" \
-        ".option gmin=1e-15 abstol=1e-15 reltol=1e-6" "" \
-        "vg g 0 dc 0" "egp gp 0 g 0 -1" \
-        "vdg dg 0 dc $gmid_vds" "vdgp dgp 0 dc -$gmid_vds" \
-        "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds" ""]
+    set lines [fet_preamble "ladis characterisation of the 5 V transistors, $process at $temp C" \
+        $process $temp ""]
+    lappend lines "vdg dg 0 dc $gmid_vds" "vdgp dgp 0 dc -$gmid_vds" ""
     set gate_vectors {}
     foreach {model polarity} $fets {
         set tag [fet_tag $model]
@@ -318,19 +321,15 @@ proc ::ladis::characterise::fet_deck {process temp} {
 # sections, and the fixed seed makes the draws the same on every rerun.
 proc ::ladis::characterise::mismatch_deck {process temp} {
     variable fets
-    variable vt_vds
     variable mismatch_sizes
     variable mismatch_samples
     variable mismatch_seed
     variable mismatch_step
     variable mismatch_stop
 
-    set lines [list "* ladis mismatch samples of the 5 V transistors, $process at $temp C" \
-        ".lib [lib_path] ${process}_mm" \
-        ".temp $temp" \
-        ".option seed=$mismatch_seed gmin=1e-15 abstol=1e-15 reltol=1e-6" "" \
-        "vg g 0 dc 0" "egp gp 0 g 0 -1" \
-        "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds" ""]
+    set lines [fet_preamble "ladis mismatch samples of the 5 V transistors, $process at $temp C" \
+        ${process}_mm $temp "seed=$mismatch_seed "]
+    lappend lines ""
     set vectors {}
     foreach {model polarity} $fets {
         set tag [fet_tag $model]
