@@ -345,7 +345,7 @@ proc ::ladis::tables::locate {name what unit grid value scale} {
             set low [lindex $grid [expr {$k - 1}]]
             switch -- $scale {
                 linear {set fraction [expr {($value - $low)/double($high - $low)}]}
-                log {set fraction [expr {log($value/$low)/log($high/double($low))}]}
+                log {set fraction [expr {log(double($value)/$low)/log(double($high)/$low)}]}
                 inverse {set fraction [expr {(1.0/$value - 1.0/$low)/(1.0/$high - 1.0/$low)}]}
             }
             return [list [expr {$k - 1}] $k $fraction]

@@ -185,6 +185,13 @@ test tables-fet-committed "the committed transistor tables load and answer on th
     lappend result [expr {[::ladis::tables::ron_tg ss 0 3 50 50 2.8] > 0.0}]
 } -result {1 1 1}
 
+test tables-fet-integer "integer and real arguments give the same lookups in the committed tables" -setup {
+    use $committed
+} -body {
+    list [expr {[::ladis::tables::gmid nfet_g5v0d10v5 tt 27 3 1e-8] == [::ladis::tables::gmid nfet_g5v0d10v5 tt 27 3.0 1e-8]}] \
+        [expr {[::ladis::tables::sigma_vt pfet_g5v0d10v5 tt 27 100] == [::ladis::tables::sigma_vt pfet_g5v0d10v5 tt 27 100.0]}]
+} -result {1 1}
+
 # table files
 
 test tables-missing "a missing table file is refused" -setup {
@@ -280,6 +287,10 @@ test tables-gmid-corners "the grid corners return the stored gmid" -body {
 test tables-vt-between "vt between widths and lengths, bilinear in 1/W and 1/L" -body {
     list [::ladis::tables::vt nfet_g5v0d10v5 tt 27 5 2] [::ladis::tables::vt pfet_g5v0d10v5 tt 27 5 2]
 } -match near -result {0.89 1.09}
+
+test tables-sigma-integer "an integer area between sizes is placed on the log scale, not by integer division" -body {
+    ::ladis::tables::sigma_vt nfet_g5v0d10v5 tt 27 6
+} -match near -result [expr {(0.012 - 0.004*log(1.5)/log(16.0))/sqrt(6.0)}]
 
 test tables-sigma-between "sigma_vt between sizes, sigma*sqrt(area) linear in log area" -body {
     ::ladis::tables::sigma_vt nfet_g5v0d10v5 tt 27 16
