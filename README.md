@@ -87,6 +87,17 @@ The figures below are read at tt and 27 °C with the lookups of `ladis/tables.tc
 | 2.8 V | 854 Ω |
 | largest over 0.5 to 2.8 V | 1310 Ω at 2.2 V (1719 Ω at 1.9 V with a 3.0 V drive) |
 
+One point of each table is compared at tt and 27 °C with a hand calculation from the model cards or with a second ngspice run, in `tests/characterise.test` (diodes and resistor) and `tests/characterise_fet.test` (transistors and junction capacitance). The ratios below are those of `tclsh tests/all.tcl characterise_fet` on the committed tables.
+
+| Figure | Compared with | nfet | pfet | Band |
+|---|---|---|---|---|
+| gm/ID at 10 nA/µm, L = 1 µm | @m[gm]/@m[id] of an operating point at the table's \|Vgs\| | 1.000 | 1.000 | 3 % |
+| Vt, W = 10 µm, L = 1 µm | max-gm extrapolation at \|Vds\| = 0.1 V | 0.951 | 1.033 | 10 % |
+| Ron, W = 10 µm, L = 0.5 µm (nfet at 0.5 V, pfet at 2.8 V) | card mobility with its degradation, rdsw and the diffusion ends, over Vgs − Vt | 1.049 | 1.032 | 8 % |
+| σ(Vt), six sizes | card mismatch term over √(W·L) | 0.83 to 1.18 | 1.01 to 1.40 | 0.75 to 1.5 a size, rms within 20 % |
+
+The junction capacitance of both diodes at 0 and 3.3 V matches cj·A/(1 + V/pb)^mj + cjsw·P/(1 + V/php)^mjsw of the cards to four digits. The Vt band is wide because the constant-current point sits near the knee, while the max-gm line extrapolates strong inversion.
+
 The six σ(Vt) points of the nfet lie between 0.83 and 1.18 times the card's 8.2 mV·µm over √(W·L), and those of the pfet between 1.01 and 1.40 times its 12 mV·µm. The 1.40 belongs to the pfet's smallest size, whose 40 offsets are the 241st to 280th draws of the seed. In a probe deck with five sizes a device, the same 40 draws fell on the pfet's 2 × 1 µm size and read 1.41 there, so the spread is in those draws and not in the device. The sample σ of 40 draws has a standard error of about 11 %, and the point is kept as drawn.
 
 ## Results
