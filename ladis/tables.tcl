@@ -379,6 +379,15 @@ proc ::ladis::tables::bilinear {v00 v01 v10 v11 f g} {
     return [expr {$a + $f*($b - $a)}]
 }
 
+proc ::ladis::tables::check_geometry {area perim} {
+    if {!($area > 0.0)} {
+        error "tables: diode area $area um2 must be positive"
+    }
+    if {$perim < 0.0} {
+        error "tables: diode perimeter $perim um is negative"
+    }
+}
+
 proc ::ladis::tables::kelvin {temp} {
     return [expr {$temp + 273.15}]
 }
@@ -416,20 +425,11 @@ proc ::ladis::tables::diode {model process temp} {
 
 proc ::ladis::tables::vf {model process temp current area perim} {
     variable k_over_q
-    foreach {what value} [list current $current area $area perimeter $perim] {
-        if {![is_number $value]} {
-            error "tables: $what '$value' is not a number"
-        }
-    }
+    numbers current $current area $area perimeter $perim
     if {$current < 0.0} {
         error "tables: forward current $current A is negative"
     }
-    if {!($area > 0.0)} {
-        error "tables: diode area $area um2 must be positive"
-    }
-    if {$perim < 0.0} {
-        error "tables: diode perimeter $perim um is negative"
-    }
+    check_geometry $area $perim
     set d [diode $model $process $temp]
     set saturation [expr {[dict get $d js]*$area + [dict get $d jsw]*$perim}]
     set vt [expr {$k_over_q*[kelvin $temp]}]
@@ -458,9 +458,7 @@ proc ::ladis::tables::curve_at {model curve density} {
 proc ::ladis::tables::vf_curve {model process temp density} {
     set table [diode_table $model]
     check_process $model $table $process
-    if {![is_number $density]} {
-        error "tables: density '$density' is not a number"
-    }
+    numbers density $density
     lassign [bracket $model $table $temp] low high fraction
     set v0 [curve_at $model [dict get $table points [list $process $low] vf] $density]
     if {$low == $high} {
@@ -477,9 +475,7 @@ proc ::ladis::tables::reference {model} {
 proc ::ladis::tables::resistor {width process temp} {
     set name res_high_po
     set table [table $name]
-    if {![is_number $width]} {
-        error "tables: width '$width' is not a number"
-    }
+    numbers width $width
     set key {}
     foreach grid [dict get $table widths] {
         if {abs($grid - $width) < 1e-9} {
@@ -643,12 +639,7 @@ proc ::ladis::tables::ron_tg_max {process temp drive wn wp low high} {
 proc ::ladis::tables::junction_cap {model process temp bias area perim} {
     set table [diode_table $model]
     numbers "reverse bias" $bias area $area perimeter $perim
-    if {!($area > 0.0)} {
-        error "tables: diode area $area um2 must be positive"
-    }
-    if {$perim < 0.0} {
-        error "tables: diode perimeter $perim um is negative"
-    }
+    check_geometry $area $perim
     check_process $model $table $process
     lassign [locate $model "reverse bias" V [dict get $table capacitance biases] $bias linear] k0 k1 f
     lassign [around $model $table $process $temp] points fraction
