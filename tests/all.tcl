@@ -1,4 +1,7 @@
 # Runs tests/*.test, each in its own tclsh: tclsh tests/all.tcl ?GLOB? ?tcltest options?
+#
+# A skipped test fails the run. tcltest counts the tests that -match or -skip
+# leave out as skipped too, so a run of part of a file fails as well.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -28,7 +31,7 @@ proc run_file {path} {
     global output done timeout options
     set output {}
     set done {}
-    set command [list | [info nameofexecutable] $path {*}$options 2>@1]
+    set command [list | [info nameofexecutable] $path -verbose bes {*}$options 2>@1]
     set channel [open $command r]
     set pid [pid $channel]
     fconfigure $channel -blocking 0 -translation auto
@@ -55,7 +58,14 @@ proc run_file {path} {
     if {$done ne {} && $failed == 0} {
         return [list error "exit status [lindex [dict get $done -errorcode] end]" $output]
     }
-    return [list counts [list $passed $failed $skipped] $output]
+    set held {}
+    foreach {- name reason} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $output] {
+        lappend held "$name ($reason)"
+    }
+    if {[llength $held] < $skipped} {
+        lappend held "[expr {$skipped - [llength $held]}] not named (left out by -match or -skip)"
+    }
+    return [list counts [list $passed $failed $skipped $held] $output]
 }
 
 cd $root
@@ -70,6 +80,7 @@ set passed 0
 set failed 0
 set skipped 0
 set errored {}
+set held {}
 foreach path $files {
     set name [file tail $path]
     set start [clock milliseconds]
@@ -84,7 +95,10 @@ foreach path $files {
         puts [string trimright $log]
         continue
     }
-    lassign $result file_passed file_failed file_skipped
+    lassign $result file_passed file_failed file_skipped file_held
+    foreach test $file_held {
+        lappend held "$name: $test"
+    }
     incr passed $file_passed
     incr failed $file_failed
     incr skipped $file_skipped
@@ -97,5 +111,11 @@ foreach path $files {
 if {[llength $errored] > 0} {
     puts "files that did not finish: [join $errored {, }]"
 }
+if {[llength $held] > 0} {
+    puts "skipped tests, which fail the run:"
+    foreach test $held {
+        puts "  $test"
+    }
+}
 puts "$passed passed, $failed failed, $skipped skipped"
-exit [expr {$failed > 0 || $passed == 0}]
+exit [expr {$failed > 0 || $skipped > 0 || $passed == 0}]
