@@ -8,33 +8,42 @@ SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GENERATED := char blocks lef
 # c by default; rc shows the well resistance of Magic's diodes (README)
 PARASITICS ?= c
 VARS := -D input_clamp_parasitics=$(PARASITICS)
 
-.PHONY: all char size netlist layout signed extract signoff test regenerate unchanged
+# Every step writes under BUILD, and the views that are committed go to
+# VIEWS in the tree's own folders. TABLES may name another table folder,
+# as the determinism test does.
+BUILD ?= build
+VIEWS := $(BUILD)/views
+TABLES ?= $(VIEWS)/char
+LADIS := $(TCLSH) ladis/ladis.tcl -build $(BUILD) -tables $(TABLES)
+# committed groups, each a folder of VIEWS
+GENERATED := char blocks lef
+
+.PHONY: all char size netlist layout signed extract signoff test determinism regenerate
 
 all: char signoff
 
 char:
-	$(TCLSH) ladis/characterise.tcl -jobs $(JOBS)
+	$(TCLSH) ladis/characterise.tcl -jobs $(JOBS) -build $(BUILD)/char -out $(VIEWS)/char
 
 size:
-	$(TCLSH) ladis/ladis.tcl size $(SPEC) $(BLOCK)
+	$(LADIS) size $(SPEC) $(BLOCK)
 
 netlist: size
-	$(TCLSH) ladis/ladis.tcl netlist $(SPEC) $(BLOCK) input_clamp
+	$(LADIS) netlist $(SPEC) $(BLOCK) input_clamp
 
 layout: size
-	$(MAGIC) layout/input_clamp.tcl </dev/null
+	LADIS_BUILD=$(BUILD) $(MAGIC) layout/input_clamp.tcl </dev/null
 
 signed: netlist layout extract
 
 # extraction of what is already built
 extract:
 	signoff extract $(VARS) -D input_clamp_signed= $(CONFIG) input_clamp
-	$(TCLSH) ladis/ladis.tcl signed input_clamp
+	$(LADIS) signed input_clamp
 
 signoff: signed
 	signoff run $(VARS) $(CONFIG)
@@ -42,10 +51,14 @@ signoff: signed
 test:
 	$(TCLSH) tests/all.tcl
 
-# every committed generated file rebuilt and compared with the tree
-regenerate: char netlist layout
-	$(MAKE) unchanged
+# size, netlist and layout twice from one spec, compared byte for byte
+determinism:
+	$(TCLSH) tests/determinism.tcl -build $(BUILD)/determinism -tables $(TABLES)
 
-unchanged:
-	git status --porcelain --untracked-files=all -- $(GENERATED)
-	test -z "$$(git status --porcelain --untracked-files=all -- $(GENERATED))"
+# every view rebuilt from nothing, then copied over the committed one
+regenerate:
+	rm -rf $(VIEWS)
+	$(MAKE) char netlist layout
+	for group in $(GENERATED); do \
+	    rm -rf $$group && cp -R $(VIEWS)/$$group $$group || exit 1; \
+	done

@@ -93,14 +93,25 @@ Findings of the first review
        on a fixed grid, the spec is validated whole first, and the files are written to a
        staging folder and moved in only when every equation has passed.
      - ``tests/spec.test`` (missing, unknown, garbled, wrong-length and out-of-grid fields);
-       ``tests/size_clamp.test`` (the tree unchanged after a refused spec); ``make regenerate``
-       in CI
+       ``tests/size_clamp.test`` (the tree unchanged after a refused spec); the determinism
+       test and signoff's rebuilt check in CI (row 15)
    * - 10
      - 264 testbench runs at 15 s each could not fit CI's 60 minutes on two cores.
      - breaks the CI limit
      - Runs average under 9 s on one core, a transient operating-point fallback is a defect,
        and CI prints the time of each step, testbench and fault copy.
      - ``.ci/run`` prints the step times and the bench and fault times of the sign-off report
+   * - 15
+     - signoff's rebuilt check compares whitespace-separated tokens, so it does not hold
+       byte-identical output alone, and a datasheet built from the sign-off tables does not
+       exist yet when rebuilt runs.
+     - breaks the byte-identical invariant, or CI
+     - Every step writes its views under ``build/views`` and the later steps and sign-off read
+       them there. Each committed group but the datasheets is a ``[[rebuilt]]`` entry, and
+       ``tests/determinism.tcl`` runs the size, netlist and layout steps twice from one spec
+       and compares the two build folders byte for byte.
+     - ``make determinism`` in CI and ``tests/determinism.test`` (a time stamp planted in a
+       copy of the size emitter fails it); rebuilt in the sign-off report
 
 Cases of the second reading
 ---------------------------

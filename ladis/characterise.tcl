@@ -1129,7 +1129,7 @@ proc ::ladis::characterise::run {args} {
         error "characterise: option '[lindex $args end]' has no value"
     }
     set options [dict create -jobs 2 -processes $processes -passive $passive_processes \
-        -temps $temps -build [file join $root build char] -out [file join $root char]]
+        -temps $temps -build [file join $root build char] -out [file join $root build views char]]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "characterise: unknown option '$key', expected one of [join [dict keys $options] {, }]"

@@ -3,9 +3,16 @@
 
 namespace eval ::ladis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build]
 }
 foreach part {spec tables sizes emit size_clamp schematic bench extract} {
     source [file join $::ladis::root ladis $part.tcl]
+}
+set ::ladis::tables::dir [file join $::ladis::build views char]
+
+# committed views of a block, as just built
+proc ::ladis::views {block} {
+    return [file join $::ladis::build views blocks $block]
 }
 
 proc ::ladis::size {spec_file block} {
@@ -17,37 +24,43 @@ proc ::ladis::size {spec_file block} {
         sizes.tcl [::ladis::emit::dict_file $generator $spec_file [dict get $result sizes]] \
         sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" [dict get $result report]] \
         predicted.tcl [::ladis::emit::dict_file $generator $spec_file $predicted]]
-    ::ladis::emit::commit [file join $::ladis::root blocks $block] $files
+    ::ladis::emit::commit [views $block] $files
 }
 
 proc ::ladis::netlist {spec_file block cell} {
     set spec [::ladis::spec::read $spec_file]
-    set folder [file join blocks $block]
-    set sizes [::ladis::sizes::read [file join $::ladis::root $folder sizes.tcl]]
+    set folder [views $block]
+    set sizes [::ladis::sizes::read [file join $folder sizes.tcl]]
     set ports {pad gate guard vdd vss}
     set files [dict create \
         $cell.sch [::ladis::schematic::$cell $sizes] \
         $cell.sym [::ladis::schematic::symbol $ports] \
         clamp_cell.sp [::ladis::bench::clamp_cell $spec $sizes $spec_file]]
-    ::ladis::emit::commit [file join $::ladis::root $folder] $files
-    set here [pwd]
-    cd $::ladis::root
-    try {
-        ::ladis::schematic::netlist [file join $folder $cell.sch] [file join $folder $cell.spice]
-    } finally {
-        cd $here
-    }
+    ::ladis::emit::commit $folder $files
+    ::ladis::schematic::netlist [file join $folder $cell.sch] [file join $folder $cell.spice] \
+        [file join blocks $block $cell.sch]
 }
 
 proc ::ladis::signed {cell} {
-    set input [file join $::ladis::root build extracted $cell.spice]
-    set output [file join $::ladis::root build signed $cell.spice]
+    set input [file join $::ladis::build extracted $cell.spice]
+    set output [file join $::ladis::build signed $cell.spice]
     file mkdir [file dirname $output]
     ::ladis::extract::fix $input $output
 }
 
 proc ::ladis::main {arguments} {
-    set usage "usage: ladis.tcl size SPEC BLOCK | netlist SPEC BLOCK CELL | signed CELL"
+    set usage "usage: ladis.tcl ?-build DIR? ?-tables DIR? size SPEC BLOCK | netlist SPEC BLOCK CELL | signed CELL"
+    set tables {}
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {$value eq ""} {return -code error "option $option has no value; $usage"}
+        switch -- $option {
+            -build {set ::ladis::build [file normalize $value]}
+            -tables {set tables [file normalize $value]}
+            default {return -code error "unknown option $option; $usage"}
+        }
+    }
+    set ::ladis::tables::dir [expr {$tables ne "" ? $tables : [file join $::ladis::build views char]}]
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
     switch -- $command {

@@ -159,3 +159,17 @@ proc layout::freeze_gds_dates {path} {
     }
     close $channel
 }
+
+# Magic stamps each .mag and each use of a cell with the time of writing.
+# One fixed stamp keeps two runs byte-identical and the uses consistent.
+proc layout::freeze_mag_stamps {folder} {
+    foreach path [glob -nocomplain -directory $folder *.mag] {
+        set channel [open $path rb]
+        set text [read $channel]
+        close $channel
+        regsub -all -line {^timestamp [0-9]+$} $text {timestamp 946684800} text
+        set channel [open $path wb]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}

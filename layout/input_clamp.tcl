@@ -4,10 +4,12 @@ set root [pwd]
 source [file join $root layout common.tcl]
 source [file join $root ladis sizes.tcl]
 
-set sizes [::ladis::sizes::read [file join $root blocks guarded_input sizes.tcl]]
+set build [file join $root [expr {[info exists env(LADIS_BUILD)] ? $env(LADIS_BUILD) : "build"}]]
+set views [file join $build views]
+set sizes [::ladis::sizes::read [file join $views blocks guarded_input sizes.tcl]]
 set bus [dict get $sizes bus width]
-set out_dir [file join $root build guarded_input]
-file mkdir $out_dir [file join $root lef]
+set out_dir [file join $build guarded_input]
+file mkdir $out_dir [file join $views lef]
 
 units internal
 snap internal
@@ -426,11 +428,12 @@ property FIXED_BBOX [list -25 -25 [expr {round($cell_width * 200) + 25}] [expr {
 cd $out_dir
 catch {cellname delete (UNNAMED)}
 writeall force
+layout::freeze_mag_stamps $out_dir
 gds datestamp 946684800
 gds write input_clamp.gds
 layout::freeze_gds_dates input_clamp.gds
 cd $root
-set lef_path [file join $root lef input_clamp.lef]
+set lef_path [file join $views lef input_clamp.lef]
 lef write $lef_path
 set channel [open $lef_path]
 set lef_text [read $channel]

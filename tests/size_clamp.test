@@ -48,6 +48,12 @@ proc tree_digest {folder} {
     return $text
 }
 
+# the size step of ladis.tcl in a scratch tree, on its committed tables
+proc size_in {folder spec} {
+    exec tclsh [file join $folder ladis ladis.tcl] -build [file join $folder build] \
+        -tables [file join $folder char] size $spec guarded_input 2>@1
+}
+
 proc write_spec {path spec} {
     set channel [open $path w]
     puts $channel "# test spec"
@@ -83,25 +89,19 @@ test refuse-50A-tree {a refused spec leaves the tree byte-identical} -body {
     set bad [file join $folder specs bad.tcl]
     write_spec $good $sensor
     write_spec $bad [with_clamp $sensor 50]
-    exec tclsh [file join $folder ladis ladis.tcl] size $good guarded_input
+    size_in $folder $good
     set before [tree_digest $folder]
-    set code [catch {exec tclsh [file join $folder ladis ladis.tcl] size $bad guarded_input 2>@1} message]
+    set code [catch {size_in $folder $bad} message]
     set after [tree_digest $folder]
     file delete -force $folder
     list $code [string match *gate_margin* $message] [expr {$before eq $after}]
 } -result {1 1 1}
 
-test identical {the same spec gives byte-identical size files} -body {
-    set folder [scratch_tree]
-    set good [file join $folder specs good.tcl]
-    write_spec $good $sensor
-    exec tclsh [file join $folder ladis ladis.tcl] size $good guarded_input
-    set first [tree_digest [file join $folder blocks]]
-    exec tclsh [file join $folder ladis ladis.tcl] size $good guarded_input
-    set second [tree_digest [file join $folder blocks]]
-    file delete -force $folder
-    list [expr {$first eq $second}] [expr {[string length $first] > 1000}]
-} -result {1 1}
+test options {an unknown option of ladis.tcl or one without its value is refused} -body {
+    set script [file join $root ladis ladis.tcl]
+    list [catch {exec tclsh $script -built build size x y 2>@1} first] [string match {ladis: unknown option -built;*} $first] \
+        [catch {exec tclsh $script -tables 2>@1} second] [string match {ladis: option -tables has no value;*} $second]
+} -result {1 1 1 1}
 
 test pulse-just-past {a pulse just past the rated length is refused, at the length it sizes} -body {
     set past [catch {::ladis::size_clamp::size [with_clamp $sensor 0.5 1.01e-6]} message]

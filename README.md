@@ -35,7 +35,24 @@ Two commands do all the work on a fresh machine:
 | `make` | characterises the devices, sizes the cells, writes the netlists and layouts, extracts them and runs `signoff run signoff/guarded_input.toml` |
 | `make test` | runs the unit tests (`tclsh tests/all.tcl`) |
 
-The steps can also be run one at a time with `make char`, `make size`, `make netlist`, `make layout` and `make signed`. `make regenerate` rebuilds every committed generated file and fails if any differs from the tree. `.ci/run` is the CI script.
+The steps can also be run one at a time with `make char`, `make size`, `make netlist`, `make layout` and `make signed`. `.ci/run` is the CI script.
+
+## Generated views
+
+Every step writes what it generates under `build/`, and each later step reads what the step before it has just written. The views that are committed (the device tables, sizes and predictions, schematics and symbols, SPICE netlists, testbenches and LEF) go to `build/views/`, in the same folders as in the tree. Sign-off reads the netlists, testbenches and LEF from there, and its `rebuilt` check compares each committed view with the one just built. A commit whose views were not regenerated therefore fails sign-off.
+
+| Committed | Built by | Step |
+|---|---|---|
+| `char/*.tcl` | `build/views/char/` | `make char` |
+| `blocks/guarded_input/sizes.tcl`, `sizes.md`, `predicted.tcl` | `build/views/blocks/guarded_input/` | `make size` |
+| `blocks/guarded_input/*.sch`, `*.sym`, `*.spice`, `*.sp` | `build/views/blocks/guarded_input/` | `make netlist` |
+| `lef/*.lef` | `build/views/lef/` | `make layout` (the GDS and `.mag` files stay in `build/guarded_input/`) |
+
+After a change to a spec or to ladis, `make regenerate` empties `build/views/`, runs the characterisation, size, netlist and layout steps and copies the three groups `char/`, `blocks/` and `lef/` over the tree. The diff of those folders is then read and committed with the change. The characterisation grid does not follow the spec, so a changed spec leaves the tables as they are.
+
+signoff's rebuilt check compares whitespace-separated tokens, so it would pass a file that differs only in spacing. ladis holds byte-identical output with its own determinism test, `make determinism` (`tests/determinism.tcl`). It runs the size, netlist and layout steps twice from `specs/sensor_input.tcl` into `build/determinism/one` and `two`, on the tables just built, and compares the two folders file by file, GDS and `.mag` files included. A failure names the first file that differs and the byte offset and line where it parts. Magic stamps every `.mag` file with the time of writing, so the layout script sets one fixed stamp, as it does for the GDS dates. `tests/determinism.test` shows the check failing on a copy of the project whose size emitter writes the time (`tests/cases/determinism/stamp.patch`).
+
+`make test` fails when any test is skipped and names each one. tcltest counts the tests that `-match` or `-skip` leave out as skipped too, so a run of part of a file exits 1 as well.
 
 The limits are the locked files in `signoff/`, copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
 
@@ -57,7 +74,7 @@ Where the rc extraction can be read, it gives less than the computed path. In th
 
 ## Device tables
 
-`make char` runs ngspice on a fixed grid of tt, ss and ff at 0, 27 and 85 °C (with the ll and hh corners for the resistor) and writes the tables in `char/`. The grid does not follow the spec, so a spec never rewrites a table. The sizing steps read the tables through `ladis/tables.tcl`, which interpolates inside the grid and refuses any point outside it, naming the value and the range.
+`make char` runs ngspice on a fixed grid of tt, ss and ff at 0, 27 and 85 °C (with the ll and hh corners for the resistor) and writes the tables to `build/views/char/`, from which `make regenerate` copies them to `char/`. The grid does not follow the spec, so a spec never rewrites a table. The sizing steps read the tables through `ladis/tables.tcl`, which interpolates inside the grid and refuses any point outside it, naming the value and the range.
 
 | Table | Figures | Conditions |
 |---|---|---|
