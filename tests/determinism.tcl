@@ -2,6 +2,8 @@
 
 namespace eval ::determinism {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # what the second generation copies to run from another place
+    variable sources {Makefile ladis layout specs}
     # one file of each view group must be there in both generations
     variable expected {views/blocks/*/sizes.tcl views/blocks/*/*.sch views/blocks/*/*.sym
         views/blocks/*/*.spice views/blocks/*/*.sp views/lef/*.lef */*.gds}
@@ -89,9 +91,8 @@ proc ::determinism::compare {one two expected} {
     return [llength $names_one]
 }
 
-# size, netlist, layout and LEF into one build folder
-proc ::determinism::generate {build tables log} {
-    variable root
+# size, netlist, layout and LEF of the project at root into one build folder
+proc ::determinism::generate {root build tables log} {
     set command [list make -C $root BUILD=$build TABLES=$tables netlist layout]
     if {[catch {exec {*}$command >$log 2>@1} message]} {
         set channel [open $log]
@@ -122,11 +123,18 @@ proc ::determinism::run {args} {
         error "determinism: table folder $tables is missing"
     }
 
+    # The second generation runs from a copy of the sources, so a view that
+    # carries the project's own path differs too.
+    variable root
+    variable sources
     file delete -force $build
-    file mkdir $build
-    foreach run {one two} {
-        generate [file join $build $run] $tables [file join $build $run.log]
+    set copy [file join $build source]
+    file mkdir $copy
+    foreach part $sources {
+        file copy [file join $root $part] [file join $copy $part]
     }
+    generate $root [file join $build one] $tables [file join $build one.log]
+    generate $copy [file join $build two] $tables [file join $build two.log]
     variable expected
     return [compare [file join $build one] [file join $build two] $expected]
 }

@@ -72,23 +72,32 @@ test tables-empty {a generation that fails is a failure of the check} -setup {
     file delete -force [file join $scratch no_tables] [file join $scratch empty_run]
 } -returnCodes error -match glob -result "determinism: generation into */empty_run/one failed: *no table*"
 
-# A copy whose size files carry the time of writing must fail, naming the
-# first of them.
-test stamp {a time stamp in one emitter fails the check} -setup {
-    set copy [file join $scratch stamp]
+# the check run on a copy of the project with one patch applied
+proc patched_run {name} {
+    global root scratch cases
+    set copy [file join $scratch $name]
     file mkdir $copy [file join $copy tests]
     foreach part {Makefile ladis layout specs char} {
         file copy [file join $root $part] [file join $copy $part]
     }
     file copy [file join $root tests determinism.tcl] [file join $copy tests determinism.tcl]
-    exec patch -s -p1 -d $copy -i [file join $cases stamp.patch]
-} -body {
+    exec patch -s -p1 -d $copy -i [file join $cases $name.patch]
     set code [catch {exec tclsh [file join $copy tests determinism.tcl] \
         -build [file join $copy build determinism] -tables [file join $copy char] 2>@1} message]
-    list $code [string match {determinism: views/blocks/guarded_input/predicted.tcl differs at byte offset * (line 2)} \
-        [lindex [split $message \n] 0]]
-} -cleanup {
     file delete -force $copy
+    return [list $code [lindex [split $message \n] 0]]
+}
+
+# The size files of the copy carry the time of writing. The first of them
+# must be named.
+test stamp {a time stamp in one emitter fails the check} -body {
+    lassign [patched_run stamp] code first
+    list $code [string match {determinism: views/blocks/guarded_input/predicted.tcl differs at byte offset * (line 2)} $first]
+} -result {1 1}
+
+test root-path {a view that carries the project's folder fails the check} -body {
+    lassign [patched_run root_path] code first
+    list $code [string match {determinism: views/blocks/guarded_input/predicted.tcl differs at byte offset * (line 1)} $first]
 } -result {1 1}
 
 file delete -force $scratch

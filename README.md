@@ -50,7 +50,7 @@ Every step writes what it generates under `build/`, and each later step reads wh
 
 After a change to a spec or to ladis, `make regenerate` empties `build/views/`, runs the characterisation, size, netlist and layout steps and copies the three groups `char/`, `blocks/` and `lef/` over the tree. The diff of those folders is then read and committed with the change. The characterisation grid does not follow the spec, so a changed spec leaves the tables as they are.
 
-signoff's rebuilt check compares whitespace-separated tokens, so it would pass a file that differs only in spacing. ladis holds byte-identical output with its own determinism test, `make determinism` (`tests/determinism.tcl`). It runs the size, netlist and layout steps twice from `specs/sensor_input.tcl` into `build/determinism/one` and `two`, on the tables just built, and compares the two folders file by file, GDS and `.mag` files included. A failure names the first file that differs and the byte offset and line where it parts. Magic stamps every `.mag` file with the time of writing, so the layout script sets one fixed stamp, as it does for the GDS dates. `tests/determinism.test` shows the check failing on a copy of the project whose size emitter writes the time (`tests/cases/determinism/stamp.patch`).
+signoff's rebuilt check compares whitespace-separated tokens, so it would pass a file that differs only in spacing. ladis holds byte-identical output with its own determinism test, `make determinism` (`tests/determinism.tcl`). It runs the size, netlist and layout steps twice from `specs/sensor_input.tcl` into `build/determinism/one` and `two`, on the tables just built, and compares the two folders file by file, GDS and `.mag` files included. The second generation runs from a copy of the sources in `build/determinism/source`, so a view that carries the project's own path fails too. A failure names the first file that differs and the byte offset and line where it parts. Magic stamps every `.mag` file with the time of writing, so the layout script sets one fixed stamp, as it does for the GDS dates. `tests/determinism.test` shows the check failing on a copy of the project whose size emitter writes the time (`tests/cases/determinism/stamp.patch`) and on one whose size files name the spec by its whole path (`root_path.patch`).
 
 `make test` fails when any test is skipped and names each one. tcltest counts the tests that `-match` or `-skip` leave out as skipped too, so a run of part of a file exits 1 as well.
 
