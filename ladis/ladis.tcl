@@ -8,7 +8,6 @@ namespace eval ::ladis {
 foreach part {spec tables sizes emit size_clamp schematic bench extract} {
     source [file join $::ladis::root ladis $part.tcl]
 }
-set ::ladis::tables::dir [file join $::ladis::build views char]
 
 # committed views of a block, as just built
 proc ::ladis::views {block} {
