@@ -37,6 +37,8 @@ Two commands do all the work on a fresh machine:
 
 The steps can also be run one at a time with `make char`, `make size`, `make netlist`, `make layout` and `make signed`. `.ci/run` is the CI script.
 
+The limits are the locked files in `signoff/`, copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+
 ## Generated views
 
 Every step writes what it generates under `build/`, and each later step reads what the step before it has just written. The views that are committed (the device tables, sizes and predictions, schematics and symbols, SPICE netlists, testbenches and LEF) go to `build/views/`, in the same folders as in the tree. Sign-off reads the netlists, testbenches and LEF from there, and its `rebuilt` check compares each committed view with the one just built. A commit whose views were not regenerated therefore fails sign-off.
@@ -53,8 +55,6 @@ After a change to a spec or to ladis, `make regenerate` empties `build/views/`, 
 signoff's rebuilt check compares whitespace-separated tokens, so it would pass a file that differs only in spacing. ladis holds byte-identical output with its own determinism test, `make determinism` (`tests/determinism.tcl`). It runs the size, netlist and layout steps twice from `specs/sensor_input.tcl` into `build/determinism/one` and `two`, on the tables just built, and compares the two folders file by file, GDS and `.mag` files included. The second generation runs from a copy of the sources in `build/determinism/source`, so a view that carries the project's own path fails too. A failure names the first file that differs and the byte offset and line where it parts. Magic stamps every `.mag` file with the time of writing, so the layout script sets one fixed stamp, as it does for the GDS dates. `tests/determinism.test` shows the check failing on a copy of the project whose size emitter writes the time (`tests/cases/determinism/stamp.patch`) and on one whose size files name the spec by its whole path (`root_path.patch`).
 
 `make test` fails when any test is skipped and names each one. tcltest counts the tests that `-match` or `-skip` leave out as skipped too, so a run of part of a file exits 1 as well.
-
-The limits are the locked files in `signoff/`, copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
 
 ## Deviation from the kit: the diodes' series resistance
 
