@@ -77,7 +77,7 @@ proc patched_run {name} {
     global root scratch cases
     set copy [file join $scratch $name]
     file mkdir $copy [file join $copy tests]
-    foreach part {Makefile ladis layout specs char} {
+    foreach part [concat $::determinism::sources char] {
         file copy [file join $root $part] [file join $copy $part]
     }
     file copy [file join $root tests determinism.tcl] [file join $copy tests determinism.tcl]
