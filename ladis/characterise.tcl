@@ -44,6 +44,7 @@ namespace eval ::ladis::characterise {
     variable fet_lengths {0.5 1 2 4}
     variable gmid_width 10
     variable gmid_vds 1.65
+    variable early_step 0.1
     variable vt_widths {0.42 1 2 5 10 20}
     variable vt_vds 0.1
     variable vt_current 1e-7
@@ -244,6 +245,20 @@ proc ::ladis::characterise::fet_preamble {title section temp options} {
         "vg g 0 dc 0" "egp gp 0 g 0 -1" "vdv dv 0 dc $vt_vds" "vdvp dvp 0 dc -$vt_vds"]
 }
 
+# The gm/ID devices are repeated at half the step either side of their
+# drain voltage, so that gds is a central difference about it.
+proc ::ladis::characterise::early_drains {} {
+    variable gmid_vds
+    variable early_step
+    set half [expr {$early_step/2.0}]
+    return [list low [format %.6g [expr {$gmid_vds - $half}]] \
+        high [format %.6g [expr {$gmid_vds + $half}]]]
+}
+
+proc ::ladis::characterise::early_name {model side length} {
+    return [fet_tag $model]${side}_[length_tag $length]
+}
+
 proc ::ladis::characterise::fet_deck {process temp} {
     variable fets
     variable rail
@@ -260,7 +275,11 @@ proc ::ladis::characterise::fet_deck {process temp} {
 
     set lines [fet_preamble "ladis characterisation of the 5 V transistors, $process at $temp C" \
         $process $temp ""]
-    lappend lines "vdg dg 0 dc $gmid_vds" "vdgp dgp 0 dc -$gmid_vds" ""
+    lappend lines "vdg dg 0 dc $gmid_vds" "vdgp dgp 0 dc -$gmid_vds"
+    foreach {side vds} [early_drains] {
+        lappend lines "vd$side d$side 0 dc $vds" "vd${side}p d${side}p 0 dc -$vds"
+    }
+    lappend lines ""
     set gate_vectors {}
     foreach {model polarity} $fets {
         set tag [fet_tag $model]
@@ -270,6 +289,11 @@ proc ::ladis::characterise::fet_deck {process temp} {
             set name ${tag}gm_[length_tag $length]
             lappend lines {*}[fet_instance $model $name dg$suffix g$suffix 0 $gmid_width $length]
             lappend gate_vectors i(vs$name)
+            foreach {side vds} [early_drains] {
+                set name [early_name $model $side $length]
+                lappend lines {*}[fet_instance $model $name d$side$suffix g$suffix 0 $gmid_width $length]
+                lappend gate_vectors i(vs$name)
+            }
             foreach width $vt_widths {
                 set name ${tag}vt_[width_tag $width]_[length_tag $length]
                 lappend lines {*}[fet_instance $model $name dv$suffix g$suffix 0 $width $length]
@@ -762,6 +786,9 @@ proc ::ladis::characterise::reduce_fet {folder} {
         set tag [fet_tag $model]
         foreach length $fet_lengths {
             lappend names i(vs${tag}gm_[length_tag $length])
+            foreach {side vds} [early_drains] {
+                lappend names i(vs[early_name $model $side $length])
+            }
             foreach width $vt_widths {
                 lappend names i(vs${tag}vt_[width_tag $width]_[length_tag $length])
             }
@@ -781,17 +808,24 @@ proc ::ladis::characterise::reduce_fet {folder} {
     foreach {model polarity} $fets {
         set tag [fet_tag $model]
         set gmid {}
+        set early {}
         set vt {}
         foreach length $fet_lengths {
+            set what "$model W $gmid_width L $length"
             set name i(vs${tag}gm_[length_tag $length])
             set currents [magnitudes $gate $name $polarity]
+            set low [magnitudes $gate i(vs[early_name $model low $length]) $polarity]
+            set high [magnitudes $gate i(vs[early_name $model high $length]) $polarity]
             set pairs {}
+            set row {}
             foreach density [fet_densities] {
-                lassign [crossing $run "$model W $gmid_width L $length" $volts $currents \
-                    [expr {$density*$gmid_width}]] vgs slope
+                set target [expr {$density*$gmid_width}]
+                lassign [crossing $run $what $volts $currents $target] vgs slope
                 lappend pairs [list $slope $vgs]
+                lappend row [early_voltage $run $what $volts $low $high $vgs $target]
             }
             dict set gmid $length $pairs
+            dict set early $length $row
             set row {}
             foreach width $vt_widths {
                 set name i(vs${tag}vt_[width_tag $width]_[length_tag $length])
@@ -809,9 +843,44 @@ proc ::ladis::characterise::reduce_fet {folder} {
                     $inputs [dict get $ron [drain_current $model [ron_name $model $drive $width]]]]
             }
         }
-        dict set result $model [dict create gmid $gmid vt $vt ron $resistances]
+        dict set result $model [dict create gmid $gmid early $early vt $vt ron $resistances]
     }
     return $result
+}
+
+# Current of a gate sweep at VGS, interpolated on a log scale between
+# the two gate steps around it.
+proc ::ladis::characterise::current_at {run what volts currents vgs} {
+    set count [llength $volts]
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $volts $k] >= $vgs} {
+            break
+        }
+    }
+    if {$k >= $count || [lindex $volts 0] > $vgs} {
+        error "characterise: run $run: $what has no gate step around $vgs V"
+    }
+    set v0 [lindex $volts [expr {$k - 1}]]
+    set v1 [lindex $volts $k]
+    set i0 [lindex $currents [expr {$k - 1}]]
+    set i1 [lindex $currents $k]
+    if {!($i0 > 0.0) || !($i1 > 0.0)} {
+        error "characterise: run $run: $what reads $i0 and $i1 A around $vgs V"
+    }
+    set fraction [expr {($vgs - $v0)/($v1 - $v0)}]
+    return [expr {exp(log($i0) + $fraction*(log($i1) - log($i0)))}]
+}
+
+# Early voltage ID/gds, with gds the central difference of the devices
+# either side of the gm/ID drain voltage at the same gate voltage.
+proc ::ladis::characterise::early_voltage {run what volts low high vgs current} {
+    variable early_step
+    set gds [expr {([current_at $run "$what at the high drain" $volts $high $vgs]
+        - [current_at $run "$what at the low drain" $volts $low $vgs])/$early_step}]
+    if {!($gds > 0.0)} {
+        error "characterise: run $run: $what has a gds of [format %.6g $gds] S at [format %.6g $current] A"
+    }
+    return [expr {$current/$gds}]
 }
 
 proc ::ladis::characterise::ron_row {run what inputs currents} {
@@ -1006,6 +1075,15 @@ proc ::ladis::characterise::transistor_point_text {key point} {
         }
         lappend lines "            \}"
     }
+    lappend lines "        \}" "        early \{"
+    foreach length $fet_lengths {
+        set values [dict get $point early $length]
+        lappend lines "            $length \{"
+        for {set k 0} {$k < [llength $values]} {incr k 7} {
+            lappend lines "                [number_row [lrange $values $k [expr {$k + 6}]]]"
+        }
+        lappend lines "            \}"
+    }
     lappend lines "        \}" "        vt \{"
     foreach length $fet_lengths {
         lappend lines "            $length {[number_row [dict get $point vt $length]]}"
@@ -1028,6 +1106,7 @@ proc ::ladis::characterise::transistor_table {model polarity results processes t
     variable fet_lengths
     variable gmid_width
     variable gmid_vds
+    variable early_step
     variable vt_widths
     variable vt_vds
     variable vt_current
@@ -1048,12 +1127,14 @@ proc ::ladis::characterise::transistor_table {model polarity results processes t
     set lines [list $header \
         "# $kit combined models, processes [join $processes] at [join $temps] C, mismatch from the _mm sections" \
         "# points maps {process temp} to gmid, one {gm/ID |Vgs|} pair a density at each length," \
+        "# early, the Early voltage ID/gds at the same points, one value a density at each length," \
         "# vt at each length and width, sigma of Vt at each size, and ron at each gate drive, width" \
         "# and input; voltages are magnitudes, source and bulk tied except in ron"]
     lappend lines "device sky130_fd_pr__$model" "model $model" "kit $kit" "polarity $polarity"
-    lappend lines "units {density A/um gmid 1/V vgs V vt V sigma V area um2 ron Ohm width um length um input V temp C}"
+    lappend lines "units {density A/um gmid 1/V vgs V early V vt V sigma V area um2 ron Ohm width um length um input V temp C}"
     lappend lines "conditions \{" \
         "    gmid {width $gmid_width vds $gmid_vds vsb 0 step $gate_step}" \
+        "    early {width $gmid_width vds $gmid_vds vsb 0 gds {central difference over $early_step V}}" \
         "    vt {vds $vt_vds vsb 0 current $vt_current step $gate_step}" \
         "    sigma {samples $mismatch_samples seed $mismatch_seed vds $vt_vds step $mismatch_step}" \
         "    ron {length $ron_length vds $ron_vds $ron_bias}" "\}"

@@ -242,6 +242,11 @@ proc ::ladis::tables::check_transistor {path name table} {
                     number $path "gmid at length $length $where" [lindex $pair 0]
                     number $path "vgs at length $length $where" [lindex $pair 1] 0
                 }
+                set values [get $path $table {*}$point early $length]
+                check_count $path "early values at length $length $where" $values [llength $densities]
+                foreach value $values {
+                    number $path "early at length $length $where" $value
+                }
                 set values [get $path $table {*}$point vt $length]
                 check_count $path "vt values at length $length $where" $values [llength $widths]
                 foreach value $values {
@@ -503,7 +508,9 @@ proc ::ladis::tables::resistor {width process temp} {
 
 # transistors
 
-proc ::ladis::tables::inversion {model process temp length density column} {
+# KEY is gmid, whose entries are {gm/ID |Vgs|} pairs picked by COLUMN, or
+# early, whose entries are single numbers.
+proc ::ladis::tables::inversion {model process temp length density key {column {}}} {
     set table [transistor_table $model]
     numbers length $length density $density
     check_process $model $table $process
@@ -513,20 +520,24 @@ proc ::ladis::tables::inversion {model process temp length density column} {
     lassign [around $model $table $process $temp] points fraction
     set values {}
     foreach point $points {
-        set low [dict get $point gmid [lindex $lengths $l0]]
-        set high [dict get $point gmid [lindex $lengths $l1]]
-        lappend values [bilinear [lindex $low $d0 $column] [lindex $low $d1 $column] \
-            [lindex $high $d0 $column] [lindex $high $d1 $column] $f $g]
+        set low [dict get $point $key [lindex $lengths $l0]]
+        set high [dict get $point $key [lindex $lengths $l1]]
+        lappend values [bilinear [lindex $low $d0 {*}$column] [lindex $low $d1 {*}$column] \
+            [lindex $high $d0 {*}$column] [lindex $high $d1 {*}$column] $f $g]
     }
     return [mix $values $fraction]
 }
 
 proc ::ladis::tables::gmid {model process temp length density} {
-    return [inversion $model $process $temp $length $density 0]
+    return [inversion $model $process $temp $length $density gmid 0]
 }
 
 proc ::ladis::tables::vgs {model process temp length density} {
-    return [inversion $model $process $temp $length $density 1]
+    return [inversion $model $process $temp $length $density gmid 1]
+}
+
+proc ::ladis::tables::early {model process temp length density} {
+    return [inversion $model $process $temp $length $density early]
 }
 
 proc ::ladis::tables::vt {model process temp width length} {

@@ -141,7 +141,7 @@ proc linear_run {} {
     return $linear_folder
 }
 
-# gm and ID of each device at the table's Vgs for 1e-8 A/um, W 10, L 1
+# gm, gds and ID of each device at the table's Vgs for 1e-8 A/um, W 10, L 1
 set gmid_density 1e-8
 set gmid_vds 1.65
 
@@ -161,8 +161,9 @@ proc gmid_run {} {
             "vgmid_d_$tag gmid_d_$tag 0 dc [expr {$sign*$gmid_vds}]" \
             "xgmid_$tag gmid_d_$tag gmid_g_$tag 0 0 sky130_fd_pr__$model w=10 l=1"
         lappend control "let gm_$tag = [device $model xgmid_$tag]\[gm\]" \
+            "let gds_$tag = [device $model xgmid_$tag]\[gds\]" \
             "let id_$tag = [device $model xgmid_$tag]\[id\]"
-        lappend vectors gm_$tag id_$tag
+        lappend vectors gm_$tag gds_$tag id_$tag
     }
     lappend control "wrdata gmid_op.txt [join $vectors]"
     set gmid_folder [simulate gmid "ladis check of the fet tables, gm/ID" $netlist $control]
@@ -269,6 +270,17 @@ foreach model {nfet_g5v0d10v5 pfet_g5v0d10v5} {
         set current [expr {abs([dict get [read_point [gmid_run] gmid_op.txt [list id_$tag]] id_$tag])}]
         set error [relative $current [expr {$gmid_density*10}]]
         expr {$error < 0.05 ? "ok" : "op $current A"}
+    } -result ok
+
+    # The table takes gds as a difference of the source current between 1.6
+    # and 1.7 V, and the op gives the model's own derivative at 1.65 V.
+    test characterise-fet-early-$model "Early voltage at 1e-8 A/um, L 1 against ID/gds of an op at the table's Vgs" -body {
+        set tag [string index $model 0]
+        set point [read_point [gmid_run] gmid_op.txt [list gds_$tag id_$tag]]
+        set simulated [expr {abs([dict get $point id_$tag])/[dict get $point gds_$tag]}]
+        set table [::ladis::tables::early $model tt 27 1 $gmid_density]
+        set error [relative $table $simulated]
+        expr {$error < 0.10 ? "ok" : "table $table V, op $simulated V"}
     } -result ok
 
     # 10 %, because the table's constant 1e-7 A*W/L sits near the knee while

@@ -192,6 +192,18 @@ test tables-fet-integer "integer and real arguments give the same lookups in the
         [expr {[::ladis::tables::sigma_vt pfet_g5v0d10v5 tt 27 100] == [::ladis::tables::sigma_vt pfet_g5v0d10v5 tt 27 100.0]}]
 } -result {1 1}
 
+test tables-early-committed "the committed transistor tables give an Early voltage at every corner" -setup {
+    use $committed
+} -body {
+    set result {}
+    foreach model {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+        foreach process {tt ss ff} {
+            lappend result [expr {[::ladis::tables::early $model $process 40 1.5 3e-8] > 1.0}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 # table files
 
 test tables-missing "a missing table file is refused" -setup {
@@ -284,6 +296,18 @@ test tables-gmid-corners "the grid corners return the stored gmid" -body {
     list [::ladis::tables::gmid nfet_g5v0d10v5 tt 27 0.5 1e-9] [::ladis::tables::gmid nfet_g5v0d10v5 tt 27 4 1e-5]
 } -match near -result {26 11}
 
+test tables-early-between "early between lengths and densities" -body {
+    ::ladis::tables::early nfet_g5v0d10v5 tt 27 2 1e-7
+} -match near -result 30
+
+test tables-early-temp "early at 56 C lies halfway between 27 and 85 C" -body {
+    ::ladis::tables::early nfet_g5v0d10v5 tt 56 2 1e-7
+} -match near -result 26
+
+test tables-early-corners "the grid corners return the stored early" -body {
+    list [::ladis::tables::early pfet_g5v0d10v5 tt 27 0.5 1e-9] [::ladis::tables::early pfet_g5v0d10v5 ss 85 4 1e-5]
+} -match near -result {3 39}
+
 test tables-vt-between "vt between widths and lengths, bilinear in 1/W and 1/L" -body {
     list [::ladis::tables::vt nfet_g5v0d10v5 tt 27 5 2] [::ladis::tables::vt pfet_g5v0d10v5 tt 27 5 2]
 } -match near -result {0.89 1.09}
@@ -346,6 +370,18 @@ test tables-vgs-density "a density just above the grid is refused" -body {
     ::ladis::tables::vgs pfet_g5v0d10v5 tt 27 1 1.01e-5
 } -returnCodes error -result "tables: density 1.01e-5 A/um is outside the characterised 1e-09 to 1e-05 A/um of pfet_g5v0d10v5"
 
+test tables-early-length "a length just above the grid is refused for early" -body {
+    ::ladis::tables::early nfet_g5v0d10v5 tt 27 4.01 1e-8
+} -returnCodes error -result "tables: length 4.01 um is outside the characterised 0.5 to 4 um of nfet_g5v0d10v5"
+
+test tables-early-density "a density just below the grid is refused for early" -body {
+    ::ladis::tables::early pfet_g5v0d10v5 tt 27 1 9.9e-10
+} -returnCodes error -result "tables: density 9.9e-10 A/um is outside the characterised 1e-09 to 1e-05 A/um of pfet_g5v0d10v5"
+
+test tables-early-temp-high "a temperature just above the grid is refused for early" -body {
+    ::ladis::tables::early nfet_g5v0d10v5 tt 85.1 1 1e-8
+} -returnCodes error -result "tables: temperature 85.1 C is outside the characterised 27 to 85 C of nfet_g5v0d10v5"
+
 test tables-vt-width "a width just below the vt grid is refused" -body {
     ::ladis::tables::vt nfet_g5v0d10v5 tt 27 0.99 1
 } -returnCodes error -result "tables: width 0.99 um is outside the characterised 1 to 10 um of nfet_g5v0d10v5"
@@ -399,6 +435,7 @@ test tables-not-number "every new lookup refuses a word for a number" -body {
     foreach {call message} {
         {gmid nfet_g5v0d10v5 tt 27 long 1e-8} "length 'long' is not a number"
         {vgs nfet_g5v0d10v5 tt 27 1 dense} "density 'dense' is not a number"
+        {early pfet_g5v0d10v5 tt 27 short 1e-8} "length 'short' is not a number"
         {vt pfet_g5v0d10v5 tt 27 wide 1} "width 'wide' is not a number"
         {sigma_vt nfet_g5v0d10v5 tt 27 big} "area 'big' is not a number"
         {ron pfet_g5v0d10v5 tt 27 3 4 mid} "input 'mid' is not a number"
@@ -466,6 +503,56 @@ test tables-fet-short-list "a vt list of the wrong length is refused" -setup {
     clear
     use $cases
 } -returnCodes error -match glob -result "*has 2 vt values at length 1 tt 27 C, expected 3"
+
+test tables-early-missing "a transistor point without early is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"        early {0.5 {3.5 4.5 7.5} 1 {7 9 15} 4 {22 33 45}}\n" ""} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has no points ss 85 early 0.5"
+
+test tables-early-short-list "an early list of the wrong length is refused" -setup {
+    use $scratch
+    write pfet_g5v0d10v5 [string map {"1 {6 8 12}" "1 {6 8}"} [case_text pfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load pfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has 2 early values at length 1 tt 27 C, expected 3"
+
+test tables-early-garbled "an early list that is not a list is refused" -setup {
+    use $scratch
+    write pfet_g5v0d10v5 [string map {"1 {6 8 12}" "1 {6 \"8 12}"} [case_text pfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load pfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has a garbled list of early values at length 1 tt 27 C, expected 3"
+
+test tables-early-word "a word for an Early voltage is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"{8 10 16}" "{8 ten 16}"} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*non-number 'ten' for early at length 1 tt 27 C"
+
+test tables-early-negative "a negative Early voltage is refused" -setup {
+    use $scratch
+    write nfet_g5v0d10v5 [string map {"4 {20 30 42}" "4 {20 -30 42}"} [case_text nfet_g5v0d10v5]]
+} -body {
+    ::ladis::tables::load nfet_g5v0d10v5
+} -cleanup {
+    clear
+    use $cases
+} -returnCodes error -match glob -result "*has -30 for early at length 4 tt 85 C, expected a positive number"
 
 test tables-fet-point "a transistor table missing a grid point is refused" -setup {
     use $scratch

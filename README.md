@@ -81,12 +81,13 @@ Where the rc extraction can be read, it gives less than the computed path. In th
 | diode_pw2nd_05v5, diode_pd2nw_05v5 | js, jsw, n, rs, forward voltage against current density | ±10 mV on two geometries of equal area and different perimeter, and a forward sweep of a 400 µm² diode to 0.5 A |
 | | junction capacitance per area and per perimeter | AC at 1 MHz on the same two geometries at 0, 0.5, 1.65, 2.8 and 3.3 V reverse bias |
 | nfet_g5v0d10v5, pfet_g5v0d10v5 | gm/ID and \|Vgs\| against ID/W, 100 pA/µm to 10 µA/µm | W = 10 µm, L = 0.5, 1, 2 and 4 µm, \|Vds\| = 1.65 V, source and bulk tied |
+| | Early voltage ID/gds at the same points | gds from the same devices at \|Vds\| = 1.6 and 1.7 V |
 | | Vt against W (0.42 to 20 µm) and L | constant current of 100 nA·W/L at \|Vds\| = 0.1 V |
 | | σ(Vt) at six sizes from 1 × 0.5 to 40 × 10 µm | 40 samples of each size from the kit's tt_mm, ss_mm and ff_mm sections, `.option seed=1` |
 | | Ron against W (0.42 to 50 µm, L = 0.5 µm) from 0.5 to 2.8 V | gate drive of 3.0, 3.3 and 3.6 V, the nfet's gate at the drive and its bulk at 0 V, the pfet's gate at 0 V and its bulk at the drive, ±5 mV about the input |
 | res_high_po | sheet and end resistance against width, tc of the sheet | 1 V on lengths of 10 and 100 µm |
 
-gm/ID is the slope of ln ID against Vgs in a 1 mV sweep of the gate, read in the source, where no junction leakage flows. Ron is read from the kit model's own drain current (`@m[id]`) rather than from the sources, because an off switch leaks thousands of times its channel current into the bulk. Every run writes its deck, log and data to `build/char/`, and a run whose log shows an ngspice error, a failed gmin or source step, or a missing vector stops the step.
+gm/ID is the slope of ln ID against Vgs in a 1 mV sweep of the gate, read in the source, where no junction leakage flows. For the Early voltage the gm/ID devices are repeated 50 mV either side of their drain voltage, and gds is the difference of the two source currents at the Vgs of each density, over 0.1 V. The sizing step can then take the intrinsic gain of a device as gm/ID times VA, for example 18.3 /V × 81.7 V ≈ 1500 for an nfet of L = 4 µm at 10 nA/µm. A cascode device multiplies the output resistance below it by its own gain. Ron is read from the kit model's own drain current (`@m[id]`) rather than from the sources, because an off switch leaks thousands of times its channel current into the bulk. Every run writes its deck, log and data to `build/char/`, and a run whose log shows an ngspice error, a failed gmin or source step, or a missing vector stops the step.
 
 The figures below are read at tt and 27 °C with the lookups of `ladis/tables.tcl` from the committed tables, which `make char` rebuilds byte for byte.
 
@@ -95,7 +96,13 @@ The figures below are read at tt and 27 °C with the lookups of `ladis/tables.tc
 | Vt, W = 10 µm, L = 1 µm | 0.781 V | 1.046 V |
 | gm/ID at 10 nA/µm, L = 1 µm | 18.0 /V | 20.0 /V |
 | \|Vgs\| at 10 nA/µm, L = 1 µm | 0.643 V | 0.909 V |
+| VA at 10 nA/µm, L = 1 µm | 18.3 V | 9.9 V |
+| VA at 100 nA/µm, L = 1 µm | 21.4 V | 12.5 V |
+| VA at 10 nA/µm, L = 4 µm | 81.7 V | 25.2 V |
+| VA at 100 nA/µm, L = 4 µm | 112 V | 43.4 V |
 | σ(Vt) at 100 µm² | 0.91 mV | 1.36 mV |
+
+Note that VA does not grow steadily with L, because the kit's cards are binned in length and every bin has its own output-conductance terms. The nfet reads about the same VA at L = 2 and 4 µm in weak inversion, and the pfet reads less at L = 2 than at L = 1 µm up to about 20 nA/µm. A lookup between two grid lengths blends those bins and does not stand for the model at that length, so a design should sit on a grid length where the gain matters. At 10 µA/µm and L = 4 µm the pfet needs |Vgs| = 2.69 V and is close to leaving saturation at 1.65 V, so its VA drops to 32 V there.
 
 | Input | Ron of a transmission gate of two 10 µm devices at a 3.3 V drive |
 |---|---|
@@ -109,6 +116,7 @@ One point of each table is compared at tt and 27 °C with a hand calculation fro
 | Figure | Compared with | nfet | pfet | Band |
 |---|---|---|---|---|
 | gm/ID at 10 nA/µm, L = 1 µm | @m[gm]/@m[id] of an operating point at the table's \|Vgs\| | 1.000 | 1.000 | 3 % |
+| VA at 10 nA/µm, L = 1 µm | @m[id]/@m[gds] of the same operating point | 1.000 | 1.000 | 10 % |
 | Vt, W = 10 µm, L = 1 µm | max-gm extrapolation at \|Vds\| = 0.1 V | 0.951 | 1.033 | 10 % |
 | Ron, W = 10 µm, L = 0.5 µm (nfet at 0.5 V, pfet at 2.8 V) | card mobility with its degradation, rdsw and the diffusion ends, over Vgs − Vt | 1.049 | 1.032 | 8 % |
 | σ(Vt), six sizes | card mismatch term over √(W·L) | 0.83 to 1.18 | 1.01 to 1.40 | 0.75 to 1.5 a size, rms within 20 % |
