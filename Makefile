@@ -6,6 +6,7 @@ TCLSH ?= tclsh
 JOBS ?= 2
 SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
+CELLS := input_clamp tracking_buffer bias standby_gate
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # c by default; rc shows the well resistance of Magic's diodes (README)
@@ -33,7 +34,7 @@ size:
 	$(LADIS) size $(SPEC) $(BLOCK)
 
 netlist: size
-	$(LADIS) netlist $(SPEC) $(BLOCK) input_clamp
+	$(LADIS) netlist $(SPEC) $(BLOCK) $(CELLS)
 
 layout: size
 	LADIS_BUILD=$(BUILD) $(MAGIC) layout/input_clamp.tcl </dev/null

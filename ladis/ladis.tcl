@@ -5,7 +5,7 @@ namespace eval ::ladis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build]
 }
-foreach part {spec tables sizes emit size_clamp schematic bench extract} {
+foreach part {spec tables sizes emit size_clamp size_buffer schematic bench extract} {
     source [file join $::ladis::root ladis $part.tcl]
 }
 
@@ -16,28 +16,51 @@ proc ::ladis::views {block} {
 
 proc ::ladis::size {spec_file block} {
     set spec [::ladis::spec::read $spec_file]
-    set result [::ladis::size_clamp::size $spec]
-    set predicted [::ladis::size_clamp::predict $result $spec]
-    set generator ladis/size_clamp.tcl
+    set clamp [::ladis::size_clamp::size $spec]
+    set buffer [::ladis::size_buffer::size $spec [dict get $clamp sizes]]
+    set sizes [dict merge [dict get $clamp sizes] [dict get $buffer sizes]]
+    set report [concat [dict get $clamp report] [dict get $buffer report]]
+    set predicted [dict merge [::ladis::size_clamp::predict $clamp $spec] [dict get $buffer predicted]]
+    set generator "ladis/size_clamp.tcl and ladis/size_buffer.tcl"
     set files [dict create \
-        sizes.tcl [::ladis::emit::dict_file $generator $spec_file [dict get $result sizes]] \
-        sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" [dict get $result report]] \
+        sizes.tcl [::ladis::emit::dict_file $generator $spec_file $sizes] \
+        sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" $report] \
         predicted.tcl [::ladis::emit::dict_file $generator $spec_file $predicted]]
     ::ladis::emit::commit [views $block] $files
 }
 
-proc ::ladis::netlist {spec_file block cell} {
+# ports of each cell, in the order of its symbol and its layout
+namespace eval ::ladis {
+    variable ports {
+        input_clamp     {pad gate guard vdd vss}
+        tracking_buffer {inp out en en_b nb pb vdd vss}
+        bias            {en en_b nb pb vdd vss}
+        standby_gate    {gate guard well en en_b}
+    }
+}
+
+proc ::ladis::netlist {spec_file block args} {
+    variable ports
     set spec [::ladis::spec::read $spec_file]
     set folder [views $block]
     set sizes [::ladis::sizes::read [file join $folder sizes.tcl]]
-    set ports {pad gate guard vdd vss}
-    set files [dict create \
-        $cell.sch [::ladis::schematic::$cell $sizes] \
-        $cell.sym [::ladis::schematic::symbol $ports] \
-        clamp_cell.sp [::ladis::bench::clamp_cell $spec $sizes $spec_file]]
+    set files [dict create clamp_cell.sp [::ladis::bench::clamp_cell $spec $sizes $spec_file]]
+    foreach cell $args {
+        if {![dict exists $ports $cell]} {
+            return -code error "unknown cell $cell; expected one of [join [dict keys $ports] {, }]"
+        }
+        if {$cell eq "input_clamp"} {
+            dict set files $cell.sch [::ladis::schematic::input_clamp $sizes]
+        } else {
+            dict set files $cell.sch [::ladis::schematic::cell $sizes $cell [dict get $ports $cell]]
+        }
+        dict set files $cell.sym [::ladis::schematic::symbol [dict get $ports $cell]]
+    }
     ::ladis::emit::commit $folder $files
-    ::ladis::schematic::netlist [file join $folder $cell.sch] [file join $folder $cell.spice] \
-        [file join blocks $block $cell.sch]
+    foreach cell $args {
+        ::ladis::schematic::netlist [file join $folder $cell.sch] [file join $folder $cell.spice] \
+            [file join blocks $block $cell.sch]
+    }
 }
 
 proc ::ladis::signed {cell} {
@@ -48,7 +71,7 @@ proc ::ladis::signed {cell} {
 }
 
 proc ::ladis::main {arguments} {
-    set usage "usage: ladis.tcl ?-build DIR? ?-tables DIR? size SPEC BLOCK | netlist SPEC BLOCK CELL | signed CELL"
+    set usage "usage: ladis.tcl ?-build DIR? ?-tables DIR? size SPEC BLOCK | netlist SPEC BLOCK CELL... | signed CELL"
     set tables {}
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
@@ -68,7 +91,7 @@ proc ::ladis::main {arguments} {
             size {*}$rest
         }
         netlist {
-            if {[llength $rest] != 3} {return -code error $usage}
+            if {[llength $rest] < 3} {return -code error $usage}
             netlist {*}$rest
         }
         signed {

@@ -36,6 +36,49 @@ proc ::ladis::schematic::ports {ports} {
     return $text
 }
 
+# One kit transistor with labels on its four pins. The pin offsets are
+# those of the kit's symbols (drain on top for the nfet, source on top
+# for the pfet).
+proc ::ladis::schematic::transistor {name x y entry} {
+    set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
+    set width [::ladis::emit::number [dict get $entry w]]
+    set length [::ladis::emit::number [dict get $entry l]]
+    set text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$length W=$width nf=[dict get $entry nf] mult=1 model=$model spiceprefix=X}\n"
+    if {[string match nfet* $model]} {
+        set top d; set bottom s
+    } else {
+        set top s; set bottom d
+    }
+    foreach {pin dx dy} [list $top 20 -30 g -20 0 $bottom 20 30 b 20 0] {
+        append text "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=l_${name}_$pin lab=[dict get $entry $pin]}\n"
+    }
+    return $text
+}
+
+# A cell of kit transistors and resistors, one instance per sized entry
+# CELL/NAME, laid out in rows of ten
+proc ::ladis::schematic::cell {sizes cell ports} {
+    variable version
+    set text "$version\nG {}\nK {}\nV {}\nS {}\nE {}\n[ports $ports]"
+    set index 0
+    foreach key [lsort -dictionary [dict keys $sizes $cell/*]] {
+        set name [lindex [split $key /] 1]
+        set entry [dict get $sizes $key]
+        set x [expr {($index % 10)*160}]
+        set y [expr {($index / 10)*160}]
+        if {[string match *res_* [dict get $entry model]]} {
+            append text [resistor $name $x $y $entry]
+        } else {
+            append text [transistor $name $x $y $entry]
+        }
+        incr index
+    }
+    if {$index == 0} {
+        return -code error "sizes hold no device of cell $cell"
+    }
+    return $text
+}
+
 # input_clamp from its sizes
 proc ::ladis::schematic::input_clamp {sizes} {
     variable version
