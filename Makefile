@@ -38,6 +38,7 @@ netlist: size
 
 layout: size
 	LADIS_BUILD=$(BUILD) $(MAGIC) layout/input_clamp.tcl </dev/null
+	LADIS_BUILD=$(BUILD) $(MAGIC) layout/tracking_buffer.tcl </dev/null
 
 signed: netlist layout extract
 
