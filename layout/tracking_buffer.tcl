@@ -28,15 +28,25 @@ select top cell
 #
 # Six rows from the bottom, nfets below and pfets above, each device in
 # its own guard ring. The stacks of the two mirrors alternate device by
-# device, and every matched pair stands side by side.
-set rows {
-    {MS4 MB2a MB2b MB2c MB2d MB4 MS3 MB5 MNT}
-    {MN3d MN4d MN3c MN4c MN3b MN4b MN3a MN4a MN5 MN6}
-    {MN1 MN2}
-    {MP1 MP2}
-    {MP3a MP4a MP3b MP4b MP3c MP4c MP3d MP4d MP5 MP6}
-    {MPT MB1 MB3 MB6 MS1 MS2}
+# device, and every matched pair stands side by side. Stacks take as many
+# devices as the sizes give.
+proc stack_members {devices prefix} {
+    return [lsort -dictionary [lmap key [dict keys $devices ${prefix}?] {
+        expr {[regexp "^${prefix}\[a-z\]\$" $key] ? $key : [continue]}
+    }]]
 }
+proc interleave {first second} {
+    set list {}
+    foreach a $first b $second {lappend list $a $b}
+    return $list
+}
+set rows [list \
+    [concat MS4 [stack_members $devices MB2] MB4 MS3 MB5 MNT] \
+    [concat [interleave [lreverse [stack_members $devices MN3]] [lreverse [stack_members $devices MN4]]] MN5 MN6] \
+    {MN1 MN2} \
+    {MP1 MP2} \
+    [concat [interleave [stack_members $devices MP3] [stack_members $devices MP4]] MP5 MP6] \
+    {MPT MB1 MB3 MB6 MS1 MS2}]
 set ports {inp out en en_b nb pb vdd vss}
 set port_use {inp signal out signal en signal en_b signal nb signal pb signal vdd power vss ground}
 
