@@ -7,6 +7,8 @@ JOBS ?= 2
 SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
 CELLS := input_clamp tracking_buffer bias standby_gate
+# cells with a layout script
+LAYOUTS := input_clamp tracking_buffer
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # c by default; rc shows the well resistance of Magic's diodes (README)
@@ -36,9 +38,14 @@ size:
 netlist: size
 	$(LADIS) netlist $(SPEC) $(BLOCK) $(CELLS)
 
+# Magic exits 0 when a script stops on an error, so each GDS is removed
+# first and must be there afterwards.
 layout: size
-	LADIS_BUILD=$(BUILD) $(MAGIC) layout/input_clamp.tcl </dev/null
-	LADIS_BUILD=$(BUILD) $(MAGIC) layout/tracking_buffer.tcl </dev/null
+	for cell in $(LAYOUTS); do \
+	    rm -f $(BUILD)/$(BLOCK)/$$cell.gds; \
+	    LADIS_BUILD=$(BUILD) $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+	    test -s $(BUILD)/$(BLOCK)/$$cell.gds || { echo "layout: $$cell.gds not written"; exit 1; }; \
+	done
 
 signed: netlist layout extract
 

@@ -286,12 +286,16 @@ dict for {net indices} $net_rows {
     }
 }
 
-# out and feedback side by side, so the strap between them is short
-set pitch_out [expr {([spine_width out] + [spine_width feedback]) / 2.0 + 0.6}]
-set x [find_spine_x [mean [concat [dict get $net_xs out] [dict get $net_xs feedback]]] \
-    [list [spine_width out] [spine_width feedback]] [list 0.0 $pitch_out]]
-dict set spines out [dict create x $x width [spine_width out]]
-dict set spines feedback [dict create x [expr {$x + $pitch_out}] width [spine_width feedback]]
+# out and feedback side by side, so the strap between them is short.
+# Where the sizes put no inverting gate on out there is no feedback net.
+set feedback [dict exists $net_xs feedback]
+if {$feedback} {
+    set pitch_out [expr {([spine_width out] + [spine_width feedback]) / 2.0 + 0.6}]
+    set x [find_spine_x [mean [concat [dict get $net_xs out] [dict get $net_xs feedback]]] \
+        [list [spine_width out] [spine_width feedback]] [list 0.0 $pitch_out]]
+    dict set spines out [dict create x $x width [spine_width out]]
+    dict set spines feedback [dict create x [expr {$x + $pitch_out}] width [spine_width feedback]]
+}
 foreach net [lsort $spine_nets] {
     if {[dict exists $spines $net]} continue
     set width [spine_width $net]
@@ -441,7 +445,9 @@ proc feedback_strap {} {
     set y [mean [dict get $track_spans feedback]]
     layout::rect metal4 $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
 }
-feedback_strap
+if {$feedback} {
+    feedback_strap
+}
 
 # Ports, on the spines above the last channel
 foreach port $ports index [lsearch -all $ports *] {
