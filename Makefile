@@ -8,7 +8,7 @@ SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
 CELLS := input_clamp tracking_buffer bias standby_gate
 # cells with a layout script
-LAYOUTS := input_clamp tracking_buffer
+LAYOUTS := input_clamp tracking_buffer bias standby_gate
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # c by default; rc shows the well resistance of Magic's diodes (README)

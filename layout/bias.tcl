@@ -1,0 +1,246 @@
+# Magic layout of bias, the beta multiplier of guarded_input with its enable
+
+set root [pwd]
+source [file join $root layout common.tcl]
+source [file join $root layout rows.tcl]
+source [file join $root ladis sizes.tcl]
+
+set build [file join $root [expr {[info exists env(LADIS_BUILD)] ? $env(LADIS_BUILD) : "build"}]]
+set views [file join $build views]
+set sizes [::ladis::sizes::read [file join $views blocks guarded_input sizes.tcl]]
+set out_dir [file join $build guarded_input]
+file mkdir $out_dir [file join $views lef]
+
+set entries [dict create]
+dict for {key entry} $sizes {
+    if {[string match bias/* $key]} {
+        dict set entries [lindex [split $key /] 1] $entry
+    }
+}
+
+# Rows, left to right. M2a to M2d flank M1, and S3, which mirrors M1 too,
+# sits next to them. P1 and P2 stand side by side.
+set nfet_row {MI2 E1 S4 S5 M2a M2b M1 M2c M2d S3}
+set pfet_row {MI1 E2 S1 S2 P1 P2}
+set resistors {}
+dict for {name entry} $entries {
+    if {[string match *res_high_po* [dict get $entry model]]} {
+        lappend resistors $name
+    }
+}
+set listed [concat $nfet_row $pfet_row $resistors]
+foreach name [dict keys $entries] {
+    if {$name ni $listed} {
+        error "bias/$name has no place in the layout"
+    }
+}
+foreach name [concat $nfet_row $pfet_row] {
+    if {![dict exists $entries $name]} {
+        error "bias/$name missing from sizes.tcl"
+    }
+}
+
+# Resistor chain, from the end that leaves the block to the end on the body
+# net. Each net inside the chain joins exactly two resistors.
+set body [dict get $entries [lindex $resistors 0] body]
+set ends [dict create]
+foreach name $resistors {
+    foreach terminal {plus minus} {
+        dict lappend ends [dict get $entries $name $terminal] $name
+    }
+}
+set chain_start ""
+dict for {net users} $ends {
+    if {[llength $users] == 1 && $net ne $body} {
+        set chain_start $net
+    }
+}
+if {$chain_start eq ""} {
+    error "bias: the resistors do not form a chain that ends on $body"
+}
+set chain {}
+set chain_nets [list $chain_start]
+set net $chain_start
+while {[llength $chain] < [llength $resistors]} {
+    set next ""
+    foreach name [dict get $ends $net] {
+        if {$name ni $chain} {
+            set next $name
+        }
+    }
+    if {$next eq ""} {
+        error "bias: resistor chain breaks at $net"
+    }
+    lappend chain $next
+    set entry [dict get $entries $next]
+    set net [expr {[dict get $entry plus] eq $net ? [dict get $entry minus] : [dict get $entry plus]}]
+    lappend chain_nets $net
+}
+if {$net ne $body} {
+    error "bias: resistor chain ends on $net, not on $body"
+}
+
+units internal
+snap internal
+drc off
+cellname create bias
+load bias
+select top cell
+
+# Devices, measured at the origin
+#
+# Transistors carry only the top gate contact and m1 on the left side of
+# their guard ring. Resistors are turned to lie along x, with m1 on the
+# short sides of their rings.
+set devices [dict create]
+foreach name [concat $nfet_row $pfet_row] {
+    set entry [dict get $entries $name]
+    set nf [dict get $entry nf]
+    if {$nf != 1} {
+        error "bias/$name: the row layout takes one finger, not $nf"
+    }
+    set parameters [dict create w [dict get $entry w] l [dict get $entry l] nf 1 botc 0 viagl 100]
+    dict set devices $name [rows::measure $name [dict get $entry model] $parameters]
+}
+foreach name $chain {
+    set entry [dict get $entries $name]
+    set parameters [dict create w [dict get $entry w] l [dict get $entry l] viagt 100 viagb 100]
+    set device [rows::measure $name [dict get $entry model] $parameters 1]
+    dict set devices $name $device
+}
+
+# Resistor ends and ring sides, the same for every unit
+set unit [rows::put [dict get $devices [lindex $chain 0]] 0 0]
+select top cell
+expand
+lassign [dict get $unit bbox] ux0 uy0 ux1 uy1
+set resistor_pieces [dict create \
+    left_end [rows::find_paint metal1 [expr {$ux0 + 0.6}] -0.5 [expr {$ux0 + 10.0}] 0.5] \
+    right_end [rows::find_paint metal1 [expr {$ux1 - 10.0}] -0.5 [expr {$ux1 - 0.6}] 0.5] \
+    left_ring [rows::find_paint metal1 $ux0 $uy0 [expr {$ux0 + 0.55}] $uy1] \
+    right_ring [rows::find_paint metal1 [expr {$ux1 - 0.55}] $uy0 $ux1 $uy1]]
+select cell [lindex $chain 0]
+delete
+select clear
+set resistor_pitch [expr {$uy1 - $uy0 + 0.2}]
+
+# Channels
+rows::channel resistors_above up
+rows::channel nfets_below down
+rows::channel nfets_above up
+rows::channel pfets_below down
+rows::channel pfets_above up
+rows::add_net resistors_above $body
+rows::add_net resistors_above $chain_start
+foreach {row below above} [list $nfet_row nfets_below nfets_above $pfet_row pfets_below pfets_above] {
+    foreach name $row {
+        set entry [dict get $entries $name]
+        foreach terminal {s d b} {
+            rows::add_net $below [dict get $entry $terminal]
+        }
+        rows::add_net $above [dict get $entry g]
+    }
+}
+set ports {en en_b nb pb vdd vss}
+set spine_nets [rows::spine_nets $ports]
+rows::set_spines $spine_nets 1.0
+set x_rows [expr {1.0 + [llength $spine_nets] * $rows::spine_pitch + 1.0}]
+
+# Vertical plan, bottom to top
+proc row_extent {devices names} {
+    set y0 0
+    set y1 0
+    foreach name $names {
+        lassign [dict get $devices $name bbox] - by0 - by1
+        set y0 [expr {min($y0, $by0)}]
+        set y1 [expr {max($y1, $by1)}]
+    }
+    return [list $y0 $y1]
+}
+set y 0.5
+set resistor_top [expr {$y + [llength $chain] * $resistor_pitch}]
+rows::set_edge resistors_above $resistor_top
+set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::channel_height nfets_below]}]
+rows::set_edge nfets_below $y
+lassign [row_extent $devices $nfet_row] ny0 ny1
+set nfet_y [expr {$y - $ny0}]
+set y [expr {$nfet_y + $ny1}]
+rows::set_edge nfets_above $y
+set y [expr {$y + [rows::channel_height nfets_above] + [rows::channel_height pfets_below]}]
+rows::set_edge pfets_below $y
+lassign [row_extent $devices $pfet_row] py0 py1
+set pfet_y [expr {$y - $py0}]
+set y [expr {$pfet_y + $py1}]
+rows::set_edge pfets_above $y
+
+# Transistor rows with one well each
+foreach {row row_y below above well} [list $nfet_row $nfet_y nfets_below nfets_above pwell \
+        $pfet_row $pfet_y pfets_below pfets_above nwell] {
+    set x $x_rows
+    foreach name $row {
+        lassign [dict get $devices $name bbox] bx0 - bx1 -
+        set device [rows::put [dict get $devices $name] [expr {$x - $bx0}] $row_y]
+        dict set devices $name $device
+        rows::fet_pins $device [dict get $entries $name] $above $below
+        set x [expr {$x + $bx1 - $bx0 + 0.5}]
+    }
+    lassign [row_extent $devices $row] wy0 wy1
+    layout::rect $well $x_rows [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
+}
+
+# Resistor chain, first unit on top, joined at alternate ends
+set resistor_x [expr {$x_rows - $ux0}]
+set index 0
+foreach name $chain {
+    set center_y [expr {$resistor_top - ($index + 0.5) * $resistor_pitch}]
+    dict set devices $name [rows::put [dict get $devices $name] $resistor_x $center_y]
+    dict for {piece box} $resistor_pieces {
+        dict set placed $name $piece [rows::shift $box $resistor_x $center_y]
+    }
+    incr index
+}
+set count [llength $chain]
+for {set index 0} {$index < $count - 1} {incr index} {
+    set upper [lindex $chain $index]
+    set lower [lindex $chain [expr {$index + 1}]]
+    set side [expr {$index % 2 ? "left_end" : "right_end"}]
+    lassign [dict get $placed $upper $side] x0 - x1 y1
+    lassign [dict get $placed $lower $side] - y0 - -
+    set middle [expr {($x0 + $x1) / 2.0}]
+    layout::rect metal1 [expr {$middle - 0.2}] $y0 [expr {$middle + 0.2}] $y1
+}
+
+# Ring sides joined into one vss strap on each end
+foreach side {left_ring right_ring} {
+    lassign [dict get $placed [lindex $chain 0] $side] x0 - x1 y1
+    lassign [dict get $placed [lindex $chain end] $side] - y0 - -
+    layout::rect metal1 $x0 $y0 $x1 $y1
+    dict set straps $side [list $x0 $y0 $x1 $y1]
+}
+
+# Last free end to its ring strap, first free end up to the channel
+set last [lindex $chain end]
+if {$count % 2} {
+    lassign [dict get $placed $last right_end] x0 y0 x1 y1
+    layout::rect metal1 [expr {$x1 - 0.3}] $y0 [lindex [dict get $straps right_ring] 0] $y1
+} else {
+    lassign [dict get $placed $last left_end] x0 y0 x1 y1
+    layout::rect metal1 [lindex [dict get $straps left_ring] 2] $y0 [expr {$x0 + 0.3}] $y1
+}
+lassign [dict get $placed [lindex $chain 0] left_end] x0 - x1 y1
+rows::pin $chain_start resistors_above [expr {($x0 + $x1) / 2.0}] $y1 up
+lassign [dict get $straps left_ring] x0 - x1 y1
+rows::pin $body resistors_above [expr {($x0 + $x1) / 2.0}] $y1 up
+
+# Wiring and ports
+rows::route
+set uses {en signal en_b signal nb signal pb signal vdd power vss ground}
+set index 1
+foreach net $ports {
+    rows::port_label $net $index [dict get $uses $net]
+    incr index
+}
+
+lassign [rows::write_cell bias $out_dir [file join $views lef]] width height
+puts [format "bias: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+quit -noprompt

@@ -1,0 +1,269 @@
+# Device rows and channel routing for the small analog cells
+#
+# Devices stand in rows, each upright as the kit generator draws it, with
+# the gate contact on top only. Gates rise into a channel above the row,
+# and drains, sources and guard rings drop into a channel below it. Each
+# channel is fed from one side, so the m1 drops of one channel can never
+# cross. A net has one m2 track in every channel it reaches, and nets that
+# reach more than one channel, or are ports, get an m3 spine at the left.
+
+namespace eval rows {
+    variable track_width 0.4
+    variable track_pitch 0.8
+    variable drop_width 0.3
+    variable spine_width 0.4
+    variable spine_pitch 1.0
+    variable channel_margin 0.8
+
+    variable pins {}
+    variable channels [dict create]
+    variable spines [dict create]
+}
+
+# bounding box of one layer's paint under a box, with the top cell expanded
+proc rows::find_paint {layer x0 y0 x1 y1} {
+    layout::to_box $x0 $y0 $x1 $y1
+    select area $layer
+    set found [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    return $found
+}
+
+proc rows::grow {box margin} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+}
+
+proc rows::shift {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Draw a device at the origin, note its paint and remove it again. The
+# cell definition stays and is placed later with `put`.
+proc rows::measure {name model parameters {turn 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$parameters
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    if {$turn} {
+        getcell $cell 90 child 0 0 parent 0 0
+    } else {
+        getcell $cell child 0 0 parent 0 0
+    }
+    identify $name
+    select cell $name
+    set bbox [lmap value [box values] {expr {$value * 0.005}}]
+    select clear
+    select top cell
+    expand
+    set device [dict create name $name cell $cell turn $turn bbox $bbox]
+    if {[string match *fet* $model]} {
+        set gate_type [expr {[string match *pfet* $model] ? "mvpmos" : "mvnmos"}]
+        lassign [find_paint $gate_type {*}$bbox] cx0 cy0 cx1 cy1
+        dict set device channel [list $cx0 $cy0 $cx1 $cy1]
+        dict set device gate [find_paint metal1 $cx0 [expr {$cy1 + 0.05}] $cx1 [expr {$cy1 + 0.6}]]
+        dict set device left [find_paint metal1 [expr {$cx0 - 0.4}] $cy0 [expr {$cx0 - 0.01}] $cy1]
+        dict set device right [find_paint metal1 [expr {$cx1 + 0.01}] $cy0 [expr {$cx1 + 0.4}] $cy1]
+        lassign $bbox bx0 by0 bx1 by1
+        dict set device ring [find_paint metal1 $bx0 $by0 [expr {$cx0 - 0.4}] $by1]
+    }
+    select cell $name
+    delete
+    select clear
+    return $device
+}
+
+proc rows::put {device x y} {
+    set cell [dict get $device cell]
+    if {[dict get $device turn]} {
+        getcell $cell 90 child 0 0 parent [layout::um $x] [layout::um $y]
+    } else {
+        getcell $cell child 0 0 parent [layout::um $x] [layout::um $y]
+    }
+    identify [dict get $device name]
+    select clear
+    dict set device x $x
+    dict set device y $y
+    return $device
+}
+
+proc rows::at {device piece} {
+    return [shift [dict get $device $piece] [dict get $device x] [dict get $device y]]
+}
+
+# Pins of a placed transistor: source on the left, drain on the right
+proc rows::fet_pins {device nets top bottom} {
+    lassign [at $device gate] x0 - x1 y1
+    pin [dict get $nets g] $top [expr {($x0 + $x1) / 2.0}] $y1 up
+    foreach {piece terminal} {left s right d ring b} {
+        lassign [at $device $piece] x0 y0 x1 -
+        pin [dict get $nets $terminal] $bottom [expr {($x0 + $x1) / 2.0}] $y0 down
+    }
+}
+
+proc rows::pin {net channel x y direction} {
+    variable pins
+    lappend pins [dict create net $net channel $channel x $x y $y direction $direction]
+}
+
+# A channel's tracks run away from its edge, upward or downward.
+proc rows::channel {name direction} {
+    variable channels
+    dict set channels $name [dict create direction $direction nets {}]
+}
+
+proc rows::add_net {channel net} {
+    variable channels
+    set nets [dict get $channels $channel nets]
+    if {$net ni $nets} {
+        dict set channels $channel nets [linsert $nets end $net]
+    }
+}
+
+proc rows::channel_height {name} {
+    variable channels
+    variable track_pitch
+    variable channel_margin
+    return [expr {[llength [dict get $channels $name nets]] * $track_pitch + 2 * $channel_margin}]
+}
+
+proc rows::set_edge {name y} {
+    variable channels
+    dict set channels $name edge $y
+}
+
+proc rows::track_y {channel net} {
+    variable channels
+    variable track_pitch
+    variable channel_margin
+    set index [lsearch -exact [dict get $channels $channel nets] $net]
+    set offset [expr {$channel_margin + ($index + 0.5) * $track_pitch}]
+    if {[dict get $channels $channel direction] eq "up"} {
+        return [expr {[dict get $channels $channel edge] + $offset}]
+    }
+    return [expr {[dict get $channels $channel edge] - $offset}]
+}
+
+# Nets that need a spine, in a fixed order: ports first
+proc rows::spine_nets {ports} {
+    variable channels
+    set reach [dict create]
+    dict for {name channel} $channels {
+        foreach net [dict get $channel nets] {
+            dict lappend reach $net $name
+        }
+    }
+    set nets $ports
+    foreach net [lsort [dict keys $reach]] {
+        if {$net ni $nets && [llength [dict get $reach $net]] > 1} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+proc rows::set_spines {nets x0} {
+    variable spines
+    variable spine_pitch
+    set spines [dict create]
+    set index 0
+    foreach net $nets {
+        dict set spines $net [expr {$x0 + $index * $spine_pitch}]
+        incr index
+    }
+}
+
+# Drops, tracks and spines of every pin
+proc rows::route {} {
+    variable pins
+    variable channels
+    variable spines
+    variable track_width
+    variable drop_width
+    variable spine_width
+    set half_track [expr {$track_width / 2.0}]
+    set half_drop [expr {$drop_width / 2.0}]
+    set spans [dict create]
+    set levels [dict create]
+
+    # m1 drops and via1
+    foreach pin $pins {
+        dict with pin {
+            set ty [track_y $channel $net]
+            if {$direction eq "up"} {
+                layout::rect metal1 [expr {$x - $half_drop}] [expr {$y - 0.05}] [expr {$x + $half_drop}] [expr {$ty + $half_track}]
+            } else {
+                layout::rect metal1 [expr {$x - $half_drop}] [expr {$ty - $half_track}] [expr {$x + $half_drop}] [expr {$y + 0.05}]
+            }
+            layout::rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+            dict lappend spans "$channel $net" $x
+        }
+    }
+
+    # m2 tracks, out to the spine where there is one
+    dict for {key xs} $spans {
+        lassign $key channel net
+        set ty [track_y $channel $net]
+        if {[dict exists $spines $net]} {
+            set sx [dict get $spines $net]
+            lappend xs $sx
+            layout::rect via2 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
+            dict lappend levels $net $ty
+        }
+        set xs [lsort -real $xs]
+        layout::rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - $half_track}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$ty + $half_track}]
+    }
+
+    # m3 spines, at least 3 um long to carry a port label
+    dict for {net sx} $spines {
+        set ys [lsort -real [dict get $levels $net]]
+        set y0 [expr {[lindex $ys 0] - 0.2}]
+        set y1 [expr {max([lindex $ys end] + 0.2, $y0 + 3.0)}]
+        layout::rect metal3 [expr {$sx - $spine_width / 2.0}] $y0 [expr {$sx + $spine_width / 2.0}] $y1
+        dict set spines $net [list $sx $y0 $y1]
+    }
+}
+
+# Port label on the middle of a spine
+proc rows::port_label {net index use} {
+    variable spines
+    variable spine_width
+    lassign [dict get $spines $net] sx y0 y1
+    set middle [expr {($y0 + $y1) / 2.0}]
+    layout::to_box [expr {$sx - $spine_width / 2.0}] [expr {$middle - 0.5}] [expr {$sx + $spine_width / 2.0}] [expr {$middle + 0.5}]
+    label $net c metal3
+    port make $index
+    port use $use
+    port class inout
+}
+
+# GDS, .mag and LEF of the finished cell
+proc rows::write_cell {cell out_dir lef_dir} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set bbox [list [expr {int(floor($x0 / 20.0)) * 20 - 100}] [expr {int(floor($y0 / 20.0)) * 20 - 100}] \
+        [expr {int(ceil($x1 / 20.0)) * 20 + 100}] [expr {int(ceil($y1 / 20.0)) * 20 + 100}]]
+    property FIXED_BBOX $bbox
+    set root [pwd]
+    cd $out_dir
+    catch {cellname delete (UNNAMED)}
+    writeall force
+    layout::freeze_mag_stamps $out_dir
+    gds datestamp 946684800
+    gds write $cell.gds
+    layout::freeze_gds_dates $cell.gds
+    cd $root
+    set lef_path [file join $lef_dir $cell.lef]
+    lef write $lef_path
+    set channel [open $lef_path]
+    set lef_text [read $channel]
+    close $channel
+    set channel [open $lef_path w]
+    puts -nonewline $channel "# generated by layout/$cell.tcl from blocks/guarded_input/sizes.tcl; do not edit\n$lef_text"
+    close $channel
+    lassign $bbox x0 y0 x1 y1
+    return [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+}
