@@ -96,10 +96,7 @@ set devices [dict create]
 foreach name [concat $nfet_row $pfet_row] {
     set entry [dict get $entries $name]
     set nf [dict get $entry nf]
-    if {$nf != 1} {
-        error "bias/$name: the row layout takes one finger, not $nf"
-    }
-    set parameters [dict create w [dict get $entry w] l [dict get $entry l] nf 1 botc 0 viagl 100]
+    set parameters [dict create w [expr {[dict get $entry w] / double($nf)}] l [dict get $entry l] nf $nf botc 0 viagl 100]
     dict set devices $name [rows::measure $name [dict get $entry model] $parameters]
 }
 foreach name $chain {

@@ -62,10 +62,28 @@ proc rows::measure {name model parameters {turn 0}} {
     if {[string match *fet* $model]} {
         set gate_type [expr {[string match *pfet* $model] ? "mvpmos" : "mvnmos"}]
         lassign [find_paint $gate_type {*}$bbox] cx0 cy0 cx1 cy1
-        dict set device channel [list $cx0 $cy0 $cx1 $cy1]
-        dict set device gate [find_paint metal1 $cx0 [expr {$cy1 + 0.05}] $cx1 [expr {$cy1 + 0.6}]]
-        dict set device left [find_paint metal1 [expr {$cx0 - 0.4}] $cy0 [expr {$cx0 - 0.01}] $cy1]
-        dict set device right [find_paint metal1 [expr {$cx1 + 0.01}] $cy0 [expr {$cx1 + 0.4}] $cy1]
+        set nf [dict get $parameters nf]
+        set l [dict get $parameters l]
+        set pitch [expr {$nf > 1 ? ($cx1 - $cx0 - $l) / ($nf - 1) : 0.0}]
+
+        # one gate strip over each finger, one m1 stripe beside each
+        set gates {}
+        set centers [list [expr {$cx0 - 0.145}]]
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set fx0 [expr {$cx0 + $finger * $pitch}]
+            set fx1 [expr {$fx0 + $l}]
+            lappend gates [find_paint metal1 $fx0 [expr {$cy1 + 0.05}] $fx1 [expr {$cy1 + 0.6}]]
+            if {$finger > 0} {
+                lappend centers [expr {$fx0 - ($pitch - $l) / 2.0}]
+            }
+        }
+        lappend centers [expr {$cx1 + 0.145}]
+        set stripes {}
+        foreach center $centers {
+            lappend stripes [find_paint metal1 [expr {$center - 0.25}] $cy0 [expr {$center + 0.25}] $cy1]
+        }
+        dict set device gates $gates
+        dict set device stripes $stripes
         lassign $bbox bx0 by0 bx1 by1
         dict set device ring [find_paint metal1 $bx0 $by0 [expr {$cx0 - 0.4}] $by1]
     }
@@ -93,14 +111,22 @@ proc rows::at {device piece} {
     return [shift [dict get $device $piece] [dict get $device x] [dict get $device y]]
 }
 
-# Pins of a placed transistor: source on the left, drain on the right
+# Pins of a placed transistor: sources on the even stripes from the left
 proc rows::fet_pins {device nets top bottom} {
-    lassign [at $device gate] x0 - x1 y1
-    pin [dict get $nets g] $top [expr {($x0 + $x1) / 2.0}] $y1 up
-    foreach {piece terminal} {left s right d ring b} {
-        lassign [at $device $piece] x0 y0 x1 -
-        pin [dict get $nets $terminal] $bottom [expr {($x0 + $x1) / 2.0}] $y0 down
+    set dx [dict get $device x]
+    set dy [dict get $device y]
+    foreach gate [dict get $device gates] {
+        lassign [shift $gate $dx $dy] x0 - x1 y1
+        pin [dict get $nets g] $top [expr {($x0 + $x1) / 2.0}] $y1 up
     }
+    set index 0
+    foreach stripe [dict get $device stripes] {
+        lassign [shift $stripe $dx $dy] x0 y0 x1 -
+        pin [dict get $nets [expr {$index % 2 ? "d" : "s"}]] $bottom [expr {($x0 + $x1) / 2.0}] $y0 down
+        incr index
+    }
+    lassign [at $device ring] x0 y0 x1 -
+    pin [dict get $nets b] $bottom [expr {($x0 + $x1) / 2.0}] $y0 down
 }
 
 proc rows::pin {net channel x y direction} {
