@@ -18,10 +18,11 @@ dict for {key entry} $sizes {
     }
 }
 
-# Rows, left to right. M2a to M2d flank M1, and S3, which mirrors M1 too,
-# sits next to them. P1 and P2 stand side by side.
+# One row of transistors, left to right, over the resistors. M2a to M2d
+# flank M1, and S3, which mirrors M1 too, sits next to them. P1 and P2
+# stand side by side in their own n-well at the right.
 set nfet_row {MI2 E1 S4 S5 M2a M2b M1 M2c M2d S3}
-set pfet_row {MI1 E2 S1 S2 P1 P2}
+set pfet_row {P1 P2 E2 S1 S2 MI1}
 set resistors {}
 dict for {name entry} $entries {
     if {[string match *res_high_po* [dict get $entry model]]} {
@@ -123,20 +124,16 @@ set resistor_pitch [expr {$uy1 - $uy0 + 0.2}]
 
 # Channels
 rows::channel resistors_above up
-rows::channel nfets_below down
-rows::channel nfets_above up
-rows::channel pfets_below down
-rows::channel pfets_above up
+rows::channel below down
+rows::channel above up
 rows::add_net resistors_above $body
 rows::add_net resistors_above $chain_start
-foreach {row below above} [list $nfet_row nfets_below nfets_above $pfet_row pfets_below pfets_above] {
-    foreach name $row {
-        set entry [dict get $entries $name]
-        foreach terminal {s d b} {
-            rows::add_net $below [dict get $entry $terminal]
-        }
-        rows::add_net $above [dict get $entry g]
+foreach name [concat $nfet_row $pfet_row] {
+    set entry [dict get $entries $name]
+    foreach terminal {s d b} {
+        rows::add_net below [dict get $entry $terminal]
     }
+    rows::add_net above [dict get $entry g]
 }
 set ports {en en_b nb pb vdd vss}
 set spine_nets [rows::spine_nets $ports]
@@ -154,35 +151,31 @@ proc row_extent {devices names} {
     }
     return [list $y0 $y1]
 }
-set y 0.5
-set resistor_top [expr {$y + [llength $chain] * $resistor_pitch}]
+set resistor_top [expr {0.5 + [llength $chain] * $resistor_pitch}]
 rows::set_edge resistors_above $resistor_top
-set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::channel_height nfets_below]}]
-rows::set_edge nfets_below $y
-lassign [row_extent $devices $nfet_row] ny0 ny1
-set nfet_y [expr {$y - $ny0}]
-set y [expr {$nfet_y + $ny1}]
-rows::set_edge nfets_above $y
-set y [expr {$y + [rows::channel_height nfets_above] + [rows::channel_height pfets_below]}]
-rows::set_edge pfets_below $y
-lassign [row_extent $devices $pfet_row] py0 py1
-set pfet_y [expr {$y - $py0}]
-set y [expr {$pfet_y + $py1}]
-rows::set_edge pfets_above $y
+set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::channel_height below]}]
+rows::set_edge below $y
+lassign [row_extent $devices [concat $nfet_row $pfet_row]] ry0 ry1
+set row_y [expr {$y - $ry0}]
+rows::set_edge above [expr {$row_y + $ry1}]
 
-# Transistor rows with one well each
-foreach {row row_y below above well} [list $nfet_row $nfet_y nfets_below nfets_above pwell \
-        $pfet_row $pfet_y pfets_below pfets_above nwell] {
-    set x $x_rows
-    foreach name $row {
+# Transistors, the p-well group and then the n-well group
+#
+# The groups stand 2 um apart, which keeps the n-well and its thick-oxide
+# marker clear of the nfet guard rings.
+set x $x_rows
+foreach {group well} [list $nfet_row pwell $pfet_row nwell] {
+    set group_x0 $x
+    foreach name $group {
         lassign [dict get $devices $name bbox] bx0 - bx1 -
         set device [rows::put [dict get $devices $name] [expr {$x - $bx0}] $row_y]
         dict set devices $name $device
-        rows::fet_pins $device [dict get $entries $name] $above $below
+        rows::fet_pins $device [dict get $entries $name] above below
         set x [expr {$x + $bx1 - $bx0 + 0.5}]
     }
-    lassign [row_extent $devices $row] wy0 wy1
-    layout::rect $well $x_rows [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
+    lassign [row_extent $devices $group] wy0 wy1
+    layout::rect $well $group_x0 [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
+    set x [expr {$x + 1.5}]
 }
 
 # Resistor chain, first unit on top, joined at alternate ends

@@ -13,7 +13,7 @@ namespace eval rows {
     variable drop_width 0.3
     variable spine_width 0.4
     variable spine_pitch 1.0
-    variable channel_margin 0.8
+    variable channel_margin 0.5
 
     variable pins {}
     variable channels [dict create]
