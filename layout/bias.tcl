@@ -32,12 +32,12 @@ dict for {name entry} $entries {
 set listed [concat $nfet_row $pfet_row $resistors]
 foreach name [dict keys $entries] {
     if {$name ni $listed} {
-        error "bias/$name has no place in the layout"
+        rows::fail "bias/$name has no place in the layout"
     }
 }
 foreach name [concat $nfet_row $pfet_row] {
     if {![dict exists $entries $name]} {
-        error "bias/$name missing from sizes.tcl"
+        rows::fail "bias/$name missing from sizes.tcl"
     }
 }
 
@@ -57,7 +57,7 @@ dict for {net users} $ends {
     }
 }
 if {$chain_start eq ""} {
-    error "bias: the resistors do not form a chain that ends on $body"
+    rows::fail "bias: the resistors do not form a chain that ends on $body"
 }
 set chain {}
 set chain_nets [list $chain_start]
@@ -70,7 +70,7 @@ while {[llength $chain] < [llength $resistors]} {
         }
     }
     if {$next eq ""} {
-        error "bias: resistor chain breaks at $net"
+        rows::fail "bias: resistor chain breaks at $net"
     }
     lappend chain $next
     set entry [dict get $entries $next]
@@ -78,7 +78,7 @@ while {[llength $chain] < [llength $resistors]} {
     lappend chain_nets $net
 }
 if {$net ne $body} {
-    error "bias: resistor chain ends on $net, not on $body"
+    rows::fail "bias: resistor chain ends on $net, not on $body"
 }
 
 units internal
@@ -97,7 +97,7 @@ set devices [dict create]
 foreach name [concat $nfet_row $pfet_row] {
     set entry [dict get $entries $name]
     set nf [dict get $entry nf]
-    set parameters [dict create w [expr {[dict get $entry w] / double($nf)}] l [dict get $entry l] nf $nf botc 0 viagl 100]
+    set parameters [dict create w [layout::grid [expr {[dict get $entry w] / double($nf)}]] l [dict get $entry l] nf $nf botc 0 viagl 100]
     dict set devices $name [rows::measure $name [dict get $entry model] $parameters]
 }
 foreach name $chain {

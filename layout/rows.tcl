@@ -1,11 +1,4 @@
-# Device rows and channel routing for the small analog cells
-#
-# Devices stand in rows, each upright as the kit generator draws it, with
-# the gate contact on top only. Gates rise into a channel above the row,
-# and drains, sources and guard rings drop into a channel below it. Each
-# channel is fed from one side, so the m1 drops of one channel can never
-# cross. A net has one m2 track in every channel it reaches, and nets that
-# reach more than one channel, or are ports, get an m3 spine at the left.
+# Device rows and channel routing of the small analog cells
 
 namespace eval rows {
     variable track_width 0.4
@@ -20,12 +13,22 @@ namespace eval rows {
     variable spines [dict create]
 }
 
+# Magic goes on after a script error and exits 0, so make would not stop.
+proc rows::fail {message} {
+    puts stderr $message
+    exit 1
+}
+
 # bounding box of one layer's paint under a box, with the top cell expanded
 proc rows::find_paint {layer x0 y0 x1 y1} {
     layout::to_box $x0 $y0 $x1 $y1
     select area $layer
     set found [lmap value [select bbox] {expr {$value * 0.005}}]
     select clear
+    lassign $found fx0 fy0 fx1 fy1
+    if {[llength $found] != 4 || $fx1 <= $fx0 || $fy1 <= $fy0} {
+        fail "no $layer found in [list $x0 $y0 $x1 $y1]"
+    }
     return $found
 }
 
@@ -66,7 +69,8 @@ proc rows::measure {name model parameters {turn 0}} {
         set l [dict get $parameters l]
         set pitch [expr {$nf > 1 ? ($cx1 - $cx0 - $l) / ($nf - 1) : 0.0}]
 
-        # one gate strip over each finger, one m1 stripe beside each
+        # One gate strip over each finger and one m1 stripe beside each.
+        # The generator centres the outer stripes 0.145 um off the gate.
         set gates {}
         set centers [list [expr {$cx0 - 0.145}]]
         for {set finger 0} {$finger < $nf} {incr finger} {
@@ -202,6 +206,12 @@ proc rows::set_spines {nets x0} {
 }
 
 # Drops, tracks and spines of every pin
+#
+# Gates rise into the channel above their row, and drains, sources and
+# guard rings drop into the one below, so the m1 drops of one channel come
+# from one side and never cross. A net gets one m2 track in each channel it
+# reaches. Nets in more than one channel, and ports, also get an m3 spine
+# at the left edge, where every track of the net ends on a via.
 proc rows::route {} {
     variable pins
     variable channels

@@ -19,7 +19,7 @@ dict for {key entry} $sizes {
 }
 foreach name {TN TP} {
     if {![dict exists $entries $name]} {
-        error "standby_gate/$name missing from sizes.tcl"
+        rows::fail "standby_gate/$name missing from sizes.tcl"
     }
 }
 
@@ -37,7 +37,7 @@ select top cell
 set devices [dict create]
 dict for {name entry} $entries {
     set nf [dict get $entry nf]
-    set parameters [dict create w [expr {[dict get $entry w] / double($nf)}] l [dict get $entry l] nf $nf botc 0 viagl 100]
+    set parameters [dict create w [layout::grid [expr {[dict get $entry w] / double($nf)}]] l [dict get $entry l] nf $nf botc 0 viagl 100]
     dict set devices $name [rows::measure $name [dict get $entry model] $parameters]
 }
 
