@@ -18,6 +18,14 @@ dict for {key entry} $sizes {
     }
 }
 
+# Until the size step writes bias/ entries there is nothing to draw. The
+# old views go, so that signoff finds them missing rather than stale.
+if {[dict size $entries] == 0} {
+    file delete [file join $out_dir bias.gds] [file join $out_dir bias.mag] [file join $views lef bias.lef]
+    puts "bias: no bias/ entries in sizes.tcl, nothing drawn"
+    exit 0
+}
+
 # One row of transistors, left to right, over the resistors. M2a to M2d
 # flank M1, and S3, which mirrors M1 too, sits next to them. P1 and P2
 # stand side by side in their own n-well at the right.
@@ -107,21 +115,6 @@ foreach name $chain {
     dict set devices $name $device
 }
 
-# Resistor ends and ring sides, the same for every unit
-set unit [rows::put [dict get $devices [lindex $chain 0]] 0 0]
-select top cell
-expand
-lassign [dict get $unit bbox] ux0 uy0 ux1 uy1
-set resistor_pieces [dict create \
-    left_end [rows::find_paint metal1 [expr {$ux0 + 0.6}] -0.5 [expr {$ux0 + 10.0}] 0.5] \
-    right_end [rows::find_paint metal1 [expr {$ux1 - 10.0}] -0.5 [expr {$ux1 - 0.6}] 0.5] \
-    left_ring [rows::find_paint metal1 $ux0 $uy0 [expr {$ux0 + 0.55}] $uy1] \
-    right_ring [rows::find_paint metal1 [expr {$ux1 - 0.55}] $uy0 $ux1 $uy1]]
-select cell [lindex $chain 0]
-delete
-select clear
-set resistor_pitch [expr {$uy1 - $uy0 + 0.2}]
-
 # Channels
 rows::channel resistors_above up
 rows::channel below down
@@ -151,7 +144,11 @@ proc row_extent {devices names} {
     }
     return [list $y0 $y1]
 }
-set resistor_top [expr {0.5 + [llength $chain] * $resistor_pitch}]
+set resistor_top 0.5
+foreach name $chain {
+    lassign [dict get $devices $name bbox] - by0 - by1
+    set resistor_top [expr {$resistor_top + $by1 - $by0 + 0.2}]
+}
 rows::set_edge resistors_above $resistor_top
 set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::channel_height below]}]
 rows::set_edge below $y
@@ -179,15 +176,16 @@ foreach {group well} [list $nfet_row pwell $pfet_row nwell] {
 }
 
 # Resistor chain, first unit on top, joined at alternate ends
-set resistor_x [expr {$x_rows - $ux0}]
-set index 0
+set resistor_x0 $x_rows
+set y [expr {$resistor_top - 0.1}]
 foreach name $chain {
-    set center_y [expr {$resistor_top - ($index + 0.5) * $resistor_pitch}]
-    dict set devices $name [rows::put [dict get $devices $name] $resistor_x $center_y]
-    dict for {piece box} $resistor_pieces {
-        dict set placed $name $piece [rows::shift $box $resistor_x $center_y]
+    lassign [dict get $devices $name bbox] bx0 by0 - by1
+    set device [rows::put [dict get $devices $name] [expr {$resistor_x0 - $bx0}] [expr {$y - $by1}]]
+    dict set devices $name $device
+    foreach piece {left_end right_end left_ring right_ring} {
+        dict set placed $name $piece [rows::at $device $piece]
     }
-    incr index
+    set y [expr {$y - ($by1 - $by0) - 0.2}]
 }
 set count [llength $chain]
 for {set index 0} {$index < $count - 1} {incr index} {

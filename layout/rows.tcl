@@ -90,6 +90,14 @@ proc rows::measure {name model parameters {turn 0}} {
         dict set device stripes $stripes
         lassign $bbox bx0 by0 bx1 by1
         dict set device ring [find_paint metal1 $bx0 $by0 [expr {$cx0 - 0.4}] $by1]
+    } elseif {[string match *res* $model] && $turn} {
+        # end contacts and the m1 on the short sides of the ring
+        lassign $bbox bx0 by0 bx1 by1
+        set half [expr {$by1 / 2.0}]
+        dict set device left_end [find_paint metal1 [expr {$bx0 + 0.6}] -$half [expr {$bx0 + 10.0}] $half]
+        dict set device right_end [find_paint metal1 [expr {$bx1 - 10.0}] -$half [expr {$bx1 - 0.6}] $half]
+        dict set device left_ring [find_paint metal1 $bx0 $by0 [expr {$bx0 + 0.55}] $by1]
+        dict set device right_ring [find_paint metal1 [expr {$bx1 - 0.55}] $by0 $bx1 $by1]
     }
     select cell $name
     delete
