@@ -18,13 +18,6 @@ dict for {key entry} $sizes {
     }
 }
 
-# Until the size step writes bias/ entries there is nothing to draw. The
-# old views go, so that signoff finds them missing rather than stale.
-if {[dict size $entries] == 0} {
-    file delete [file join $out_dir bias.gds] [file join $out_dir bias.mag] [file join $views lef bias.lef]
-    puts "bias: no bias/ entries in sizes.tcl, nothing drawn"
-    exit 0
-}
 
 # One row of transistors, left to right, over the resistors. M2a to M2d
 # flank M1, and S3, which mirrors M1 too, sits next to them. P1 and P2

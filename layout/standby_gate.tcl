@@ -18,13 +18,6 @@ dict for {key entry} $sizes {
     }
 }
 
-# Until the size step writes standby_gate/ entries there is nothing to draw. The
-# old views go, so that signoff finds them missing rather than stale.
-if {[dict size $entries] == 0} {
-    file delete [file join $out_dir standby_gate.gds] [file join $out_dir standby_gate.mag] [file join $views lef standby_gate.lef]
-    puts "standby_gate: no standby_gate/ entries in sizes.tcl, nothing drawn"
-    exit 0
-}
 
 foreach name {TN TP} {
     if {![dict exists $entries $name]} {
