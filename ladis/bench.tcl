@@ -273,9 +273,10 @@ Ven en 0 PWL(0 {forced*vdd} @ENABLE@ {forced*vdd} @RISEN@ {vdd})
 @OPTIONS@
 
 * The last rise through 90 % of the final current is taken, so the charge
-* drawn at the edge of enable is not counted as start-up.
+* drawn at the edge of enable is not counted as start-up. Without a step
+* limit the forced run crawls on the floating start-up node (40 s at ss).
 .control
-tran 10n @STOP@
+tran 10n @STOP@ 0 1u
 let idd = -1e6*i(vdd)
 let idd_end = idd[length(idd) - 1]
 let t_start = 1e6*vecmax((idd lt 0.9*idd_end)*(time - @ENABLE@))
@@ -285,7 +286,7 @@ print t_start idd_end idd_peak isum_max
 
 alterparam forced=1
 reset
-tran 10n @STOP@
+tran 10n @STOP@ 0 1u
 let idd = -1e6*i(vdd)
 let idd_forced = idd[length(idd) - 1]
 let t_start_forced = 1e6*vecmax((idd lt 0.9*idd_forced)*time)
