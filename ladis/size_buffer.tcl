@@ -530,6 +530,8 @@ proc ::ladis::size_buffer::size {spec clamp} {
     dict set buffer MS2 [device $pfet $sw $sl vcp en vdd vdd]
     dict set buffer MS3 [device $nfet $sw $sl vcn en_b vss vss]
     dict set buffer MS4 [device $nfet $sw $sl nsk en_b vss vss]
+    dict set buffer MS5 [device $nfet $sw $sl tn en_b vss vss]
+    dict set buffer MS6 [device $pfet $sw $sl tp en vdd vdd]
 
     set bias [dict create \
         MI1 [device $pfet $sw $sl en_b en vdd vdd] \

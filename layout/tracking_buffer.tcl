@@ -41,12 +41,12 @@ proc interleave {first second} {
     return $list
 }
 set rows [list \
-    [concat MS4 [stack_members $devices MB2] MB4 MS3 MB5 MNT] \
+    [concat MS4 [stack_members $devices MB2] MB4 MS3 MB5 MNT MS5] \
     [concat [interleave [lreverse [stack_members $devices MN3]] [lreverse [stack_members $devices MN4]]] MN5 MN6] \
     {MN1 MN2} \
     {MP1 MP2} \
     [concat [interleave [stack_members $devices MP3] [stack_members $devices MP4]] MP5 MP6] \
-    {MPT MB1 MB3 MB6 MS1 MS2}]
+    {MS6 MPT MB1 MB3 MB6 MS1 MS2}]
 set ports {inp out en en_b nb pb vdd vss}
 set port_use {inp signal out signal en signal en_b signal nb signal pb signal vdd power vss ground}
 

@@ -41,7 +41,7 @@ test buffer-devices {the sensor spec sizes every device of the three cells} -bod
         lappend counts $cell [llength [dict keys [dict get $result sizes] $cell/*]]
     }
     set counts
-} -result {tracking_buffer 49 bias 20 standby_gate 2}
+} -result {tracking_buffer 51 bias 20 standby_gate 2}
 
 test buffer-rows {sizes.md rows of the buffer equations} -body {
     dict keys [dict get [buffer $sensor] report]
