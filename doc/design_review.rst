@@ -70,21 +70,29 @@ Findings of the first review
      - blocks wake_time in use
      - A transmission gate ties the buffer gate node to the guard while en is low. The wake
        figure is the worst of an ideal source and the electrode.
-     - not covered yet: the wake bench and the standby gate (``guarded_input:spec:wake_time``)
+     - partly: the standby gate is sized, drawn and signed off as the cell standby_gate (both
+       devices in wells on ``well``, which the block ties to the guard). The wake bench
+       (``buffer_wake.sp``) is written with both sources but does not run to its end
+       (``ladis:misses:buffer_wake``), and row 16 shows the standby gate itself leaves the
+       electrode current above 10 pA.
    * - 7
      - With trapezoidal integration the pad current rings at ±5 nA after a step, so t_wake
        reads anywhere from 7.8 to 100 us.
      - blocks wake_time
      - Gear integration in every bench that reports a current, and a rerun with reltol, the
        largest step and the tolerances ten times tighter.
-     - partly: the clamp_cell bench runs Gear; the known-answer case in ``tests/probe.test``
-       reads a DC junction current within 10 %. The wake rerun check is not built.
+     - partly: the clamp_cell and buffer benches run Gear; the known-answer case in
+       ``tests/probe.test`` reads a DC junction current within 10 %. The wake rerun check is
+       not built.
    * - 8
      - The supply bench sampled only 0.5 and 2.8 V, where one input pair is off, so a buffer
        drawing 3.2 uA at mid-range passed.
      - blocks active_current
      - The supply bench sweeps the leak bench's 50 mV grid with en high and low.
-     - not covered yet: the supply bench (``guarded_input:spec:active_current``)
+     - partly: ``buffer_dc.sp`` sweeps the 50 mV grid with en high (row
+       ``track_active_current``) and takes an operating point at each level with en low (stretch
+       row ``track_standby_current``, ``ladis:misses:standby_points``). The block's own supply
+       bench belongs to the whole layout.
    * - 9
      - The spec reader refused list fields, the 85 °C limit had no field, and characterisation
        at the spec's temperatures rewrote committed tables before a refusal.
@@ -101,6 +109,23 @@ Findings of the first review
      - Runs average under 9 s on one core, a transient operating-point fallback is a defect,
        and CI prints the time of each step, testbench and fault copy.
      - ``.ci/run`` prints the step times and the bench and fault times of the sign-off report
+   * - 12
+     - The fault feedback_open planted only in the signed netlist is refused, because signoff
+       accepts a given extraction only when it matches the schematic, and an error is no catch.
+     - breaks a named fault
+     - The inverting gates of MN2 and MP2 are written on ``inp`` instead of ``out`` in the sizes
+       of a copy (``tests/faults/feedback_open.patch``). The schematic writer and
+       ``layout/tracking_buffer.tcl`` both take the gates from the sizes, so both views open
+       together and no gate floats.
+     - the fault ``feedback_open`` with ``fails = "spec:track_offset"``
+   * - 14
+     - The wake-up step bound counted only the pad-side junctions, and the leakage equation
+       missed the secondary diodes and the standby gate.
+     - blocks wake_time and input_current
+     - ``ladis/size_buffer.tcl`` sums the pad-side, secondary and standby gate junctions and the
+       extracted wiring capacitance (1.35 pF) into C_c, holds the step to 0.7 mV and sums the
+       same junctions in the leakage equation at 27 and 85 °C.
+     - ``tests/size_buffer.test``; the row ``track_offset``
    * - 15
      - signoff's rebuilt check compares whitespace-separated tokens, so it does not hold
        byte-identical output alone, and a datasheet built from the sign-off tables does not
@@ -112,6 +137,32 @@ Findings of the first review
        and compares the two build folders byte for byte.
      - ``make determinism`` in CI and ``tests/determinism.test`` (a time stamp planted in a
        copy of the size emitter fails it); rebuilt in the sign-off report
+   * - 16
+     - In standby the standby gate joins the guard to the gate node, so the outer diodes' reverse
+       leakage (11.7 pA at 27 °C, tt, ss and ff alike) flows out of the electrode. With a
+       100 MOhm, 10 pF electrode the pad sits 1.2 mV off its source before en rises, and the
+       electrode current relaxes from about 12 pA with a time constant near 2 ms after wake-up,
+       against the 10 pA wake figure. Found in ``buffer_dc.sp`` (``iin_standby``) and the study
+       runs of the wake bench.
+     - blocks wake_time in use
+     - not fixed: the plan's standby gate trades the guard's 50 mV drift for this current. A
+       standby keeper that holds the guard without drawing on the pad, or outer diodes with
+       less leakage, is for the plan to choose.
+     - ``ladis:misses:buffer_wake`` in ``signoff/pending``; the stretch rows of the block's wake
+       bench once it runs
+   * - 17
+     - The loads that hold the offset for the wake step are large: the top mirror's two stacks
+       of six 55 x 19.5 um pfets put about 30 pF on its gate, which the standby switch holds at
+       vdd. After en rises that gate slews about 1.2 V on the cascode branch's tenth of a
+       microampere, and the bias itself takes about 27 us to reach 90 % of its current. In a
+       schematic run of ``buffer_wake.sp`` at tt and 0.5 V the guard still sat 250 mV from the
+       pad at 100 us, and the electrode current was 2.6 nA. The guard settling equation counts
+       only the guard's own capacitance.
+     - blocks wake_time
+     - not fixed: the settling equation must take the slewing of the loads' gates and of the
+       bias start into account, or the standby state must hold those gates near their operating
+       point.
+     - ``ladis:misses:buffer_wake``; the stretch row ``bias_start_time``
 
 Cases of the second reading
 ---------------------------
@@ -140,15 +191,21 @@ held for the plan, with the rule that the part must follow once it is built.
        at 50 us for a 10 mV offset. A bench that reads the current at the pad pin hides it.
      - The buffer's gain and input pairs are sized for Cj/(Cj + 10 pF)·(systematic + 3σ offset)
        ≤ 1 mV, and the wake bench reads the current in the electrode's 100 MOhm resistor.
-     - not built yet: the tracking buffer sizing and the wake bench (``ladis:size:equations``,
-       ``guarded_input:spec:wake_time``)
+     - sizing built: ``ladis/size_buffer.tcl`` holds C_c/(C_c + 10 pF)·(V_sys + 3σ_os) ≤ 0.7 mV
+       with C_c summed over the pad-side, secondary and standby gate junctions and the wiring
+       (9.06 pF), and the finite-gain error at both ends in V_sys. The offset row
+       ``track_offset`` gates. The wake bench reading the electrode's resistor is written but does
+       not run to its end (``ladis:misses:buffer_wake``).
    * - 3
      - The standby transmission gate's source and drain junctions to VDD and VSS clamp the
        buffer gate node below the secondary diodes. Under +0.5 A they take about four times the
        resistor's rated current into a small, unrated junction.
      - Both transistors of the standby gate sit in guard-node wells (an n-well and an isolated
        p-well at the guard), so their junctions clamp to the guard beside the secondary diodes.
-     - not built yet: the standby gate (``ladis:cell:guarded_input``)
+     - built: both devices of standby_gate sit on the port ``well`` (an n-well and an isolated
+       p-well over deep n-well), which the block ties to the guard; LVS sees both bulks on
+       ``well``. The clamp bench with the standby gate attached is written but stops in the
+       negative pulse (``ladis:misses:clamp_standby``).
    * - 4
      - The crossings use 3.0 V only with ff at 85 °C and never 3.6 V. At 3.6 V the clamped gate
        rises by 0.3 V, and at ss, 0 °C and 3.0 V a switch sized at 3.3 V misses 5 kOhm.
