@@ -3,21 +3,7 @@
 set root [pwd]
 source [file join $root layout common.tcl]
 source [file join $root layout rows.tcl]
-source [file join $root ladis sizes.tcl]
-
-set build [file join $root [expr {[info exists env(LADIS_BUILD)] ? $env(LADIS_BUILD) : "build"}]]
-set views [file join $build views]
-set sizes [::ladis::sizes::read [file join $views blocks guarded_input sizes.tcl]]
-set out_dir [file join $build guarded_input]
-file mkdir $out_dir [file join $views lef]
-
-set entries [dict create]
-dict for {key entry} $sizes {
-    if {[string match standby_gate/* $key]} {
-        dict set entries [lindex [split $key /] 1] $entry
-    }
-}
-
+set entries [layout::cell_setup $root standby_gate]
 
 foreach name {TN TP} {
     if {![dict exists $entries $name]} {
