@@ -102,6 +102,10 @@ proc ::ladis::bench::block {{standby_guard guard} {standby_well guard}} {
         "Xstandby gate $standby_guard $standby_well en en_b standby_gate"] \n]
 }
 
+# Every deck with a control section ends it with rusage, which prints
+# ngspice's elapsed time for CI's time table; a control run leaves it out
+# otherwise.
+
 # The smallest current read is the pad's, against 10 pA. 1e-15 S of gmin
 # puts 3.3 fA across each junction. With less, the dc sweep falls back to
 # gmin stepping at every point and the standby operating point settles in
@@ -152,6 +156,7 @@ foreach level @GRID@
   let isum_standby = 1e12*abs(i(vpad) + i(vdd) + i(vss) + i(ven))
   print idd_standby iin_standby isum_standby
 end
+rusage everything
 .endc
 
 .end
@@ -198,7 +203,8 @@ Vss vss 0 0
 Ven en 0 {vdd}
 
 .control
-@RUNS@.endc
+@RUNS@rusage everything
+.endc
 
 .end
 }]
@@ -248,6 +254,7 @@ let ie_max = vecmax(settled*abs(ie))
 let t_wake = 1e6*vecmax((abs(ie) gt 10)*after*(time - @ENABLE@))
 let isum_max = 1e12*vecmax(abs(i(vpad) + i(vdd) + i(vss) + i(ven)))
 print guard_step pad_step ie_max t_wake isum_max
+rusage everything
 .endc
 
 .end
@@ -300,6 +307,7 @@ let idd = -1e6*i(vdd)
 let idd_forced = idd[length(idd) - 1]
 let t_start_forced = 1e6*vecmax((idd lt 0.9*idd_forced)*time)
 print t_start_forced idd_forced
+rusage everything
 .endc
 
 .end
@@ -358,6 +366,7 @@ let i_gate_junction = 1e3*vecmax(abs(i(vwell)))
 let i_channel = 1e3*vecmax(abs(i(vchannel)))
 let isum_max = 1e3*vecmax(abs(i(vpad) + i(vdd) + i(vss) + i(ven)))
 print i_gate_junction i_channel isum_max
+rusage everything
 .endc
 
 .end

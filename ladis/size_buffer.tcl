@@ -1,15 +1,16 @@
 # Tracking buffer, bias and standby gate sizing of the guarded input
 
 namespace eval ::ladis::size_buffer {
-    # Design rules. The electrode is the wake bench's 100 MOhm with 10 pF.
+    # Design rules. The electrode capacitance is that of the wake bench.
     # step_limit is the pad step at wake-up, 0.7 mV of the 1 mV that puts
     # 10 pA through the electrode. guard_share is the part of the wake time
     # given to the guard's settling. active_share is the part of the active
     # current for the tracking buffer and the bias; the channel buffer has
     # the rest. wiring_coupling is the shield and resistor-body capacitance
-    # from guard to pad and gate in the extraction of input_clamp.
+    # from guard to pad and gate in the extraction of input_clamp. The p
+    # cascodes are 4 um long because at 2 um the ff card's impact
+    # ionisation takes 10 % of their current into the well.
     variable rules {
-        electrode_resistance 100e6
         electrode_capacitance 10e-12
         step_limit          0.7e-3
         guard_share         0.7

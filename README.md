@@ -156,3 +156,14 @@ The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of th
 | ff | 3.6 V | 0 °C | 5.388 V | 0.112 V | | |
 
 The sizing step predicts 4.950 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
+
+The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells (`build/signoff/guarded_input/spec/values.csv`). The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The standby current is a stretch row, because some standby operating points on the extracted cells settle in a spurious state (`signoff/pending`, `ladis:misses:standby_points`). The phase margin reads high by the method described above.
+
+| Corner | Offset | Active current | Standby current | Phase margin |
+|---|---|---|---|---|
+| tt | 0.035 mV | 1.357 uA | 2.56 nA | 87.9 deg |
+| ss | 0.035 mV | 1.242 uA | 4.43 nA | 88.1 deg |
+| ff | 0.037 mV | 1.529 uA | 1.53 nA | 87.8 deg |
+| tt, 40 mismatch samples | 0.767 mV worst | | | |
+
+The offset bound is 1.47 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. With the feedback opened (the fault `feedback_open`), the offset row read 164 to 168 mV in the same run.
