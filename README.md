@@ -36,7 +36,7 @@ Three more cells of block one are drawn and signed off as cells. The block's own
 
 The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The input pairs and the loads are sized so that the wake-up step C_c/(C_c + 10 pF)·(V_sys + 3σ_os) stays under 0.7 mV, with C_c summed over every junction between the guard and the pad or gate node and the extracted wiring. The Pelgrom coefficient is the largest σ(Vt)·sqrt(WL) of the transistor tables, and gm/ID and the Early voltage of a long device are read at L = 4 um with the same current per square. The bias unit current is the least that settles the guard within 0.7 of the wake time and keeps the leakage limits, within 0.7 of the active current. The 85 °C leakage limit is kept where that current allows it.
 
-The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low) and `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V). `buffer_wake.sp`, `bias_start.sp` and `clamp_standby.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. A broken-loop run of an earlier sizing read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
+The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low) and `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V). `buffer_wake.sp`, `bias_start.sp` and `clamp_standby.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
 
 ## Set-up and use
 
@@ -157,7 +157,7 @@ The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of th
 
 The sizing step predicts 4.950 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
 
-The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells (`build/signoff/guarded_input/spec/values.csv`). The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The standby current is a stretch row, because some standby operating points on the extracted cells settle in a spurious state (`signoff/pending`, `ladis:misses:standby_points`). The phase margin reads high by the method described above.
+The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells, and the sign-off of `.ci/run` on a clean clone of 77678f3 read the same figures (`build/signoff/guarded_input/spec/values.csv`). The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The standby current is a stretch row, because some standby operating points on the extracted cells settle in a spurious state (`signoff/pending`, `ladis:misses:standby_points`). The phase margin reads high by the method described above.
 
 | Corner | Offset | Active current | Standby current | Phase margin |
 |---|---|---|---|---|
