@@ -6,9 +6,8 @@ TCLSH ?= tclsh
 JOBS ?= 2
 SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
+# cells of the block, each with its schematic and layout script
 CELLS := input_clamp tracking_buffer bias standby_gate
-# cells with a layout script
-LAYOUTS := input_clamp tracking_buffer bias standby_gate
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # c by default; rc shows the well resistance of Magic's diodes (README)
@@ -41,7 +40,7 @@ netlist: size
 # Magic exits 0 when a script stops on an error, so each GDS is removed
 # first and must be there afterwards.
 layout: size
-	for cell in $(LAYOUTS); do \
+	for cell in $(CELLS); do \
 	    rm -f $(BUILD)/$(BLOCK)/$$cell.gds; \
 	    LADIS_BUILD=$(BUILD) $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
 	    test -s $(BUILD)/$(BLOCK)/$$cell.gds || { echo "layout: $$cell.gds not written"; exit 1; }; \

@@ -74,6 +74,22 @@ proc ::ladis::size_buffer::short {model} {
     return [string map {sky130_fd_pr__ {}} $model]
 }
 
+# length of a load stack, its devices in series
+proc ::ladis::size_buffer::stacked {} {
+    return [expr {[rule stack_length]*[rule stack_count]}]
+}
+
+# tail and sink currents of a bias unit
+proc ::ladis::size_buffer::currents {unit} {
+    set tail [expr {[rule tail_units]*$unit}]
+    return [list $tail [expr {$tail/2.0 + [rule sink_extra_units]*$unit}]]
+}
+
+proc ::ladis::size_buffer::saturation {model process temp area perim} {
+    set d [::ladis::tables::diode $model $process $temp]
+    return [expr {[dict get $d js]*$area + [dict get $d jsw]*$perim}]
+}
+
 proc ::ladis::size_buffer::gmid {model process temp current width length} {
     set model [short $model]
     set density [equivalent_density $current $width $length]
@@ -110,7 +126,7 @@ proc ::ladis::size_buffer::coupled_junctions {clamp} {
     set list {}
     foreach name {pad_vdd pad_vss sec_vdd sec_vss} {
         set entry [dict get $clamp $name]
-        set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
+        set model [short [dict get $entry model]]
         lappend list $name $model [dict get $entry area] [dict get $entry perim]
     }
     lassign [dict get [rule switch] w] width
@@ -124,7 +140,7 @@ proc ::ladis::size_buffer::outer_junctions {clamp} {
     set list {}
     foreach name {outer_vdd outer_vss} {
         set entry [dict get $clamp $name]
-        set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
+        set model [short [dict get $entry model]]
         lappend list $name $model [dict get $entry area] [dict get $entry perim]
     }
     return $list
@@ -149,10 +165,9 @@ proc ::ladis::size_buffer::junction_leakage {junctions temp v} {
     foreach process [rule processes] {
         set total 0.0
         foreach {name model area perim} $junctions {
-            set d [::ladis::tables::diode $model $process $temp]
-            set saturation [expr {[dict get $d js]*$area + [dict get $d jsw]*$perim}]
-            set thermal [expr {8.6173303e-5*($temp + 273.15)*[dict get $d n]}]
-            set total [expr {$total + $saturation*(exp($v/$thermal) - 1.0)}]
+            set n [dict get [::ladis::tables::diode $model $process $temp] n]
+            set thermal [expr {$::ladis::tables::k_over_q*[::ladis::tables::kelvin $temp]*$n}]
+            set total [expr {$total + [saturation $model $process $temp $area $perim]*(exp($v/$thermal) - 1.0)}]
         }
         if {$total > $worst} {set worst $total}
     }
@@ -165,11 +180,8 @@ proc ::ladis::size_buffer::outer_leakage {clamp temp} {
     set worst 0.0
     foreach process [rule processes] {
         set total 0.0
-        foreach name {outer_vdd outer_vss} {
-            set entry [dict get $clamp $name]
-            set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
-            set d [::ladis::tables::diode $model $process $temp]
-            set total [expr {$total + [dict get $d js]*[dict get $entry area] + [dict get $d jsw]*[dict get $entry perim]}]
+        foreach {name model area perim} [outer_junctions $clamp] {
+            set total [expr {$total + [saturation $model $process $temp $area $perim]}]
         }
         if {$total > $worst} {set worst $total}
     }
@@ -192,7 +204,7 @@ proc ::ladis::size_buffer::settling_tau {coupling step limit time} {
 
 # Stack width that puts a load at the rule's gm/ID
 proc ::ladis::size_buffer::load_width {model current} {
-    set length [expr {[rule stack_length]*[rule stack_count]}]
+    set length [stacked]
     set start [expr {max(1.0, ceil($current*$length/[rule table_length]/1e-5))}]
     for {set width $start} {$width <= 200.0} {set width [expr {$width + 1.0}]} {
         set worst 0.0
@@ -213,7 +225,7 @@ proc ::ladis::size_buffer::offset {design process where} {
     variable nfet
     variable pfet
     dict with design {}
-    set stack [expr {[rule stack_length]*[rule stack_count]}]
+    set stack [stacked]
     set half_n [expr {$tail/2.0}]
     set gm_n [expr {[gmid $nfet $process 27 $half_n $input_n_w [rule input_length]]*$half_n}]
     set gm_p [expr {[gmid $pfet $process 27 $half_n $input_p_w [rule input_length]]*$half_n}]
@@ -242,7 +254,7 @@ proc ::ladis::size_buffer::gain {design process gm top} {
     variable pfet
     dict with design {}
     set tl [rule table_length]
-    set stack [expr {[rule stack_length]*[rule stack_count]}]
+    set stack [stacked]
     set casc_n [expr {$sink - $tail/2.0}]
     set ro_top [expr {[::ladis::tables::early [short $pfet] $process 27 $tl [equivalent_density $top $top_w $stack]]/$top}]
     set ro_sink [expr {[::ladis::tables::early [short $nfet] $process 27 $tl [equivalent_density $sink $sink_w $stack]]/$sink}]
@@ -261,7 +273,6 @@ proc ::ladis::size_buffer::worst_offset {design spec} {
     variable pfet
     lassign [dict get $spec input_range] low high
     set rail [dict get $spec rail]
-    set hot [lindex [dict get $spec hot_leakage_limit] 1]
     set result {sigma 0 systematic 0}
     foreach process [rule processes] {
         foreach where {low middle high} {
@@ -270,7 +281,7 @@ proc ::ladis::size_buffer::worst_offset {design spec} {
 
             # the output rests near the mirror's gate without feedback
             set balance [expr {$rail - [vgs $pfet $process 27 [dict get $o top] [dict get $design top_w] \
-                [expr {[rule stack_length]*[rule stack_count]}]]}]
+                [stacked]]}]
             set swing [expr {max(abs($high - $balance), abs($balance - $low))}]
             set load [expr {[dict get $design outer_leakage]/[dict get $o gm]}]
             set systematic [expr {$swing/$a + $load}]
@@ -292,8 +303,7 @@ proc ::ladis::size_buffer::worst_offset {design spec} {
 }
 
 proc ::ladis::size_buffer::active_current {unit} {
-    set tail [expr {[rule tail_units]*$unit}]
-    set sink [expr {$tail/2.0 + [rule sink_extra_units]*$unit}]
+    lassign [currents $unit] tail sink
     set startup [expr {$unit*[dict get [rule startup_pull] w]/[rule reference_p_width]}]
     return [expr {2.0*$unit + $tail + 2.0*$sink + 3.0*$unit + $startup}]
 }
@@ -310,8 +320,7 @@ proc ::ladis::size_buffer::search {spec clamp coupled targets} {
     set input_n_w 20.0
     set input_p_w 20.0
     for {set pass 0} {$pass < 60} {incr pass} {
-        set tail [expr {[rule tail_units]*$unit}]
-        set sink [expr {$tail/2.0 + [rule sink_extra_units]*$unit}]
+        lassign [currents $unit] tail sink
         set sink_w [load_width $nfet $sink]
         set top_w [load_width $pfet [expr {$sink + $tail/2.0}]]
         set design [dict create tail $tail sink $sink sink_w $sink_w top_w $top_w \
@@ -437,7 +446,7 @@ proc ::ladis::size_buffer::size {spec clamp} {
         inputs [format "I_u on a %.0f nA grid, at least %.0f nA" [expr {[rule unit_grid]*1e9}] [expr {[rule unit_min]*1e9}]] \
         value [format "I_u = %.0f nA, I_tail = %.0f nA, I_sink = %.0f nA" [expr {$unit*1e9}] [expr {$tail*1e9}] [expr {$sink*1e9}]] \
         serves "guard settling"]
-    set stack [expr {[rule stack_length]*[rule stack_count]}]
+    set stack [stacked]
     lappend report load_widths [list equation "gm/ID of the sink and top stacks <= [rule load_gmid] /V at every process" \
         inputs [format "%d x %.1f um in series, I_sink = %.0f nA, I_top = %.0f nA at the top of the range" \
             [rule stack_count] [rule stack_length] [expr {$sink*1e9}] [expr {($sink + $tail/2.0)*1e9}]] \
