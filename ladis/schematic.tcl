@@ -92,7 +92,17 @@ proc ::ladis::schematic::input_clamp {sizes} {
         }
         incr column
     }
-    append text [resistor R1 [expr {$column*120 + 40}] 100 [dict get $sizes rseries]]
+
+    # series resistor, segments of length l from pad to gate
+    set entry [dict get $sizes rseries]
+    set count [expr {[dict exists $entry segments] ? [dict get $entry segments] : 1}]
+    set plus [dict get $entry plus]
+    for {set index 1} {$index <= $count} {incr index} {
+        set minus [expr {$index == $count ? [dict get $entry minus] : "r$index"}]
+        set segment [dict merge $entry [dict create plus $plus minus $minus]]
+        append text [resistor R$index [expr {$column*120 + 40}] [expr {$index*100}] $segment]
+        set plus $minus
+    }
     return $text
 }
 
