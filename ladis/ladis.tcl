@@ -19,8 +19,11 @@ proc ::ladis::size {spec_file block} {
     set clamp [::ladis::size_clamp::size $spec]
     set buffer [::ladis::size_buffer::size $spec [dict get $clamp sizes]]
     set sizes [dict merge [dict get $clamp sizes] [dict get $buffer sizes]]
-    set report [concat [dict get $clamp report] [dict get $buffer report]]
-    set predicted [dict merge [::ladis::size_clamp::predict $clamp $spec] [dict get $buffer predicted]]
+    set standby [::ladis::size_clamp::standby_guard $sizes $spec]
+    set report [concat [dict get $clamp report] [dict get $buffer report] \
+        [list standby_guard_current [dict get $standby row]]]
+    set predicted [dict merge [::ladis::size_clamp::predict $clamp $spec] [dict get $buffer predicted] \
+        [dict create standby [dict get $standby predicted]]]
     set generator "ladis/size_clamp.tcl and ladis/size_buffer.tcl"
     set files [dict create \
         sizes.tcl [::ladis::emit::dict_file $generator $spec_file $sizes] \

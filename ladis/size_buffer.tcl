@@ -136,12 +136,11 @@ proc ::ladis::size_buffer::coupled_junctions {clamp} {
     return $list
 }
 
+# The outer arrays and the wells on the guard or under it
 proc ::ladis::size_buffer::outer_junctions {clamp} {
     set list {}
-    foreach name {outer_vdd outer_vss} {
-        set entry [dict get $clamp $name]
-        set model [short [dict get $entry model]]
-        lappend list $name $model [dict get $entry area] [dict get $entry perim]
+    foreach {name model area perim sign kind} [::ladis::size_clamp::guard_junctions $clamp] {
+        lappend list $name $model $area $perim
     }
     return $list
 }
@@ -410,8 +409,8 @@ proc ::ladis::size_buffer::size {spec clamp} {
     set coupled [coupled_junctions $clamp]
     set c_couple [expr {[capacitance $coupled 0.0] + [rule wiring_coupling]}]
     set c_guard [expr {$c_couple + [capacitance [outer_junctions $clamp] [expr {min($low, $rail - $high)}]]}]
-    lappend report guard_capacitance [list equation "C_c = sum of Cj(0 V) between guard and pad or gate + C_wiring; C_guard = C_c + Cj of the outer diodes at their least reverse bias" \
-        inputs [format "pad-side, secondary, outer and standby gate junctions of input_clamp, C_wiring = %.2f pF, worst of %s" \
+    lappend report guard_capacitance [list equation "C_c = sum of Cj(0 V) between guard and pad or gate + C_wiring; C_guard = C_c + Cj of the outer diodes and the guard's wells at their least reverse bias" \
+        inputs [format "pad-side, secondary, outer and standby gate junctions and the wells of input_clamp, C_wiring = %.2f pF, worst of %s" \
             [expr {[rule wiring_coupling]*1e12}] [join [rule processes] /]] \
         value [format "C_guard = %.2f pF, C_c = %.2f pF" [expr {$c_guard*1e12}] [expr {$c_couple*1e12}]] \
         serves "wake step and guard settling"]

@@ -4,8 +4,13 @@ namespace eval ::ladis::size_clamp {
     # Design rules of the clamp. The gate limits are the 5 V devices' rating and
     # the same numbers as the locked clamp rows. The pulse ratings are our own
     # choice for pulses up to pulse_max and are kept apart from the spec.
-    # unit_pitch is the drawn pitch across the units, the unit width and the
-    # generator's 1.66 um margin (layout/common.tcl).
+    # Units of width w and length unit_l share their tap rows, so the drawn
+    # pitch across them is w + tap_row and along them unit_l + tap_row.
+    # array_margin is the tap ring and well edge around an array, tub_margin
+    # the deep n-well and its n-well ring around an isolated p-well.
+    # standby_limit keeps the electrode within 0.1 mV of its 100 MOhm source
+    # before en rises. standby_gate_tub is the deep n-well of
+    # layout/standby_gate.tcl, on the guard.
     variable rules {
         gate_max            5.5
         gate_min            -2.0
@@ -13,41 +18,52 @@ namespace eval ::ladis::size_clamp {
         rail_tolerance      0.3
         pulse_max           1e-6
         diode_rating        0.25e-3
-        secondary_current   50e-6
         metal_rating        25e-3
         bus_width_min       10.0
         bus_width_max       60.0
         plane_sheet         0.0342
         feed_length         20.0
-        unit_w              5.0
+        unit_widths         {1.0 1.5 2.0 3.0 5.0}
         unit_l              40.0
-        unit_pitch          6.66
+        tap_row             0.85
+        array_margin        1.5
+        tub_margin          3.0
         unit_columns        4
         secondary_w         5.0
         secondary_l         10.0
         secondary_units     16
+        secondary_currents  {10e-6 20e-6 50e-6 100e-6}
         units_max           400
         contact_pitch       0.34
         contact_size        0.17
         contact_enclosure   0.06
         licon_p             585.0
         licon_n             185.0
+        sheet_nwell         950.0
+        sheet_pwell         4400.0
         resistor_w          2.85
         resistor_model      sky130_fd_pr__res_high_po_2p85
+        resistor_segment_max 100.0
+        resistor_end        2.0
+        resistor_ring       1.5
+        drain_extent        0.29
+        standby_limit       1e-12
+        standby_gate_tub    {area 83.64 perim 37.1}
         grid                0.01
         processes           {tt ss ff}
         resistor_corners    {tt ll hh}
         temperatures        {0 27 85}
     }
 
-    # diodes of the cell: kit model, nets and the well they sit in
+    # diodes of the cell: kit model, nets, the well they sit in and the
+    # sheet resistance of the well between junction and taps
     variable diodes {
-        pad_vdd   {model diode_pd2nw_05v5 anode pad   cathode guard well guard_nwell}
-        pad_vss   {model diode_pw2nd_05v5 anode guard cathode pad   well guard_pwell}
-        outer_vdd {model diode_pd2nw_05v5 anode guard cathode vdd   well vdd_nwell}
-        outer_vss {model diode_pw2nd_05v5 anode vss   cathode guard well substrate}
-        sec_vdd   {model diode_pd2nw_05v5 anode gate  cathode guard well guard_nwell}
-        sec_vss   {model diode_pw2nd_05v5 anode guard cathode gate  well guard_pwell}
+        pad_vdd   {model diode_pd2nw_05v5 anode pad   cathode guard well guard_nwell sheet sheet_nwell}
+        pad_vss   {model diode_pw2nd_05v5 anode guard cathode pad   well guard_pwell sheet sheet_pwell}
+        outer_vdd {model diode_pw2nd_05v5 anode guard cathode vdd   well vdd_tub_pwell sheet sheet_pwell}
+        outer_vss {model diode_pw2nd_05v5 anode vss   cathode guard well substrate sheet sheet_pwell}
+        sec_vdd   {model diode_pd2nw_05v5 anode gate  cathode guard well guard_nwell sheet sheet_nwell}
+        sec_vss   {model diode_pw2nd_05v5 anode guard cathode gate  well guard_pwell sheet sheet_pwell}
     }
 }
 
@@ -65,6 +81,16 @@ proc ::ladis::size_clamp::round_up {value} {
     return [expr {ceil($value/$grid - 1e-9)*$grid}]
 }
 
+proc ::ladis::size_clamp::sheet {name} {
+    variable diodes
+    return [rule [dict get $diodes $name sheet]]
+}
+
+proc ::ladis::size_clamp::model {name} {
+    variable diodes
+    return [dict get $diodes $name model]
+}
+
 # Contacts of one unit: the diffusion filled at the contact pitch, and the
 # generator's tap ring, which reaches one contact past each side.
 
@@ -80,6 +106,12 @@ proc ::ladis::size_clamp::unit_contacts {w l} {
     return [list $inner $ring]
 }
 
+# Lateral well resistance of N units from the junction to the tap rows on
+# both long sides, with the current injected evenly along the junction
+proc ::ladis::size_clamp::well_resistance {sheet w l units} {
+    return [expr {$sheet*$w/(12.0*$l)/$units}]
+}
+
 # geometry of N units
 
 proc ::ladis::size_clamp::geometry {units w l} {
@@ -88,27 +120,56 @@ proc ::ladis::size_clamp::geometry {units w l} {
     return [list $area $perim]
 }
 
+# rows and columns of an array, in whole rows
+proc ::ladis::size_clamp::shape {units} {
+    set columns [expr {min($units, [rule unit_columns])}]
+    return [list [expr {int(ceil(double($units)/$columns))}] $columns]
+}
+
+proc ::ladis::size_clamp::whole_rows {units} {
+    set columns [rule unit_columns]
+    return [expr {$columns*int(ceil(double($units)/$columns - 1e-9))}]
+}
+
+# drawn extent of an array with its tap ring, width along the units
+proc ::ladis::size_clamp::extent {units w l} {
+    lassign [shape $units] rows columns
+    set tap [rule tap_row]
+    set margin [rule array_margin]
+    return [list [expr {$columns*($l + $tap) + $tap + 2*$margin}] [expr {$rows*($w + $tap) + $tap + 2*$margin}]]
+}
+
+proc ::ladis::size_clamp::outline {width height {grow 0.0}} {
+    set width [expr {$width + 2*$grow}]
+    set height [expr {$height + 2*$grow}]
+    return [dict create area [expr {$width*$height}] perim [expr {2.0*($width + $height)}]]
+}
+
 # Drawn clamp path resistance of N units. The inner contacts land on the
-# unit's own diffusion and the ring's on the tap of the other kind (p+ inside
-# and n+ ring for diode_pd2nw_05v5, the reverse for diode_pw2nd_05v5), each at
-# the kit's contact resistance. The array is covered by a met2 and met3 plane
+# unit's own diffusion and the tap rows on the well's tap of the other kind
+# (p+ inside and n+ taps for diode_pd2nw_05v5, the reverse for
+# diode_pw2nd_05v5). A unit shares each tap row with its neighbour, so it
+# owns half of its ring. The array is covered by a met2 and met3 plane
 # tapped evenly along its length, which gives a third of its end-to-end
 # resistance, and a feed strap of the bus width joins it to the pad or rail.
-proc ::ladis::size_clamp::path_resistance {model units bus_width} {
-    lassign [unit_contacts [rule unit_w] [rule unit_l]] inner ring
-    if {[string match *pd2nw* $model]} {
-        set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_n]/($ring*$units)}]
+# The well term runs from each junction to its tap rows.
+proc ::ladis::size_clamp::path_resistance {name units w bus_width} {
+    set l [rule unit_l]
+    lassign [unit_contacts $w $l] inner ring
+    set taps [expr {$ring/2.0}]
+    if {[string match *pd2nw* [model $name]]} {
+        set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_n]/($taps*$units)}]
     } else {
-        set contacts [expr {[rule licon_n]/($inner*$units) + [rule licon_p]/($ring*$units)}]
+        set contacts [expr {[rule licon_n]/($inner*$units) + [rule licon_p]/($taps*$units)}]
     }
-    set columns [expr {min($units, [rule unit_columns])}]
-    set rows [expr {int(ceil(double($units)/$columns))}]
-    set length [expr {$rows*[rule unit_pitch]}]
-    set width [expr {$columns*([rule unit_l] + [rule unit_pitch] - [rule unit_w])}]
+    lassign [shape $units] rows columns
+    set length [expr {$rows*($w + [rule tap_row])}]
+    set width [expr {$columns*($l + [rule tap_row])}]
     set plane [expr {[rule plane_sheet]*$length/(3.0*$width)}]
     set feed [expr {[rule plane_sheet]*[rule feed_length]/$bus_width}]
-    return [dict create contacts $contacts plane $plane feed $feed \
-        total [expr {$contacts + $plane + $feed}] length $length]
+    set well [well_resistance [sheet $name] $w $l $units]
+    return [dict create contacts $contacts plane $plane feed $feed well $well \
+        total [expr {$contacts + $plane + $feed + $well}] length $length]
 }
 
 # worst forward drop over the grid
@@ -127,20 +188,20 @@ proc ::ladis::size_clamp::vf_worst {model current area perim} {
 
 # guard and pad magnitudes under the clamp current, one polarity
 
-proc ::ladis::size_clamp::stack {polarity current rail outer_units pad_units bus_width} {
-    variable diodes
+proc ::ladis::size_clamp::stack {polarity current rail outer_units pad_units w bus_width} {
     if {$polarity eq "positive"} {
         set outer outer_vdd; set pad pad_vdd; set base [expr {$rail + [rule rail_tolerance]}]
     } else {
         set outer outer_vss; set pad pad_vss; set base 0.0
     }
-    lassign [geometry $outer_units [rule unit_w] [rule unit_l]] outer_area outer_perim
-    lassign [geometry $pad_units [rule unit_w] [rule unit_l]] pad_area pad_perim
-    set outer_path [path_resistance [dict get $diodes $outer model] $outer_units $bus_width]
-    set pad_path [path_resistance [dict get $diodes $pad model] $pad_units $bus_width]
-    set outer_drop [expr {[vf_worst [dict get $diodes $outer model] $current $outer_area $outer_perim] \
+    set l [rule unit_l]
+    lassign [geometry $outer_units $w $l] outer_area outer_perim
+    lassign [geometry $pad_units $w $l] pad_area pad_perim
+    set outer_path [path_resistance $outer $outer_units $w $bus_width]
+    set pad_path [path_resistance $pad $pad_units $w $bus_width]
+    set outer_drop [expr {[vf_worst [model $outer] $current $outer_area $outer_perim] \
         + $current*[dict get $outer_path total]}]
-    set pad_drop [expr {[vf_worst [dict get $diodes $pad model] $current $pad_area $pad_perim] \
+    set pad_drop [expr {[vf_worst [model $pad] $current $pad_area $pad_perim] \
         + $current*[dict get $pad_path total]}]
     set guard [expr {$base + $outer_drop}]
     return [dict create guard $guard pad [expr {$guard + $pad_drop}] \
@@ -148,9 +209,9 @@ proc ::ladis::size_clamp::stack {polarity current rail outer_units pad_units bus
 }
 
 proc ::ladis::size_clamp::secondary_drop {polarity current} {
-    set model [expr {$polarity eq "positive" ? "diode_pd2nw_05v5" : "diode_pw2nd_05v5"}]
+    set name [expr {$polarity eq "positive" ? "sec_vdd" : "sec_vss"}]
     lassign [geometry [rule secondary_units] [rule secondary_w] [rule secondary_l]] area perim
-    return [vf_worst $model $current $area $perim]
+    return [vf_worst [model $name] $current $area $perim]
 }
 
 # Headroom from guard to gate limit, one polarity. The negative side takes the
@@ -160,6 +221,113 @@ proc ::ladis::size_clamp::headroom {polarity guard} {
         return [expr {[rule gate_max] - [rule gate_margin] - $guard}]
     }
     return [expr {-[rule gate_min] - [rule gate_margin] - [rule rail_tolerance] - $guard}]
+}
+
+# Least outer count of one gate row, from the pad-side count up, in whole
+# rows. Returns the count with its state, or the best headroom found.
+proc ::ladis::size_clamp::outer_count {polarity current rail pad_units w bus_width need} {
+    set best {}
+    for {set units $pad_units} {$units <= [rule units_max]} {incr units [rule unit_columns]} {
+        set state [stack $polarity $current $rail $units $pad_units $w $bus_width]
+        set room [headroom $polarity [dict get $state guard]]
+        if {$best eq "" || $room > [lindex $best 1]} {set best [list $units $room]}
+        if {$room >= $need} {
+            return [dict create met 1 units $units state $state room $room]
+        }
+    }
+    lassign $best units room
+    return [dict create met 0 units $units room $room]
+}
+
+# One gate row at a given outer count, refused when the headroom left for
+# the secondary drop falls short
+proc ::ladis::size_clamp::gate_row {polarity current rail outer_units pad_units w bus_width need} {
+    set state [stack $polarity $current $rail $outer_units $pad_units $w $bus_width]
+    set room [headroom $polarity [dict get $state guard]]
+    if {$room < $need} {
+        set row [expr {$polarity eq "positive" ? "clamp_gate_max" : "clamp_gate_min"}]
+        refuse $row [format "%d outer units of %.1f um leave %.3f V of headroom for a secondary drop of %.3f V" \
+            $outer_units $w $room $need]
+    }
+    return $state
+}
+
+# Series resistor of least length in whole segments for R at its lowest
+# corner
+proc ::ladis::size_clamp::resistor {resistance} {
+    variable temperatures
+    set width [rule resistor_w]
+    set segments 1
+    while 1 {
+        set length 0.0
+        foreach corner [rule resistor_corners] {
+            foreach temp $temperatures {
+                set r [::ladis::tables::resistor $width $corner $temp]
+                set need [expr {($resistance/$segments - 2*[dict get $r end])*$width/[dict get $r sheet]}]
+                if {$need > $length} {set length $need}
+            }
+        }
+        set length [round_up [expr {max($length, 2.0*$width)}]]
+        if {$length <= [rule resistor_segment_max]} break
+        incr segments
+    }
+    return [list $segments $length]
+}
+
+proc ::ladis::size_clamp::resistor_area {segments length} {
+    return [expr {$segments*($length + 2*[rule resistor_end])*([rule resistor_w] + 2*[rule resistor_ring])}]
+}
+
+# Drawn area of the clamp: four unit arrays, the deep n-well tub of
+# outer_vdd, the secondary diodes and the resistor
+proc ::ladis::size_clamp::drawn_area {outer_units pad_units w segments length} {
+    set l [rule unit_l]
+    lassign [extent $outer_units $w $l] ow oh
+    lassign [extent $pad_units $w $l] pw ph
+    lassign [extent [rule secondary_units] [rule secondary_w] [rule secondary_l]] sw sh
+    set tub [dict get [outline $ow $oh [rule tub_margin]] area]
+    return [expr {$tub + $ow*$oh + 2*$pw*$ph + 2*$sw*$sh + [resistor_area $segments $length]}]
+}
+
+# One candidate unit width and secondary current: both gate rows, the
+# larger outer count on both sides, then the resistor and the drawn area.
+proc ::ladis::size_clamp::candidate {current rail w target bus_width} {
+    set unit_area [expr {$w*[rule unit_l]}]
+    set rated_units [whole_rows [expr {int(ceil($current/([rule diode_rating]*$unit_area) - 1e-9))}]]
+    set pad_units [expr {min($rated_units, [rule units_max])}]
+    set result [dict create w $w target $target pad_units $pad_units rated_units $rated_units feasible 1]
+    foreach polarity {positive negative} {
+        set need [secondary_drop $polarity $target]
+        set row [outer_count $polarity $current $rail $pad_units $w $bus_width $need]
+        dict set row need $need
+        dict set result $polarity $row
+        if {![dict get $row met]} {
+            return [dict replace $result feasible 0 reason gate_margin]
+        }
+    }
+    if {$rated_units > $pad_units} {
+        return [dict replace $result feasible 0 reason pulse_rating]
+    }
+    set outer_units [larger [dict get $result positive units] [dict get $result negative units]]
+    foreach polarity {positive negative} {
+        set state [gate_row $polarity $current $rail $outer_units $pad_units $w $bus_width \
+            [dict get $result $polarity need]]
+        dict set result $polarity state $state
+        dict set result $polarity room [headroom $polarity [dict get $state guard]]
+    }
+    set drops {}
+    foreach polarity {positive negative} {
+        set state [dict get $result $polarity state]
+        lappend drops [expr {[dict get $state pad] - [dict get $state guard] - [dict get $result $polarity need]}]
+    }
+    set resistance [expr {[larger {*}$drops]/$target}]
+    lassign [resistor $resistance] segments length
+    return [dict merge $result [dict create outer_units $outer_units drops $drops resistance $resistance \
+        segments $segments length $length area [drawn_area $outer_units $pad_units $w $segments $length]]]
+}
+
+proc ::ladis::size_clamp::larger {first second} {
+    return [expr {$first >= $second ? $first : $second}]
 }
 
 proc ::ladis::size_clamp::size {spec} {
@@ -183,120 +351,171 @@ proc ::ladis::size_clamp::size {spec} {
         inputs "I_clamp = $current A, J_metal = [rule metal_rating] A/um, W_min = [rule bus_width_min] um, W_max = [rule bus_width_max] um" \
         value "$bus_width um" serves "clamp path metal"]
 
-    # pad-side diodes from the pulse rating
-    set unit_area [expr {[rule unit_w]*[rule unit_l]}]
-    set pad_units [expr {int(ceil($current/([rule diode_rating]*$unit_area) - 1e-9))}]
-    set columns [rule unit_columns]
-    set pad_units [expr {$columns*int(ceil(double($pad_units)/$columns))}]
-    set rated_units $pad_units
-    set pad_units [expr {min($pad_units, [rule units_max])}]
-    lappend report pad_units [list equation "N_pad = I_clamp / (J_diode * A_unit), in whole rows" \
-        inputs "I_clamp = $current A, J_diode = [rule diode_rating] A/um2, A_unit = $unit_area um2, [rule unit_columns] units a row" \
-        value $pad_units serves "pulse rating of the pad-side diodes"]
-
-    # outer diodes: smallest count that leaves the secondary drop at I_R
-    set target [rule secondary_current]
+    # every unit width and secondary current, the least drawn area kept
+    set candidates {}
     set chosen {}
-    foreach polarity {positive negative} {
-        set need [secondary_drop $polarity $target]
-        set best {}
-        for {set units $pad_units} {$units <= [rule units_max]} {incr units $columns} {
-            set state [stack $polarity $current $rail $units $pad_units $bus_width]
-            set room [headroom $polarity [dict get $state guard]]
-            if {$best eq "" || $room > [lindex $best 1]} {set best [list $units $room]}
-            if {$room >= $need} {
-                dict set chosen $polarity [list $units $state $room $need]
-                break
+    foreach w [rule unit_widths] {
+        foreach target [rule secondary_currents] {
+            set found [candidate $current $rail $w $target $bus_width]
+            lappend candidates $found
+            if {[dict get $found feasible] && ($chosen eq "" || [dict get $found area] < [dict get $chosen area])} {
+                set chosen $found
             }
         }
-        if {![dict exists $chosen $polarity]} {
-            lassign $best units room
-            refuse gate_margin [format "no outer diode count up to %d keeps the %s gate within limit: best headroom %.3f V at %d units, secondary drop %.3f V at %.3g A needed, I_clamp = %g A" \
-                [rule units_max] $polarity $room $units $need $target $current]
+    }
+    if {$chosen eq ""} {
+        set best {}
+        foreach found $candidates {
+            foreach polarity {positive negative} {
+                if {[dict exists $found $polarity] && ![dict get $found $polarity met]} {
+                    set room [dict get $found $polarity room]
+                    if {$best eq "" || $room > [lindex $best 0]} {
+                        set best [list $room $polarity [dict get $found $polarity units] [dict get $found w] \
+                            [dict get $found $polarity need] [dict get $found target]]
+                    }
+                }
+            }
         }
+        if {$best eq ""} {
+            set first [lindex $candidates 0]
+            refuse pulse_rating "[dict get $first rated_units] pad-side units needed for I_clamp = $current A, at most [rule units_max] fit"
+        }
+        lassign $best room polarity units w need target
+        refuse gate_margin [format "no outer diode count up to %d keeps the %s gate within limit: best headroom %.3f V at %d units of %.1f um, secondary drop %.3f V at %.3g A needed, I_clamp = %g A" \
+            [rule units_max] $polarity $room $units $w $need $target $current]
     }
-    if {$rated_units > [rule units_max]} {
-        refuse pulse_rating "$rated_units pad-side units needed for I_clamp = $current A, at most [rule units_max] fit"
+    dict with chosen {}
+    set unit_area [expr {$w*[rule unit_l]}]
+    lappend report pad_units [list equation "N_pad = I_clamp / (J_diode * A_unit), in whole rows" \
+        inputs "I_clamp = $current A, J_diode = [rule diode_rating] A/um2, A_unit = [::ladis::emit::number $unit_area] um2, [rule unit_columns] units a row" \
+        value $pad_units serves "pulse rating of the pad-side diodes"]
+
+    foreach polarity {positive negative} name {outer_vdd outer_vss} limit {"<= 5.5 V - margin" ">= -2.0 V + margin"} {
+        set row [dict get $chosen $polarity]
+        set state [dict get $row state]
+        set outer_path [dict get $state outer_path]
+        if {$polarity eq "positive"} {
+            set base [format "VDD_max = %.2f V" [expr {$rail + [rule rail_tolerance]}]]
+            set equation "VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_well + R_path) + Vf(I_R, A_sec) $limit"
+            set guard [dict get $state guard]
+        } else {
+            set base [format "VSS_min = %.2f V" [expr {-[rule rail_tolerance]}]]
+            set equation "VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_well + R_path) - Vf(I_R, A_sec) $limit"
+            set guard [expr {-[dict get $state guard]}]
+        }
+        lappend report ${name}_units [list equation $equation \
+            inputs [format "%s, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_well = %.4f Ohm, R_path = %.4f Ohm, worst of %s at %s C" \
+                $base $current $target [rule gate_margin] [dict get $outer_path well] \
+                [expr {[dict get $outer_path total] - [dict get $outer_path well]}] [join [rule processes] /] [join $temperatures /]] \
+            value [format "%d (this row alone needs %d)" $outer_units [dict get $row units]] \
+            serves [format "clamp_gate_%s: guard %.3f V, headroom %.3f V for %.3f V" \
+                [expr {$polarity eq "positive" ? "max" : "min"}] $guard [dict get $row room] [dict get $row need]]]
     }
-    lassign [dict get $chosen positive] outer_vdd_units positive_state positive_room positive_need
-    lassign [dict get $chosen negative] outer_vss_units negative_state negative_room negative_need
-    lappend report outer_vdd_units [list equation "VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin" \
-        inputs [format "VDD_max = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm, worst of %s at %s C" \
-            [expr {$rail + [rule rail_tolerance]}] $current $target [rule gate_margin] \
-            [dict get $positive_state outer_path total] [join [rule processes] /] [join $temperatures /]] \
-        value $outer_vdd_units serves [format "clamp_gate_max: guard %.3f V, headroom %.3f V for %.3f V" \
-            [dict get $positive_state guard] $positive_room $positive_need]]
-    lappend report outer_vss_units [list equation "VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin" \
-        inputs [format "VSS_min = %.2f V, I_clamp = %g A, I_R = %g A, margin = %.2f V, R_path = %.4f Ohm, worst of %s at %s C" \
-            [expr {-[rule rail_tolerance]}] $current $target [rule gate_margin] [dict get $negative_state outer_path total] \
-            [join [rule processes] /] [join $temperatures /]] \
-        value $outer_vss_units serves [format "clamp_gate_min: guard %.3f V, headroom %.3f V for %.3f V" \
-            [expr {-[dict get $negative_state guard]}] $negative_room $negative_need]]
 
     # secondary diodes within the gate margin
     lappend report secondary_units [list equation "Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom" \
-        inputs [format "I_R = %g A, headroom %.3f V and %.3f V" $target $positive_room $negative_room] \
+        inputs [format "I_R = %g A, headroom %.3f V and %.3f V" $target [dict get $chosen positive room] [dict get $chosen negative room]] \
         value [rule secondary_units] serves "gate clamp at the buffer gate"]
 
     # series resistor
-    set drop_positive [expr {[dict get $positive_state pad] - [dict get $positive_state guard] - $positive_need}]
-    set drop_negative [expr {[dict get $negative_state pad] - [dict get $negative_state guard] - $negative_need}]
-    set drop [expr {max($drop_positive, $drop_negative)}]
-    set resistance [expr {$drop/$target}]
-    set width [rule resistor_w]
-    set length 0.0
-    foreach corner [rule resistor_corners] {
-        foreach temp $temperatures {
-            set r [::ladis::tables::resistor $width $corner $temp]
-            set need [expr {($resistance - 2*[dict get $r end])*$width/[dict get $r sheet]}]
-            if {$need > $length} {set length $need}
+    lassign $drops drop_positive drop_negative
+    lappend report resistor_length [list equation "R >= (V_pad - V_gate) / I_R, lowest corner, in segments of at most [rule resistor_segment_max] um" \
+        inputs [format "V_pad - V_gate = %.3f V (positive %.3f, negative %.3f), I_R = %g A, W = %.2f um" \
+            [larger {*}$drops] $drop_positive $drop_negative $target [rule resistor_w]] \
+        value [format "%d x %.2f um (R >= %.0f Ohm)" $segments $length $resistance] serves "secondary diode current"]
+
+    # well terms of the chosen unit
+    set wells {}
+    foreach name {pad_vdd pad_vss outer_vdd outer_vss} {
+        set units [expr {[string match pad* $name] ? $pad_units : $outer_units}]
+        lappend wells [format "%s %.4f" $name [well_resistance [sheet $name] $w [rule unit_l] $units]]
+    }
+    lappend report well_resistance [list equation "R_well = R_sheet * W / (12 L) / N, taps along both long sides" \
+        inputs [format "W = %.1f um, L = %.1f um, R_sheet = %.0f Ohm/sq n-well, %.0f Ohm/sq p-well and substrate" \
+            $w [rule unit_l] [rule sheet_nwell] [rule sheet_pwell]] \
+        value "[join $wells {, }] Ohm" serves "clamp_gate_max, clamp_gate_min, resistor length"]
+
+    # the candidates and their drawn areas
+    set tried {}
+    foreach found $candidates {
+        if {[dict get $found feasible]} {
+            lappend tried [format "%.1f um at %.0f uA: %d outer, %d pad, %d x %.0f um, %.0f um2" \
+                [dict get $found w] [expr {[dict get $found target]*1e6}] [dict get $found outer_units] \
+                [dict get $found pad_units] [dict get $found segments] [dict get $found length] [dict get $found area]]
+        } else {
+            lappend tried [format "%.1f um at %.0f uA: fails %s" [dict get $found w] \
+                [expr {[dict get $found target]*1e6}] [dict get $found reason]]
         }
     }
-    set length [round_up [expr {max($length, 2.0*$width)}]]
-    lappend report resistor_length [list equation "R >= (V_pad - V_gate) / I_R, lowest corner" \
-        inputs [format "V_pad - V_gate = %.3f V (positive %.3f, negative %.3f), I_R = %g A, W = %.2f um" \
-            $drop $drop_positive $drop_negative $target $width] \
-        value [format "%.2f um (R >= %.0f Ohm)" $length $resistance] serves "secondary diode current"]
+    lappend report unit_choice [list equation "least drawn area of the four arrays, the outer_vdd tub, the secondary diodes and the resistor over unit width and I_R" \
+        inputs [join $tried "; "] \
+        value [format "W = %.1f um, I_R = %g A, %.0f um2" $w $target $area] \
+        serves "clamp_gate_max, clamp_gate_min at the least area"]
 
     # sizes
     set sizes {}
-    foreach {name units w l} [list \
-            pad_vdd $pad_units [rule unit_w] [rule unit_l] \
-            pad_vss $pad_units [rule unit_w] [rule unit_l] \
-            outer_vdd $outer_vdd_units [rule unit_w] [rule unit_l] \
-            outer_vss $outer_vss_units [rule unit_w] [rule unit_l] \
+    foreach {name units uw ul} [list \
+            pad_vdd $pad_units $w [rule unit_l] \
+            pad_vss $pad_units $w [rule unit_l] \
+            outer_vdd $outer_units $w [rule unit_l] \
+            outer_vss $outer_units $w [rule unit_l] \
             sec_vdd [rule secondary_units] [rule secondary_w] [rule secondary_l] \
             sec_vss [rule secondary_units] [rule secondary_w] [rule secondary_l]] {
-        set entry [dict get $diodes $name]
-        set columns [expr {$units >= [rule unit_columns] ? [rule unit_columns] : 1}]
-        set rows [expr {int(ceil(double($units)/$columns))}]
-        lassign [geometry [expr {$columns*$rows}] $w $l] area perim
+        set entry [dict remove [dict get $diodes $name] sheet]
+        lassign [shape $units] rows columns
+        lassign [geometry [expr {$columns*$rows}] $uw $ul] unit_total perim
         dict set entry model sky130_fd_pr__[dict get $entry model]
-        dict set sizes $name [dict merge $entry [dict create w $w l $l nx $columns ny $rows area $area perim $perim]]
+        dict set sizes $name [dict merge $entry [dict create w $uw l $ul nx $rows ny $columns area $unit_total perim $perim]]
     }
-    dict set sizes rseries [dict create model [rule resistor_model] plus pad minus gate body guard w $width l $length]
-    lassign [unit_contacts [rule unit_w] [rule unit_l]] inner ring
-    set paths {}
+    dict set sizes rseries [dict create model [rule resistor_model] plus pad minus gate body guard \
+        w [rule resistor_w] l $length segments $segments]
+    lassign [unit_contacts $w [rule unit_l]] inner ring
     foreach name {pad_vdd pad_vss outer_vdd outer_vss} {
-        set units [expr {[dict get $sizes $name nx]*[dict get $sizes $name ny]}]
-        set model [dict get $sizes $name model]
-        set path($name) [dict get [path_resistance $model $units $bus_width] total]
+        set units [expr {[string match pad* $name] ? $pad_units : $outer_units}]
+        set path($name) [dict get [path_resistance $name $units $w $bus_width] total]
     }
 
     # one pad resistor serves both signs, so it takes the larger
-    foreach {key value} [list path_pad [expr {max($path(pad_vdd), $path(pad_vss))}] \
+    set paths {}
+    foreach {key value} [list path_pad [larger $path(pad_vdd) $path(pad_vss)] \
             path_vdd $path(outer_vdd) path_vss $path(outer_vss)] {
         dict set paths $key [format %.4f $value]
     }
     dict set sizes bus [dict merge [dict create width $bus_width unit_contacts $inner ring_contacts $ring] $paths]
+    dict set sizes wells [wells $sizes]
 
-    return [dict create sizes $sizes report $report \
-        positive $positive_state negative $negative_state resistance $resistance]
+    return [dict create sizes $sizes report $report secondary_current $target \
+        positive [dict get $chosen positive state] negative [dict get $chosen negative state] resistance $resistance]
 }
 
-# Gate voltage of the sized cell under the clamp bench's conditions: ideal
-# rails at the nominal rail, one process and temperature. The resistor's
-# current and the secondary drop are solved together by bisection.
+# Well outlines on the guard or under the guard's arrays, as the layout
+# draws them: the isolated p-well of outer_vdd and its deep n-well tub at
+# vdd, and the guard's own tub under the pad-side and secondary arrays and
+# the resistor.
+proc ::ladis::size_clamp::wells {sizes} {
+    set result {}
+    set entry [dict get $sizes outer_vdd]
+    lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
+    dict set result vdd_tub_pwell [outline $width $height]
+    dict set result vdd_tub [outline $width $height [rule tub_margin]]
+    set inner 0.0
+    foreach name {pad_vdd pad_vss sec_vdd sec_vss} {
+        set entry [dict get $sizes $name]
+        lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
+        set inner [expr {$inner + $width*$height}]
+    }
+    set resistor [dict get $sizes rseries]
+    set inner [expr {$inner + [resistor_area [dict get $resistor segments] [dict get $resistor l]]}]
+    set side [expr {sqrt($inner)}]
+    dict set result guard_tub [outline $side $side [rule tub_margin]]
+    dict for {name figures} $result {
+        dict for {key value} $figures {
+            dict set result $name $key [format %.1f $value]
+        }
+    }
+    return $result
+}
+
 proc ::ladis::size_clamp::predict_gate {result spec polarity process temp} {
     set sizes [dict get $result sizes]
     lassign [dict get $spec clamp_current] current
@@ -312,7 +531,7 @@ proc ::ladis::size_clamp::predict_gate {result spec polarity process temp} {
         set entry [dict get $sizes $name]
         set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
         set units [expr {[dict get $entry nx]*[dict get $entry ny]}]
-        set path [dict get [path_resistance $model $units $bus] total]
+        set path [dict get [path_resistance $name $units [dict get $entry w] $bus] total]
         lappend drops [expr {[::ladis::tables::vf $model $process $temp $current \
             [dict get $entry area] [dict get $entry perim]] + $current*$path}]
     }
@@ -354,4 +573,82 @@ proc ::ladis::size_clamp::predict {result spec} {
             pad_max [dict get $positive pad] pad_min [dict get $negative pad]]
     }
     return $predicted
+}
+
+# Junctions on the guard in standby, each with the sign of its reverse
+# current into the guard: the outer arrays, the wells at the guard or
+# under it (the parasitic junctions that the extraction does not hold),
+# and the drains of the tracking buffer's output devices.
+proc ::ladis::size_clamp::guard_junctions {sizes} {
+    set list {}
+    foreach name {outer_vdd outer_vss} sign {1 -1} {
+        set entry [dict get $sizes $name]
+        lappend list $name [string map {sky130_fd_pr__ {}} [dict get $entry model]] \
+            [dict get $entry area] [dict get $entry perim] $sign extracted
+    }
+    set wells [dict get $sizes wells]
+    lappend list vdd_tub_pwell diode_pw2dn [dict get $wells vdd_tub_pwell area] [dict get $wells vdd_tub_pwell perim] 1 well
+    lappend list guard_tub diode_ps2dn [dict get $wells guard_tub area] [dict get $wells guard_tub perim] -1 well
+    set tub [rule standby_gate_tub]
+    lappend list standby_gate_tub diode_ps2dn [dict get $tub area] [dict get $tub perim] -1 well
+    set extent [rule drain_extent]
+    foreach key [lsort [dict keys $sizes tracking_buffer/*]] {
+        set entry [dict get $sizes $key]
+        if {[dict get $entry d] ne "out" && [dict get $entry s] ne "out"} continue
+        set width [dict get $entry w]
+        if {[string match *nfet* [dict get $entry model]]} {
+            set model diode_pw2nd_05v5; set sign -1
+        } else {
+            set model diode_pd2nw_05v5; set sign 1
+        }
+        lappend list $key $model [expr {$width*$extent}] [expr {2.0*($width + $extent)}] $sign extracted
+    }
+    return $list
+}
+
+# Net reverse current into the guard, worst magnitude over the processes,
+# with the part that the extracted netlist holds
+proc ::ladis::size_clamp::guard_current {sizes temp} {
+    set worst {}
+    foreach process [rule processes] {
+        set total 0.0
+        set extracted 0.0
+        set into 0.0
+        foreach {name model area perim sign kind} [guard_junctions $sizes] {
+            set current [::ladis::tables::reverse_current $model $process $temp $area $perim]
+            set total [expr {$total + $sign*$current}]
+            if {$sign > 0} {set into [expr {$into + $current}]}
+            if {$kind eq "extracted"} {set extracted [expr {$extracted + $sign*$current}]}
+        }
+        if {$worst eq "" || abs($total) > abs([dict get $worst net])} {
+            set worst [dict create net $total extracted $extracted into $into process $process]
+        }
+    }
+    return $worst
+}
+
+proc ::ladis::size_clamp::standby_guard {sizes spec} {
+    set temp [dict get $spec temperature]
+    set hot [lindex [dict get $spec hot_leakage_limit] 1]
+    set cold [guard_current $sizes $temp]
+    set warm [guard_current $sizes $hot]
+    set limit [rule standby_limit]
+    if {abs([dict get $cold net]) > $limit} {
+        refuse standby_guard_current [format "|sum I_rev into the guard - sum I_rev out of it| = %.3g A at %g C (%s), over %.3g A; %.3g A of it in the extracted junctions" \
+            [expr {abs([dict get $cold net])}] $temp [dict get $cold process] $limit [dict get $cold extracted]]
+    }
+    set names {}
+    foreach {name model area perim sign kind} [guard_junctions $sizes] {
+        lappend names [format "%s %s %.0f um2" [expr {$sign > 0 ? "+" : "-"}] $name $area]
+    }
+    set row [list equation "|sum I_rev into the guard - sum I_rev out of it| <= [::ladis::emit::number [expr {$limit*1e12}]] pA at $temp C, guard at the pad" \
+        inputs "[join $names {, }]; wells from the kit's ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of [join [rule processes] /]" \
+        value [format "%.3g A at %g C (%.3g A in the extracted junctions, %.3g A into the guard), %.3g A at %g C (%.3g A extracted)" \
+            [dict get $cold net] $temp [dict get $cold extracted] [dict get $cold into] \
+            [dict get $warm net] $hot [dict get $warm extracted]] \
+        serves "standby pad current, electrode within 0.1 mV of its source before en rises"]
+    set predicted [dict create net_cold [expr {[dict get $cold net]*1e12}] \
+        extracted_cold [expr {[dict get $cold extracted]*1e12}] \
+        net_hot [expr {[dict get $warm net]*1e12}] extracted_hot [expr {[dict get $warm extracted]*1e12}]]
+    return [dict create row $row predicted $predicted]
 }

@@ -27,7 +27,7 @@ test sensor-sizes {the sensor spec sizes every device} -body {
     set names [lsort [dict keys [dict get $result sizes]]]
     list $names [expr {[units $result outer_vdd] >= [units $result pad_vdd]}] \
         [expr {[dict get $result sizes rseries l] > 0}]
-} -result {{bus outer_vdd outer_vss pad_vdd pad_vss rseries sec_vdd sec_vss} 1 1}
+} -result {{bus outer_vdd outer_vss pad_vdd pad_vss rseries sec_vdd sec_vss wells} 1 1}
 
 test sensor-gate-margin {predicted gate stays inside the limits less the margin at 3.3 V} -body {
     set result [::ladis::size_clamp::size $sensor]
@@ -70,7 +70,7 @@ test pulse-just-past {a pulse just past the rated length is refused, at the leng
     list $past [string match {equation pulse_length:*} $message] $at
 } -result {1 1 0}
 
-test monotonic-current {a larger clamp current never gives a smaller diode, resistor width or contact count} -body {
+test monotonic-current {a larger clamp current never gives fewer or smaller units, a smaller diode, resistor width or contact count} -body {
     set previous {}
     set bad {}
     foreach current {0.05 0.1 0.2 0.3 0.5 0.7 1.0} {
@@ -78,6 +78,8 @@ test monotonic-current {a larger clamp current never gives a smaller diode, resi
         set figures {}
         foreach name {pad_vdd pad_vss outer_vdd outer_vss sec_vdd sec_vss} {
             dict set figures $name [dict get $result sizes $name area]
+            dict set figures ${name}_units [units $result $name]
+            dict set figures ${name}_unit_area [expr {[dict get $result sizes $name w]*[dict get $result sizes $name l]}]
             dict set figures ${name}_contacts [expr {[units $result $name]*[dict get $result sizes bus unit_contacts]}]
         }
         dict set figures resistor_width [dict get $result sizes rseries w]
@@ -108,6 +110,55 @@ test worst-both-orders {the worst forward drop is the largest whichever grid poi
     rename ::ladis::tables::vf {}
     rename ::ladis::tables::vf_saved ::ladis::tables::vf
 } -result {0.9 0.9}
+
+test outer-equal {both outer arrays take one unit and one count} -body {
+    set result [::ladis::size_clamp::size $sensor]
+    set vdd [dict get $result sizes outer_vdd]
+    set vss [dict get $result sizes outer_vss]
+    list [dict get $vdd model] [dict get $vss model] \
+        [expr {[dict get $vdd area] == [dict get $vss area] && [dict get $vdd perim] == [dict get $vss perim]}]
+} -result {sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pw2nd_05v5 1}
+
+# Each gate row's own count comes from a stand-in, so the larger of the
+# two is seen to win whichever row asks for it.
+proc stand_in_counts {positive negative} {
+    set ::counts [dict create positive $positive negative $negative]
+    proc ::ladis::size_clamp::outer_count {polarity current rail pad_units w bus_width need} {
+        return [dict create met 1 units [dict get $::counts $polarity] room 1.0]
+    }
+    proc ::ladis::size_clamp::gate_row {polarity current rail outer_units pad_units w bus_width need} {
+        return [::ladis::size_clamp::stack $polarity $current $rail $outer_units $pad_units $w $bus_width]
+    }
+}
+
+test larger-both-orders {the larger of the two rows' counts is taken, in both orders} -setup {
+    rename ::ladis::size_clamp::outer_count ::ladis::size_clamp::outer_count_saved
+    rename ::ladis::size_clamp::gate_row ::ladis::size_clamp::gate_row_saved
+} -body {
+    stand_in_counts 96 136
+    set first [dict get [::ladis::size_clamp::candidate 0.5 3.3 1.0 20e-6 20.0] outer_units]
+    stand_in_counts 136 96
+    set second [dict get [::ladis::size_clamp::candidate 0.5 3.3 1.0 20e-6 20.0] outer_units]
+    list $first $second
+} -cleanup {
+    rename ::ladis::size_clamp::outer_count {}
+    rename ::ladis::size_clamp::gate_row {}
+    rename ::ladis::size_clamp::outer_count_saved ::ladis::size_clamp::outer_count
+    rename ::ladis::size_clamp::gate_row_saved ::ladis::size_clamp::gate_row
+} -result {136 136}
+
+test row-one-short {an outer count one unit short of the binding gate row is refused by that row} -body {
+    set result [::ladis::size_clamp::size $sensor]
+    set sizes [dict get $result sizes]
+    set count [units $result outer_vss]
+    set w [dict get $sizes outer_vss w]
+    set pad [units $result pad_vss]
+    set bus [dict get $sizes bus width]
+    set need [::ladis::size_clamp::secondary_drop negative [dict get $result secondary_current]]
+    set at [catch {::ladis::size_clamp::gate_row negative 0.5 3.3 $count $pad $w $bus $need}]
+    set short [catch {::ladis::size_clamp::gate_row negative 0.5 3.3 [expr {$count - 1}] $pad $w $bus $need} message]
+    list $at $short [string match {equation clamp_gate_min:*} $message]
+} -result {0 1 1}
 
 test contact-count {contacts of one 5 by 40 um unit by the layout rule} -body {
     ::ladis::size_clamp::unit_contacts 5.0 40.0
