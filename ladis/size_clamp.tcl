@@ -620,8 +620,10 @@ proc ::ladis::size_clamp::guard_current {sizes temp} {
             if {$sign > 0} {set into [expr {$into + $current}]}
             if {$kind eq "extracted"} {set extracted [expr {$extracted + $sign*$current}]}
         }
-        if {$worst eq "" || abs($total) > abs([dict get $worst net])} {
-            set worst [dict create net $total extracted $extracted into $into process $process]
+        set figures [dict create net $total extracted $extracted into $into process $process]
+        dict set worst $process $figures
+        if {![dict exists $worst worst] || abs($total) > abs([dict get $worst worst net])} {
+            dict set worst worst $figures
         }
     }
     return $worst
@@ -630,8 +632,10 @@ proc ::ladis::size_clamp::guard_current {sizes temp} {
 proc ::ladis::size_clamp::standby_guard {sizes spec} {
     set temp [dict get $spec temperature]
     set hot [lindex [dict get $spec hot_leakage_limit] 1]
-    set cold [guard_current $sizes $temp]
-    set warm [guard_current $sizes $hot]
+    set cold_all [guard_current $sizes $temp]
+    set warm_all [guard_current $sizes $hot]
+    set cold [dict get $cold_all worst]
+    set warm [dict get $warm_all worst]
     set limit [rule standby_limit]
     if {abs([dict get $cold net]) > $limit} {
         refuse standby_guard_current [format "|sum I_rev into the guard - sum I_rev out of it| = %.3g A at %g C (%s), over %.3g A; %.3g A of it in the extracted junctions" \
@@ -649,6 +653,7 @@ proc ::ladis::size_clamp::standby_guard {sizes spec} {
         serves "standby pad current, electrode within 0.1 mV of its source before en rises"]
     set predicted [dict create net_cold [expr {[dict get $cold net]*1e12}] \
         extracted_cold [expr {[dict get $cold extracted]*1e12}] \
-        net_hot [expr {[dict get $warm net]*1e12}] extracted_hot [expr {[dict get $warm extracted]*1e12}]]
+        net_hot [expr {[dict get $warm net]*1e12}] extracted_hot [expr {[dict get $warm extracted]*1e12}] \
+        extracted_hot_tt [expr {[dict get $warm_all tt extracted]*1e12}]]
     return [dict create row $row predicted $predicted]
 }

@@ -160,6 +160,40 @@ test row-one-short {an outer count one unit short of the binding gate row is ref
     list $at $short [string match {equation clamp_gate_min:*} $message]
 } -result {0 1 1}
 
+test refuse-standby {a spec whose standby guard current cannot be held is refused, the tree unchanged} -body {
+    set folder [scratch_tree]
+    set good [file join $folder specs good.tcl]
+    set hot [file join $folder specs hot.tcl]
+    write_spec $good $sensor
+    write_spec $hot [dict replace $sensor temperature 85]
+    size_in $folder $good
+    set before [tree_digest $folder]
+    set code [catch {size_in $folder $hot} message]
+    set after [tree_digest $folder]
+    file delete -force $folder
+    list $code [string match {*equation standby_guard_current:*} $message] [expr {$before eq $after}]
+} -result {1 1 1}
+
+# Reverse currents from a stand-in table, so that the worst process is
+# seen whichever process holds it
+test standby-worst-both-orders {the standby guard current takes the largest magnitude over the processes} -setup {
+    set sizes [dict get [::ladis::size_clamp::size $sensor] sizes]
+    rename ::ladis::tables::reverse_current ::ladis::tables::reverse_current_saved
+    proc ::ladis::tables::reverse_current {model process temp area perim} {
+        if {$model eq "diode_ps2dn"} {return [dict get $::leaks $process]}
+        return 0.0
+    }
+} -body {
+    set ::leaks {tt 3e-12 ss 1e-12 ff 2e-12}
+    set first [dict get [::ladis::size_clamp::guard_current $sizes 27] worst process]
+    set ::leaks {tt 1e-12 ss 2e-12 ff 3e-12}
+    set last [dict get [::ladis::size_clamp::guard_current $sizes 27] worst process]
+    list $first $last
+} -cleanup {
+    rename ::ladis::tables::reverse_current {}
+    rename ::ladis::tables::reverse_current_saved ::ladis::tables::reverse_current
+} -result {tt ff}
+
 test contact-count {contacts of one 5 by 40 um unit by the layout rule} -body {
     ::ladis::size_clamp::unit_contacts 5.0 40.0
 } -result {1638 266}
