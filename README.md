@@ -16,13 +16,19 @@ The first cell is `input_clamp`, the pad protection of the guarded analog input.
 |---|---|---|---|
 | pad_vdd | diode_pd2nw_05v5 | pad | guard (n-well) |
 | pad_vss | diode_pw2nd_05v5 | guard (isolated p-well over deep n-well) | pad |
-| outer_vdd | diode_pd2nw_05v5 | guard | vdd (n-well) |
+| outer_vdd | diode_pw2nd_05v5 | guard (isolated p-well over a deep n-well at vdd) | vdd |
 | outer_vss | diode_pw2nd_05v5 | vss (substrate) | guard |
 | sec_vdd | diode_pd2nw_05v5 | gate | guard (n-well) |
 | sec_vss | diode_pw2nd_05v5 | guard (isolated p-well) | gate |
-| rseries | res_high_po_2p85 | pad to gate | |
+| rseries | res_high_po_2p85, in segments | pad to gate | |
 
-Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer diodes are the smallest that keep the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The secondary diodes carry 50 uA at that point, and the series resistor is sized for that current. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`.
+The two outer arrays are the same device with the same unit and count, so their reverse currents cancel on the guard at every input, corner and temperature. In standby the standby gate joins the guard to the gate node, and whatever net current the guard's junctions draw comes out of the electrode. With the first cell's 44 diode_pd2nw_05v5 units to vdd against 32 diode_pw2nd_05v5 units to vss that was 11.6 pA, which left the electrode 1.2 mV off its source before en rose. diode_pw2nd_05v5 is the device for both sides because its forward drop at 0.5 A is the lower of the two.
+
+Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer count is the larger of what the two gate rows need: the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The drop of each array counts the card's series term, the contacts and metal of the drawn path and the lateral well resistance R_well = R_sheet·W/(12·L) from each junction to the tap rows on both long sides of its unit (950 Ohm/sq for the n-well, 4400 Ohm/sq for the p-well and the substrate). That term per unit of junction area grows as W², so the units are narrow and share their tap rows. The unit width and the secondary current I_R are chosen together for the least drawn area of the arrays, the outer_vdd tub, the secondary diodes and the series resistor, and sizes.md lists every candidate that was tried with its area. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`.
+
+`tests/well_mesh.test` compares R_well with an ngspice resistor mesh of one unit's well, the junction current injected evenly and the taps on both long sides. For a 1 × 40 um unit in the p-well the formula gives 9.17 Ohm and the mesh 9.21 Ohm.
+
+The standby guard current is the net reverse current into the guard with the guard at the pad: the two outer arrays, the wells at the guard or under it and the drains of the tracking buffer's output devices. The extracted netlist holds no well-to-substrate or deep n-well junction, so ladis sums the kit's parasitic junctions over the drawn well outlines (ps2dn under the guard's own tub and the standby gate, pw2dn between the outer_vdd p-well and its tub at vdd). The sum is held to 1 pA at the spec's temperature, which keeps a 100 MOhm electrode within 0.1 mV of its source, and is printed at the hot temperature.
 
 ## Tracking buffer, bias and standby gate
 
