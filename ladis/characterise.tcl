@@ -33,6 +33,19 @@ namespace eval ::ladis::characterise {
     variable cap_biases {0 0.5 1.65 2.8 3.3}
     variable cap_frequency 1e6
 
+    # Parasitic well junctions, with their files under libs.tech. The
+    # combined library has no n-well junction, so diode_ps2nw comes from the
+    # ngspice tree, a plain .model whose capacitance multipliers are set in
+    # the legacy corner file of each process.
+    variable junctions {
+        diode_ps2nw {model ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+            multipliers ngspice/corners/PROCESS/nonfet.spice}
+        diode_ps2dn {library combined/sky130.lib.spice}
+        diode_pw2dn {library combined/sky130.lib.spice}
+    }
+    variable reverse_biases {0.5 1.65 2.8 3.3}
+    variable flat_limit 0.01
+
     # resistors
     variable widths {0.35 0.69 1.41 2.85 5.73}
     variable lengths {10 100}
@@ -61,15 +74,28 @@ namespace eval ::ladis::characterise {
     variable ron_inputs {start 0.5 stop 2.8 step 0.1}
 }
 
+proc ::ladis::characterise::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
 proc ::ladis::characterise::lib_path {} {
     variable kit
-    set pdk_root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk_root $::env(PDK_ROOT)
-    }
-    set path [file join $pdk_root $kit libs.tech combined sky130.lib.spice]
+    set path [file join [pdk_root] $kit libs.tech combined sky130.lib.spice]
     if {![file readable $path]} {
         error "characterise: model library $path not found"
+    }
+    return $path
+}
+
+# a file of the kit, named from libs.tech
+proc ::ladis::characterise::tech_path {name} {
+    variable kit
+    set path [file join [pdk_root] $kit libs.tech {*}[split $name /]]
+    if {![file readable $path]} {
+        error "characterise: kit file $path not found"
     }
     return $path
 }
@@ -211,6 +237,133 @@ proc ::ladis::characterise::deck {process temp with_diodes} {
         "op" "wrdata op.txt [join $vectors]"
     lappend lines {*}$sweeps
     lappend lines "echo ladis run complete" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# well junctions
+
+proc ::ladis::characterise::junction_device {model} {
+    return sky130_fd_pr__model__parasitic__$model
+}
+
+# Returns {ajunction VALUE pjunction VALUE}, the capacitance multipliers
+# of MODEL as PATH writes them. Each must be set once, to a plain number.
+proc ::ladis::characterise::read_multipliers {path model} {
+    if {[catch {open $path} in]} {
+        error "characterise: corner file $path not found"
+    }
+    set text [read $in]
+    close $in
+    set result {}
+    foreach kind {ajunction pjunction} {
+        set name [junction_device $model]__${kind}_mult
+        set values {}
+        foreach line [split $text \n] {
+            if {[string first $name $line] < 0} {
+                continue
+            }
+            if {![regexp "^\\+?\\s*$name\\s*=\\s*(\[^\\s;\]+)\\s*(;.*)?\$" $line - value]} {
+                error "characterise: $path has a line for $name that does not parse: '[string trim $line]'"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "characterise: $path sets $name to '$value', which is not a number"
+            }
+            lappend values $value
+        }
+        if {[llength $values] != 1} {
+            error "characterise: $path sets $name [llength $values] times, expected once"
+        }
+        dict set result $kind [lindex $values 0]
+    }
+    return $result
+}
+
+proc ::ladis::characterise::corner_multipliers {model process} {
+    variable junctions
+    set name [string map [list PROCESS $process] [dict get $junctions $model multipliers]]
+    return [read_multipliers [tech_path $name] $model]
+}
+
+# The ngspice .model takes area and pj on a D element, the combined
+# library's subcircuits take area and perim. Both read um2 and um.
+proc ::ladis::characterise::junction_instance {model name anode cathode size} {
+    variable junctions
+    set area [dict get $size area]
+    set perim [dict get $size perim]
+    if {[dict exists $junctions $model model]} {
+        return "d$name $anode $cathode [junction_device $model] area=$area pj=$perim"
+    }
+    return "x$name $anode $cathode [junction_device $model] area=$area perim=$perim"
+}
+
+proc ::ladis::characterise::junction_deck {process temp} {
+    variable junctions
+    variable bias
+    variable geometries
+    variable reverse_biases
+    variable cap_biases
+    variable cap_frequency
+
+    set lines [list "* ladis characterisation of the parasitic well junctions, $process at $temp C" \
+        ".lib [lib_path] $process"]
+    foreach {model source} $junctions {
+        if {[dict exists $source model]} {
+            dict for {kind value} [corner_multipliers $model $process] {
+                lappend lines ".param [junction_device $model]__${kind}_mult = $value"
+            }
+            lappend lines ".include [tech_path [dict get $source model]]"
+        }
+    }
+    lappend lines ".temp $temp" \
+        ".option gmin=1e-21 abstol=1e-21 reltol=1e-9 vntol=1e-12" ""
+
+    lappend lines "* junction leakage at +-$bias V"
+    set vectors {}
+    foreach {model source} $junctions {
+        set tag [lindex [split $model _] 1]
+        foreach {geometry size} $geometries {
+            foreach {sign value} [list p $bias n [expr {-$bias}]] {
+                set name ${tag}_${geometry}_$sign
+                lappend lines "va$name a$name 0 dc $value" "vc$name c$name 0 dc 0" \
+                    [junction_instance $model $name a$name c$name $size]
+                lappend vectors "i(vc$name)"
+            }
+        }
+    }
+
+    lappend lines "" "* reverse current, anode grounded"
+    foreach {model source} $junctions {
+        set tag [lindex [split $model _] 1]
+        foreach {geometry size} $geometries {
+            foreach reverse $reverse_biases {
+                set name r${tag}_${geometry}_[string map {. p} $reverse]
+                lappend lines "vc$name c$name 0 dc $reverse" \
+                    [junction_instance $model $name 0 c$name $size]
+                lappend vectors "i(vc$name)"
+            }
+        }
+    }
+
+    lappend lines "" "* junction capacitance at reverse bias"
+    set capacitances {}
+    set reads {}
+    foreach {model source} $junctions {
+        set tag [lindex [split $model _] 1]
+        foreach {geometry size} $geometries {
+            foreach reverse $cap_biases {
+                set name ${tag}_${geometry}_[string map {. p} $reverse]
+                lappend lines "vca$name aca$name 0 dc 0 ac 1" "vcc$name cca$name 0 dc $reverse" \
+                    [junction_instance $model ca$name aca$name cca$name $size]
+                lappend reads "let cap_$name = imag(i(vcc$name))/(2*pi*$cap_frequency)"
+                lappend capacitances cap_$name
+            }
+        }
+    }
+
+    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" \
+        "op" "wrdata op.txt [join $vectors]" \
+        "ac lin 1 $cap_frequency $cap_frequency" {*}$reads "wrdata cap.txt [join $capacitances]" \
+        "echo ladis run complete" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -381,6 +534,7 @@ proc ::ladis::characterise::write_run {folder process temp kind} {
         resistors {set text [deck $process $temp 0]}
         fet {set text [fet_deck $process $temp]}
         mm {set text [mismatch_deck $process $temp]}
+        junctions {set text [junction_deck $process $temp]}
         default {error "characterise: unknown run kind '$kind'"}
     }
     file delete -force $folder
@@ -571,12 +725,25 @@ proc ::ladis::characterise::thermal_voltage {temp} {
     return [expr {$k_over_q*($temp + 273.15)}]
 }
 
-proc ::ladis::characterise::reduce_diode {folder op model temp} {
+# Returns {area-term perimeter-term} of a quantity that reads VALUES on
+# the two geometries.
+proc ::ladis::characterise::split_terms {values} {
+    variable geometries
+    lassign [dict keys $geometries] first second
+    set a1 [dict get $geometries $first area]
+    set p1 [dict get $geometries $first perim]
+    set a2 [dict get $geometries $second area]
+    set p2 [dict get $geometries $second perim]
+    lassign $values v1 v2
+    set det [expr {double($a1)*$p2 - double($a2)*$p1}]
+    return [list [expr {($v1*$p2 - $v2*$p1)/$det}] [expr {($a1*$v2 - $a2*$v1)/$det}]]
+}
+
+# Returns js, jsw and n, with the saturation current of each geometry
+# under the key saturation.
+proc ::ladis::characterise::leakage {folder op model temp} {
     variable bias
     variable geometries
-    variable reference
-    variable current_min
-    variable rs_current
     set run [file tail $folder]
     set tag [lindex [split $model _] 1]
     set vt [thermal_voltage $temp]
@@ -595,21 +762,25 @@ proc ::ladis::characterise::reduce_diode {folder op model temp} {
         dict set saturation $geometry [expr {$forward/(exp($x) - 1.0)}]
     }
 
-    # area and perimeter terms
-    lassign [dict keys $geometries] first second
-    set a1 [dict get $geometries $first area]
-    set p1 [dict get $geometries $first perim]
-    set a2 [dict get $geometries $second area]
-    set p2 [dict get $geometries $second perim]
-    set i1 [dict get $saturation $first]
-    set i2 [dict get $saturation $second]
-    set det [expr {double($a1)*$p2 - double($a2)*$p1}]
-    set js [expr {($i1*$p2 - $i2*$p1)/$det}]
-    set jsw [expr {($a1*$i2 - $a2*$i1)/$det}]
+    lassign [split_terms [dict values $saturation]] js jsw
     if {!($js > 0.0) || !($jsw > 0.0)} {
         error "characterise: run $run: $model solves to js $js and jsw $jsw"
     }
-    set n [dict get $emission $first]
+    set n [dict get $emission [lindex [dict keys $geometries] 0]]
+    return [dict create js $js jsw $jsw n $n saturation $saturation]
+}
+
+proc ::ladis::characterise::reduce_diode {folder op model temp} {
+    variable reference
+    variable current_min
+    variable rs_current
+    set run [file tail $folder]
+    set tag [lindex [split $model _] 1]
+    set vt [thermal_voltage $temp]
+    set terms [leakage $folder $op $model $temp]
+    set js [dict get $terms js]
+    set jsw [dict get $terms jsw]
+    set n [dict get $terms n]
 
     # series term from the high-current end of the sweep
     set data [read_data $folder fwd_$model.txt [list "i(vfwd_$tag)"] [sweep_rows]]
@@ -707,23 +878,72 @@ proc ::ladis::characterise::reduce_capacitance {folder model} {
     }
     set data [read_data $folder cap.txt $names 1]
 
-    lassign [dict keys $geometries] first second
-    set a1 [dict get $geometries $first area]
-    set p1 [dict get $geometries $first perim]
-    set a2 [dict get $geometries $second area]
-    set p2 [dict get $geometries $second perim]
-    set det [expr {double($a1)*$p2 - double($a2)*$p1}]
     set result {}
     foreach reverse $cap_biases {
         set suffix [string map {. p} $reverse]
-        set c1 [lindex [dict get $data cap_${tag}_${first}_$suffix] 0]
-        set c2 [lindex [dict get $data cap_${tag}_${second}_$suffix] 0]
-        set area_term [expr {($c1*$p2 - $c2*$p1)/$det}]
-        set perim_term [expr {($a1*$c2 - $a2*$c1)/$det}]
+        set values {}
+        foreach geometry [dict keys $geometries] {
+            lappend values [lindex [dict get $data cap_${tag}_${geometry}_$suffix] 0]
+        }
+        lassign [split_terms $values] area_term perim_term
         if {!($area_term > 0.0) || !($perim_term > 0.0)} {
             error "characterise: run $run: $model at $reverse V reverse solves to $area_term F/um2 and $perim_term F/um"
         }
         lappend result [list $reverse $area_term $perim_term]
+    }
+    return $result
+}
+
+# The reverse current of each geometry is compared with its saturation
+# current from the +-10 mV pair. Where it departs by more than flat_limit,
+# the point also carries the reverse current's terms at each bias.
+proc ::ladis::characterise::reduce_junctions {folder temp} {
+    variable junctions
+    variable geometries
+    variable reverse_biases
+    variable flat_limit
+    set run [file tail $folder]
+    check_log $folder
+    set names {}
+    foreach {model source} $junctions {
+        set tag [lindex [split $model _] 1]
+        foreach {geometry size} $geometries {
+            lappend names "i(vc${tag}_${geometry}_p)" "i(vc${tag}_${geometry}_n)"
+            foreach reverse $reverse_biases {
+                lappend names "i(vcr${tag}_${geometry}_[string map {. p} $reverse])"
+            }
+        }
+    }
+    set op [read_data $folder op.txt $names 1]
+
+    set result {}
+    foreach {model source} $junctions {
+        set tag [lindex [split $model _] 1]
+        set terms [leakage $folder $op $model $temp]
+        set flat 0.0
+        set entries {}
+        foreach reverse $reverse_biases {
+            set currents {}
+            foreach geometry [dict keys $geometries] {
+                set current [expr {-[lindex [dict get $op "i(vcr${tag}_${geometry}_[string map {. p} $reverse])"] 0]}]
+                if {!($current > 0.0)} {
+                    error "characterise: run $run: $model $geometry reads $current A at $reverse V reverse"
+                }
+                set flat [expr {max($flat, abs($current/[dict get $terms saturation $geometry] - 1.0))}]
+                lappend currents $current
+            }
+            lassign [split_terms $currents] area_term perim_term
+            if {!($area_term > 0.0) || !($perim_term > 0.0)} {
+                error "characterise: run $run: $model at $reverse V reverse solves to $area_term A/um2 and $perim_term A/um"
+            }
+            lappend entries [list $reverse $area_term $perim_term]
+        }
+        set point [dict create js [dict get $terms js] jsw [dict get $terms jsw] n [dict get $terms n] flat $flat]
+        if {$flat > $flat_limit} {
+            dict set point reverse $entries
+        }
+        dict set point cj [reduce_capacitance $folder $model]
+        dict set result $model $point
     }
     return $result
 }
@@ -1005,12 +1225,7 @@ proc ::ladis::characterise::diode_point_text {point} {
         lappend rows [join [lrange $pairs $k [expr {$k + 5}]]]
     }
     append text "\n        " [join $rows "\n        "] "\}"
-    set entries {}
-    foreach entry [dict get $point cj] {
-        lassign $entry reverse area_term perim_term
-        lappend entries "\{[number $reverse] [number $area_term] [number $perim_term]\}"
-    }
-    append text "\n        cj \{[join $entries]\}"
+    append text "\n        cj \{[triples [dict get $point cj]]\}"
     return $text
 }
 
@@ -1045,6 +1260,70 @@ proc ::ladis::characterise::diode_table {model results processes temps} {
         foreach temp $temps {
             set point [dict get $results [list $process $temp] $model]
             lappend lines "    {$process $temp} \{[diode_point_text $point]\}"
+        }
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc ::ladis::characterise::triples {entries} {
+    set list {}
+    foreach entry $entries {
+        lassign $entry at area_term perim_term
+        lappend list "\{[number $at] [number $area_term] [number $perim_term]\}"
+    }
+    return [join $list]
+}
+
+proc ::ladis::characterise::junction_point_text {point} {
+    set text "js [number [dict get $point js]] jsw [number [dict get $point jsw]]"
+    append text " n [number [dict get $point n]] flat [number [dict get $point flat]]"
+    if {[dict exists $point reverse]} {
+        append text "\n        reverse \{[triples [dict get $point reverse]]\}"
+    }
+    append text "\n        cj \{[triples [dict get $point cj]]\}"
+    return $text
+}
+
+proc ::ladis::characterise::junction_table {model results processes temps} {
+    variable header
+    variable kit
+    variable junctions
+    variable bias
+    variable geometries
+    variable reverse_biases
+    variable flat_limit
+    variable cap_biases
+    variable cap_frequency
+    set source [dict get $junctions $model]
+    set lines [list $header \
+        "# $kit parasitic well junction, processes [join $processes] at [join $temps] C, files under libs.tech" \
+        "# points maps {process temp} to js jsw n, flat, the largest departure of the reverse current from" \
+        "# js*area + jsw*perim over the reverse biases and geometries, reverse, the {reverse-bias area-term" \
+        "# perimeter-term} triples of the reverse current where flat exceeds its limit, and cj, the same" \
+        "# triples of the junction capacitance"]
+    lappend lines "device [junction_device $model]" "model $model" "kit $kit" "source {[join $source]}"
+    if {[dict exists $source multipliers]} {
+        set values {}
+        foreach process $processes {
+            set pair [corner_multipliers $model $process]
+            lappend values "$process {ajunction [number [dict get $pair ajunction]] pjunction [number [dict get $pair pjunction]]}"
+        }
+        lappend lines "multipliers {[join $values]}"
+    }
+    lappend lines "units {js A/um2 jsw A/um n 1 flat 1 reverse {V A/um2 A/um} cj {V F/um2 F/um} area um2 perim um temp C}"
+    set sizes {}
+    foreach {geometry size} $geometries {
+        lappend sizes $size
+    }
+    lappend lines "leakage {bias $bias geometries {$sizes} n {ratio of the currents at +-$bias V on the first geometry}}"
+    lappend lines "reverse {biases {$reverse_biases} limit $flat_limit geometries {$sizes}}"
+    lappend lines "capacitance {biases {$cap_biases} frequency $cap_frequency geometries {$sizes}}"
+    lappend lines "processes {$processes}" "temps {$temps}" "points \{"
+    foreach process $processes {
+        foreach temp $temps {
+            set point [dict get $results [list $process $temp] $model]
+            lappend lines "    {$process $temp} \{[junction_point_text $point]\}"
         }
     }
     lappend lines "\}"
@@ -1202,6 +1481,7 @@ proc ::ladis::characterise::resistor_tc {results width process temps} {
 proc ::ladis::characterise::run {args} {
     variable root
     variable diodes
+    variable junctions
     variable fets
     variable processes
     variable passive_processes
@@ -1228,7 +1508,7 @@ proc ::ladis::characterise::run {args} {
 
     # decks, the longest first
     set runs {}
-    foreach kind {mm fet diodes} {
+    foreach kind {mm fet diodes junctions} {
         foreach process $diode_processes {
             foreach temp $grid_temps {
                 lappend runs [list $process $temp $kind [file join $build [run_name $process $temp $kind]]]
@@ -1262,6 +1542,9 @@ proc ::ladis::characterise::run {args} {
             fet {
                 set part [reduce_fet $folder]
             }
+            junctions {
+                set part [reduce_junctions $folder $temp]
+            }
             mm {
                 set part {}
                 dict for {model sigma} [reduce_mismatch $folder] {
@@ -1283,6 +1566,11 @@ proc ::ladis::characterise::run {args} {
     foreach {model settings} $diodes {
         set path [file join $out $model.tcl]
         write_file $path [diode_table $model $results $diode_processes $grid_temps]
+        lappend written $path
+    }
+    foreach {model source} $junctions {
+        set path [file join $out $model.tcl]
+        write_file $path [junction_table $model $results $diode_processes $grid_temps]
         lappend written $path
     }
     foreach {model polarity} $fets {
