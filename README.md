@@ -94,6 +94,9 @@ Where the rc extraction can be read, it gives less than the computed path. In th
 |---|---|---|
 | diode_pw2nd_05v5, diode_pd2nw_05v5 | js, jsw, n, rs, forward voltage against current density | ±10 mV on two geometries of equal area and different perimeter, and a forward sweep of a 400 µm² diode to 0.5 A |
 | | junction capacitance per area and per perimeter | AC at 1 MHz on the same two geometries at 0, 0.5, 1.65, 2.8 and 3.3 V reverse bias |
+| diode_ps2nw, diode_ps2dn, diode_pw2dn | js, jsw, n | ±10 mV on the same two geometries |
+| | largest departure of the reverse current from js·A + jsw·P | 0.5, 1.65, 2.8 and 3.3 V reverse bias on the same two geometries |
+| | junction capacitance per area and per perimeter | as for the kit diodes |
 | nfet_g5v0d10v5, pfet_g5v0d10v5 | gm/ID and \|Vgs\| against ID/W, 100 pA/µm to 10 µA/µm | W = 10 µm, L = 0.5, 1, 2 and 4 µm, \|Vds\| = 1.65 V, source and bulk tied |
 | | Early voltage ID/gds at the same points | gds from the same devices at \|Vds\| = 1.6 and 1.7 V |
 | | Vt against W (0.42 to 20 µm) and L | constant current of 100 nA·W/L at \|Vds\| = 0.1 V |
@@ -138,6 +141,55 @@ One point of each table is compared at tt and 27 °C with a hand calculation fro
 The junction capacitance of both diodes at 0 and 3.3 V matches cj·A/(1 + V/pb)^mj + cjsw·P/(1 + V/php)^mjsw of the cards to four digits. The Vt band is wide because the constant-current point sits near the knee, while the max-gm line extrapolates strong inversion.
 
 The six σ(Vt) points of the nfet lie between 0.83 and 1.18 times the card's 8.2 mV·µm over √(W·L), and those of the pfet between 1.01 and 1.40 times its 12 mV·µm. The 1.40 belongs to the pfet's smallest size, whose 40 offsets are the 241st to 280th draws of the seed. In a probe deck with five sizes a device, the same 40 draws fell on the pfet's 2 × 1 µm size and read 1.41 there, so the spread is in those draws and not in the device. The sample σ of 40 draws has a standard error of about 11 %, and the point is kept as drawn.
+
+### Well junctions
+
+The guard node of input_clamp carries three wells whose junctions the extracted netlist does not hold. Their tables give the reverse leakage and the capacitance of a drawn well from its area and perimeter.
+
+| Table | Junction | Kit model |
+|---|---|---|
+| diode_ps2nw | n-well to substrate | the `.model` of `ngspice/parasitics`, with the capacitance multipliers of `ngspice/corners/<process>/nonfet.spice` |
+| diode_ps2dn | deep n-well to substrate | subcircuit of the combined library |
+| diode_pw2dn | isolated p-well to deep n-well | subcircuit of the combined library |
+
+The combined library has no n-well junction. The deck of diode_ps2nw therefore includes the kit's plain `.model` file and sets its two multipliers as `.param` lines, with the values that ladis reads from the corner file of the same process. A multiplier that is missing, set twice or not a plain number stops the step. The table names both files and lists the multipliers of each process.
+
+All three models take the instance area in µm² and the perimeter in µm, as the kit's own subcircuits pass them. The isolated p-well resistor, for one, gives diode_pw2dn an area of (l + dl)·w/2 with l and w in µm. ngspice does not apply `.option scale` to a diode's area or perimeter, so the library's scale of 1e-6 leaves them as written. The cards carry factors of 1e-12 and 1e-6 that put cj in F/µm² and cjsw in F/µm, and js and jsw stand as written in A/µm² and A/µm, although the card's comments give them per m² and per m.
+
+The lookups are those of the kit diodes. `::ladis::tables::diode` returns js, jsw and n, `junction_cap` returns the capacitance, and `::ladis::tables::reverse_current MODEL PROCESS TEMP AREA PERIM` returns the reverse leakage in A for any diode of the tables, the two kit diodes included. A well junction has no forward sweep and no rs, so `vf`, `vf_curve` and `reference` refuse it. The two subcircuits keep the kit's series term of 900e-12 Ohm over the area, which they take no parameter to override, so the decks read every junction current in the cathode source, which no resistor feeds.
+
+The reverse current is flat in bias. ngspice rounds the diode's reverse region with a cubic term, which takes 0.018 % (0 °C) to 0.040 % (85 °C) off the current at 0.5 V and less at 1.65, 2.8 and 3.3 V. Each table point records this departure as `flat`, and `reverse_current` returns js·A + jsw·P. A point whose `flat` exceeded 1 % would also carry the reverse current at each bias, and the lookup would then return the largest of them.
+
+The figures below are read with the lookups of `ladis/tables.tcl` from the tables that `make regenerate JOBS=3` wrote in commit 350942d. The saturation currents are the same at tt, ss and ff, because the cards vary only the capacitance with the process.
+
+| Junction | js at 27 °C | jsw at 27 °C | js at 85 °C | jsw at 85 °C | n |
+|---|---|---|---|---|---|
+| diode_ps2nw | 2.65e-18 A/µm² | 3.00e-18 A/µm | 5.51e-15 A/µm² | 1.14e-14 A/µm | 1.079 |
+| diode_ps2dn | 3.99e-17 A/µm² | 5.13e-16 A/µm | 4.18e-14 A/µm² | 9.30e-13 A/µm | 1.079 |
+| diode_pw2dn | 9.44e-18 A/µm² | 4.60e-18 A/µm | 1.37e-14 A/µm² | 1.19e-14 A/µm | 1.079 |
+
+| Well | Area | Perimeter | Leakage at 27 °C | Leakage at 85 °C |
+|---|---|---|---|---|
+| n-well on the substrate (diode_ps2nw) | 20,000 µm² | 600 µm | 54.8 fA | 117 pA |
+| deep n-well on the substrate (diode_ps2dn) | 20,000 µm² | 600 µm | 1.11 pA | 1.39 nA |
+| isolated p-well on deep n-well (diode_pw2dn) | 9,000 µm² | 400 µm | 86.8 fA | 128 pA |
+
+| Junction at tt, 27 °C | Per area at 0 V | Per area at 3.3 V | Per perimeter at 0 V | Per perimeter at 3.3 V |
+|---|---|---|---|---|
+| diode_ps2nw | 0.0900 fF/µm² | 0.0370 fF/µm² | 0.576 fF/µm | 0.357 fF/µm |
+| diode_ps2dn | 0.0774 fF/µm² | 0.0295 fF/µm² | 0.817 fF/µm | 0.550 fF/µm |
+| diode_pw2dn | 0.382 fF/µm² | 0.201 fF/µm² | 0.374 fF/µm | 0.236 fF/µm |
+
+At ss the capacitance at 0 V is 5 to 21 % higher than at tt, and at ff 5 to 21 % lower.
+
+`tests/parasitic.test` compares each table with its card. The leakage of each well above is compared at tt with js·A + jsw·P under ngspice's temperature law, which scales the area term with n and the sidewall term with an emission coefficient of 1. The capacitance per area and per perimeter is compared at 27 °C, 0 and 3.3 V with cj/(1 + V/pb)^mj and cjsw/(1 + V/php)^mjsw, at tt for all three and at ss for diode_ps2nw, whose ss multipliers lie furthest from 1. The ratios below are those of these hand calculations on the tables of commit 350942d.
+
+| Figure | diode_ps2nw | diode_ps2dn | diode_pw2dn | Band |
+|---|---|---|---|---|
+| Leakage of the well above, tt, 27 °C | 1.00000 | 1.00000 | 1.00000 | 2 % |
+| Leakage of the well above, tt, 85 °C | 1.00000 | 1.00000 | 1.00000 | 2 % |
+| cj and cjsw at 0 and 3.3 V, tt, 27 °C | 1.00000 | 1.00000 | 1.00000 | 1 % |
+| cj and cjsw at 0 and 3.3 V, ss, 27 °C | 1.00000 | | | 1 % |
 
 ## Results
 
