@@ -16,8 +16,18 @@ proc ::ladis::views {block} {
 
 proc ::ladis::size {spec_file block} {
     set spec [::ladis::spec::read $spec_file]
-    set clamp [::ladis::size_clamp::size $spec]
-    set buffer [::ladis::size_buffer::size $spec [dict get $clamp sizes]]
+
+    # clamp candidates by drawn area until the buffer carries the guard's capacitance
+    set rank 0
+    while 1 {
+        set clamp [::ladis::size_clamp::size $spec $rank]
+        set code [catch {::ladis::size_buffer::size $spec [dict get $clamp sizes]} buffer options]
+        if {$code == 0} break
+        set equation [lindex [dict get $options -errorcode] 2]
+        if {$equation ni {guard_settling active_current} || [incr rank] >= [dict get $clamp candidates]} {
+            return -options $options $buffer
+        }
+    }
     set sizes [dict merge [dict get $clamp sizes] [dict get $buffer sizes]]
     set standby [::ladis::size_clamp::standby_guard $sizes $spec]
     set report [concat [dict get $clamp report] [dict get $buffer report] \

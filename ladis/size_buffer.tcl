@@ -346,7 +346,7 @@ proc ::ladis::size_buffer::search {spec clamp coupled targets} {
             || $input_n_w*1.2 > [rule input_width_max]}]
         if {($total <= $bound && $leaks) || $stalled} {
             unset -nocomplain previous
-            set unit [grid_up [expr {$unit*1.25}] [rule unit_grid]]
+            set unit [grid_up [expr {$unit + [rule unit_grid]}] [rule unit_grid]]
             if {[active_current $unit] > $share} {
                 if {[info exists best]} {
                     return $best

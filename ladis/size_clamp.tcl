@@ -60,7 +60,7 @@ namespace eval ::ladis::size_clamp {
     variable diodes {
         pad_vdd   {model diode_pd2nw_05v5 anode pad   cathode guard well guard_nwell sheet sheet_nwell}
         pad_vss   {model diode_pw2nd_05v5 anode guard cathode pad   well guard_pwell sheet sheet_pwell}
-        outer_vdd {model diode_pw2nd_05v5 anode guard cathode vdd   well vdd_tub_pwell sheet sheet_pwell}
+        outer_vdd {model diode_pw2nd_05v5 anode guard cathode vdd   well guard_pwell sheet sheet_pwell}
         outer_vss {model diode_pw2nd_05v5 anode vss   cathode guard well substrate sheet sheet_pwell}
         sec_vdd   {model diode_pd2nw_05v5 anode gate  cathode guard well guard_nwell sheet sheet_nwell}
         sec_vss   {model diode_pw2nd_05v5 anode guard cathode gate  well guard_pwell sheet sheet_pwell}
@@ -223,11 +223,11 @@ proc ::ladis::size_clamp::headroom {polarity guard} {
     return [expr {-[rule gate_min] - [rule gate_margin] - [rule rail_tolerance] - $guard}]
 }
 
-# Least outer count of one gate row, from the pad-side count up, in whole
-# rows. Returns the count with its state, or the best headroom found.
+# Least outer count of one gate row, from the pad-side count up. Returns
+# the count with its state, or the best headroom found.
 proc ::ladis::size_clamp::outer_count {polarity current rail pad_units w bus_width need} {
     set best {}
-    for {set units $pad_units} {$units <= [rule units_max]} {incr units [rule unit_columns]} {
+    for {set units $pad_units} {$units <= [rule units_max]} {incr units} {
         set state [stack $polarity $current $rail $units $pad_units $w $bus_width]
         set room [headroom $polarity [dict get $state guard]]
         if {$best eq "" || $room > [lindex $best 1]} {set best [list $units $room]}
@@ -278,15 +278,17 @@ proc ::ladis::size_clamp::resistor_area {segments length} {
     return [expr {$segments*($length + 2*[rule resistor_end])*([rule resistor_w] + 2*[rule resistor_ring])}]
 }
 
-# Drawn area of the clamp: four unit arrays, the deep n-well tub of
-# outer_vdd, the secondary diodes and the resistor
+# Drawn area of the clamp: four unit arrays, the secondary diodes, the
+# resistor and the margin of the deep n-well tub around the isolated p-well
 proc ::ladis::size_clamp::drawn_area {outer_units pad_units w segments length} {
     set l [rule unit_l]
     lassign [extent $outer_units $w $l] ow oh
     lassign [extent $pad_units $w $l] pw ph
     lassign [extent [rule secondary_units] [rule secondary_w] [rule secondary_l]] sw sh
-    set tub [dict get [outline $ow $oh [rule tub_margin]] area]
-    return [expr {$tub + $ow*$oh + 2*$pw*$ph + 2*$sw*$sh + [resistor_area $segments $length]}]
+    set pwell [expr {$ow*$oh + $pw*$ph + $sw*$sh}]
+    set side [expr {sqrt($pwell)}]
+    set tub [dict get [outline $side $side [rule tub_margin]] area]
+    return [expr {$tub + 2*$ow*$oh + $pw*$ph + $sw*$sh + [resistor_area $segments $length]}]
 }
 
 # One candidate unit width and secondary current: both gate rows, the
@@ -308,7 +310,7 @@ proc ::ladis::size_clamp::candidate {current rail w target bus_width} {
     if {$rated_units > $pad_units} {
         return [dict replace $result feasible 0 reason pulse_rating]
     }
-    set outer_units [larger [dict get $result positive units] [dict get $result negative units]]
+    set outer_units [whole_rows [larger [dict get $result positive units] [dict get $result negative units]]]
     foreach polarity {positive negative} {
         set state [gate_row $polarity $current $rail $outer_units $pad_units $w $bus_width \
             [dict get $result $polarity need]]
@@ -330,7 +332,10 @@ proc ::ladis::size_clamp::larger {first second} {
     return [expr {$first >= $second ? $first : $second}]
 }
 
-proc ::ladis::size_clamp::size {spec} {
+# The feasible candidate of the given rank in drawn area is sized, so that
+# the caller can move to the next one when the guard's capacitance breaks
+# the buffer's equations.
+proc ::ladis::size_clamp::size {spec {rank 0}} {
     variable diodes
     variable temperatures
     set report {}
@@ -353,16 +358,21 @@ proc ::ladis::size_clamp::size {spec} {
 
     # every unit width and secondary current, the least drawn area kept
     set candidates {}
-    set chosen {}
+    set feasible {}
     foreach w [rule unit_widths] {
         foreach target [rule secondary_currents] {
             set found [candidate $current $rail $w $target $bus_width]
             lappend candidates $found
-            if {[dict get $found feasible] && ($chosen eq "" || [dict get $found area] < [dict get $chosen area])} {
-                set chosen $found
+            if {[dict get $found feasible]} {
+                lappend feasible [list [dict get $found area] [llength $feasible] $found]
             }
         }
     }
+    set ranked [lsort -real -index 0 [lsort -integer -index 1 $feasible]]
+    if {$rank >= [llength $ranked] && $ranked ne ""} {
+        refuse unit_choice "no clamp candidate of rank $rank; [llength $ranked] were feasible"
+    }
+    set chosen [lindex $ranked $rank 2]
     if {$chosen eq ""} {
         set best {}
         foreach found $candidates {
@@ -449,8 +459,8 @@ proc ::ladis::size_clamp::size {spec} {
     }
     lappend report unit_choice [list equation "least drawn area of the four arrays, the outer_vdd tub, the secondary diodes and the resistor over unit width and I_R" \
         inputs [join $tried "; "] \
-        value [format "W = %.1f um, I_R = %g A, %.0f um2" $w $target $area] \
-        serves "clamp_gate_max, clamp_gate_min at the least area"]
+        value [format "W = %.1f um, I_R = %g A, %.0f um2, rank %d in area" $w $target $area $rank] \
+        serves "clamp_gate_max, clamp_gate_min at the least area that the buffer's equations accept"]
 
     # sizes
     set sizes {}
@@ -484,36 +494,49 @@ proc ::ladis::size_clamp::size {spec} {
     dict set sizes bus [dict merge [dict create width $bus_width unit_contacts $inner ring_contacts $ring] $paths]
     dict set sizes wells [wells $sizes]
 
-    return [dict create sizes $sizes report $report secondary_current $target \
+    return [dict create sizes $sizes report $report secondary_current $target candidates [llength $ranked] \
+        row_units [dict create positive [dict get $chosen positive units] negative [dict get $chosen negative units]] \
         positive [dict get $chosen positive state] negative [dict get $chosen negative state] resistance $resistance]
 }
 
-# Well outlines on the guard or under the guard's arrays, as the layout
-# draws them: the isolated p-well of outer_vdd and its deep n-well tub at
-# vdd, and the guard's own tub under the pad-side and secondary arrays and
-# the resistor.
+# Well outlines at the guard, as the layout draws them. One isolated
+# p-well at the guard holds outer_vdd, pad_vss and sec_vss over a deep
+# n-well tub at vdd, so its junction to the tub draws current into the
+# guard. The n-well at the guard under pad_vdd, sec_vdd and the resistor
+# sits on the substrate. A tub at the guard would put the deep n-well's
+# much larger junction to the substrate on the guard.
 proc ::ladis::size_clamp::wells {sizes} {
-    set result {}
-    set entry [dict get $sizes outer_vdd]
-    lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
-    dict set result vdd_tub_pwell [outline $width $height]
-    dict set result vdd_tub [outline $width $height [rule tub_margin]]
-    set inner 0.0
-    foreach name {pad_vdd pad_vss sec_vdd sec_vss} {
-        set entry [dict get $sizes $name]
-        lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
-        set inner [expr {$inner + $width*$height}]
+    set pwell {area 0.0 perim 0.0}
+    foreach name {outer_vdd pad_vss sec_vss} {
+        set outline [array_outline [dict get $sizes $name]]
+        dict set pwell area [expr {[dict get $pwell area] + [dict get $outline area]}]
+        dict set pwell perim [expr {[dict get $pwell perim] + [dict get $outline perim]}]
+    }
+    set nwell {area 0.0 perim 0.0}
+    foreach name {pad_vdd sec_vdd} {
+        set outline [array_outline [dict get $sizes $name]]
+        dict set nwell area [expr {[dict get $nwell area] + [dict get $outline area]}]
+        dict set nwell perim [expr {[dict get $nwell perim] + [dict get $outline perim]}]
     }
     set resistor [dict get $sizes rseries]
-    set inner [expr {$inner + [resistor_area [dict get $resistor segments] [dict get $resistor l]]}]
-    set side [expr {sqrt($inner)}]
-    dict set result guard_tub [outline $side $side [rule tub_margin]]
+    set segments [dict get $resistor segments]
+    set length [expr {[dict get $resistor l] + 2*[rule resistor_end]}]
+    set width [expr {[rule resistor_w] + 2*[rule resistor_ring]}]
+    dict set nwell area [expr {[dict get $nwell area] + $segments*$length*$width}]
+    dict set nwell perim [expr {[dict get $nwell perim] + 2.0*$segments*($length + $width)}]
+    set side [expr {sqrt([dict get $pwell area])}]
+    set result [dict create guard_pwell $pwell guard_nwell $nwell vdd_tub [outline $side $side [rule tub_margin]]]
     dict for {name figures} $result {
         dict for {key value} $figures {
             dict set result $name $key [format %.1f $value]
         }
     }
     return $result
+}
+
+proc ::ladis::size_clamp::array_outline {entry} {
+    lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
+    return [outline $width $height]
 }
 
 proc ::ladis::size_clamp::predict_gate {result spec polarity process temp} {
@@ -587,8 +610,8 @@ proc ::ladis::size_clamp::guard_junctions {sizes} {
             [dict get $entry area] [dict get $entry perim] $sign extracted
     }
     set wells [dict get $sizes wells]
-    lappend list vdd_tub_pwell diode_pw2dn [dict get $wells vdd_tub_pwell area] [dict get $wells vdd_tub_pwell perim] 1 well
-    lappend list guard_tub diode_ps2dn [dict get $wells guard_tub area] [dict get $wells guard_tub perim] -1 well
+    lappend list guard_pwell diode_pw2dn [dict get $wells guard_pwell area] [dict get $wells guard_pwell perim] 1 well
+    lappend list guard_nwell diode_ps2nw [dict get $wells guard_nwell area] [dict get $wells guard_nwell perim] -1 well
     set tub [rule standby_gate_tub]
     lappend list standby_gate_tub diode_ps2dn [dict get $tub area] [dict get $tub perim] -1 well
     set extent [rule drain_extent]
@@ -646,7 +669,7 @@ proc ::ladis::size_clamp::standby_guard {sizes spec} {
         lappend names [format "%s %s %.0f um2" [expr {$sign > 0 ? "+" : "-"}] $name $area]
     }
     set row [list equation "|sum I_rev into the guard - sum I_rev out of it| <= [::ladis::emit::number [expr {$limit*1e12}]] pA at $temp C, guard at the pad" \
-        inputs "[join $names {, }]; wells from the kit's ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of [join [rule processes] /]" \
+        inputs "[join $names {, }]; wells from the kit's ps2nw, ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of [join [rule processes] /]" \
         value [format "%.3g A at %g C (%.3g A in the extracted junctions, %.3g A into the guard), %.3g A at %g C (%.3g A extracted)" \
             [dict get $cold net] $temp [dict get $cold extracted] [dict get $cold into] \
             [dict get $warm net] $hot [dict get $warm extracted]] \

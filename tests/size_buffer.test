@@ -79,17 +79,45 @@ test refuse-tree {both refusals leave the tree byte-identical} -body {
     set results
 } -result {1 1 1 1}
 
+# Tightening in steps until the spec is refused: every sized step is no
+# smaller than the one before it, and once refused every tighter step is
+# refused too.
+proc tightened {specs} {
+    set previous {}
+    set refused {}
+    set sized 0
+    set bad {}
+    foreach spec $specs {
+        if {[catch {buffer $spec} result]} {
+            lappend refused [lindex [split $result :] 0]
+            continue
+        }
+        if {$refused ne ""} {lappend bad "sized after a refusal"}
+        set figures [widths $result]
+        if {$previous ne ""} {lappend bad {*}[smaller $previous $figures]}
+        set previous $figures
+        incr sized
+    }
+    return [list $sized $bad [lsort -unique $refused]]
+}
+
 test monotonic-leakage {a tighter leakage limit never gives a smaller input pair or output device} -body {
-    set loose [widths [buffer $sensor]]
-    set tight [widths [buffer [dict replace $sensor leakage_limit 5e-12 hot_leakage_limit {50e-12 85}]]]
-    smaller $loose $tight
-} -result {}
+    set specs {}
+    foreach cold {10e-12 8e-12 6e-12 5e-12 4e-12} hot {100e-12 80e-12 60e-12 50e-12 40e-12} {
+        lappend specs [dict replace $sensor leakage_limit $cold hot_leakage_limit [list $hot 85]]
+    }
+    lassign [tightened $specs] sized bad refused
+    list [expr {$sized >= 2}] $bad
+} -result {1 {}}
 
 test monotonic-wake {a shorter wake time never gives a smaller input pair or output device} -body {
-    set loose [widths [buffer $sensor]]
-    set tight [widths [buffer [dict replace $sensor wake_time 45e-6]]]
-    smaller $loose $tight
-} -result {}
+    set specs {}
+    foreach wake {50e-6 49e-6 48e-6 47e-6 45e-6 40e-6} {
+        lappend specs [dict replace $sensor wake_time $wake]
+    }
+    lassign [tightened $specs] sized bad refused
+    list [expr {$sized >= 2}] $bad $refused
+} -result {1 {} {{equation guard_settling}}}
 
 test settling-hand {the settling time constant meets tau ln(C_c V / (tau I)) = t} -body {
     set tau [::ladis::size_buffer::settling_tau 9e-12 1.5e-3 10e-12 35e-6]

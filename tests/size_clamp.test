@@ -131,13 +131,13 @@ proc stand_in_counts {positive negative} {
     }
 }
 
-test larger-both-orders {the larger of the two rows' counts is taken, in both orders} -setup {
+test larger-both-orders {the larger of the two rows' counts is taken in whole rows, in both orders} -setup {
     rename ::ladis::size_clamp::outer_count ::ladis::size_clamp::outer_count_saved
     rename ::ladis::size_clamp::gate_row ::ladis::size_clamp::gate_row_saved
 } -body {
-    stand_in_counts 96 136
+    stand_in_counts 97 135
     set first [dict get [::ladis::size_clamp::candidate 0.5 3.3 1.0 20e-6 20.0] outer_units]
-    stand_in_counts 136 96
+    stand_in_counts 135 97
     set second [dict get [::ladis::size_clamp::candidate 0.5 3.3 1.0 20e-6 20.0] outer_units]
     list $first $second
 } -cleanup {
@@ -147,10 +147,10 @@ test larger-both-orders {the larger of the two rows' counts is taken, in both or
     rename ::ladis::size_clamp::gate_row_saved ::ladis::size_clamp::gate_row
 } -result {136 136}
 
-test row-one-short {an outer count one unit short of the binding gate row is refused by that row} -body {
+test row-one-short {an outer count one unit short of the negative gate row's own count is refused by that row} -body {
     set result [::ladis::size_clamp::size $sensor]
     set sizes [dict get $result sizes]
-    set count [units $result outer_vss]
+    set count [dict get $result row_units negative]
     set w [dict get $sizes outer_vss w]
     set pad [units $result pad_vss]
     set bus [dict get $sizes bus width]
@@ -165,7 +165,7 @@ test refuse-standby {a spec whose standby guard current cannot be held is refuse
     set good [file join $folder specs good.tcl]
     set hot [file join $folder specs hot.tcl]
     write_spec $good $sensor
-    write_spec $hot [dict replace $sensor temperature 85]
+    write_spec $hot [dict replace $sensor temperature 50]
     size_in $folder $good
     set before [tree_digest $folder]
     set code [catch {size_in $folder $hot} message]
