@@ -194,6 +194,39 @@ test standby-worst-both-orders {the standby guard current takes the largest magn
     rename ::ladis::tables::reverse_current_saved ::ladis::tables::reverse_current
 } -result {tt ff}
 
+test rank-accepted {a clamp whose capacitance the buffer refuses gives way to the next in area} -setup {
+    set folder [scratch_tree]
+    set spec [file join $folder specs good.tcl]
+    write_spec $spec $sensor
+    set script [file join $folder refuse_first.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @ROOT@ $folder @SPEC@ $spec] {
+        set argv0 refuse_first
+        source @ROOT@/ladis/ladis.tcl
+        set ::ladis::build @ROOT@/build
+        set ::ladis::tables::dir @ROOT@/char
+        set first [dict get [::ladis::size_clamp::size [::ladis::spec::read @SPEC@] 0] sizes outer_vdd]
+        rename ::ladis::size_buffer::size ::ladis::size_buffer::size_kit
+        proc ::ladis::size_buffer::size {spec clamp} {
+            if {[dict get $clamp outer_vdd] eq $::first} {
+                ::ladis::size_buffer::refuse guard_settling "stand-in refusal of the least-area clamp"
+            }
+            return [::ladis::size_buffer::size_kit $spec $clamp]
+        }
+        ::ladis::size @SPEC@ guarded_input
+    }]
+    close $channel
+} -body {
+    exec tclsh $script 2>@1
+    set channel [open [file join $folder build views blocks guarded_input sizes.md]]
+    set text [read $channel]
+    close $channel
+    regexp {rank (\d+) in area} $text -> rank
+    set rank
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
 test contact-count {contacts of one 5 by 40 um unit by the layout rule} -body {
     ::ladis::size_clamp::unit_contacts 5.0 40.0
 } -result {1638 266}
