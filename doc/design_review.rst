@@ -145,11 +145,13 @@ Findings of the first review
        against the 10 pA wake figure. Found in ``buffer_dc.sp`` (``iin_standby``) and the study
        runs of the wake bench.
      - blocks wake_time in use
-     - not fixed: the plan's standby gate trades the guard's 50 mV drift for this current. A
-       standby keeper that holds the guard without drawing on the pad, or outer diodes with
-       less leakage, is for the plan to choose.
-     - ``ladis:misses:buffer_wake`` in ``signoff/pending``; the stretch rows of the block's wake
-       bench once it runs
+     - Both outer arrays are diode_pw2nd_05v5 of one unit and one count (124 units of 1 x 40 um
+       each in the sizes of this change), so their reverse currents cancel at every input, corner
+       and temperature. The standby guard current of ``sizes.md`` sums every junction on the guard,
+       the wells included, and holds it to 1 pA at 27 °C.
+     - the standby bench (``standby.sp``) on the extracted cells with the binding row
+       ``standby_pad_current`` at tt, ss and ff; ``tests/size_clamp.test`` (equal outer arrays, a
+       spec whose standby current cannot be held refused with the tree unchanged)
    * - 17
      - The loads that hold the offset for the wake step are large: the top mirror's two stacks
        of six 55 x 19.5 um pfets put about 30 pF on its gate, which the standby switch holds at
@@ -163,6 +165,32 @@ Findings of the first review
        bias start into account, or the standby state must hold those gates near their operating
        point.
      - ``ladis:misses:buffer_wake``; the stretch row ``bias_start_time``
+   * - 18
+     - diode_pd2nw_05v5 on the vss side drops more at 0.5 A than diode_pw2nd_05v5 (1.014 V
+       against 0.886 V for 44 units at 0 °C), so matching the outer arrays with it would take
+       about 450 units a side and over 100 pF on the guard. The p+ in a guard n-well is also a
+       vertical pnp to the substrate.
+     - blocks clamp_gate_min and active_current
+     - Both outer arrays are diode_pw2nd_05v5, n+ at the guard in the substrate to vss and n+ at vdd
+       in an isolated p-well at the guard to vdd. The count is the larger of the two gate rows'
+       needs, and the clamp candidates are taken in order of drawn area until the buffer's guard
+       settling and active current accept their capacitance. The lateral well term R_well enters
+       both rows, which makes the units narrow (``tests/well_mesh.test`` holds it to a resistor
+       mesh).
+     - ``tests/size_clamp.test`` (larger count in both orders, one unit short of the row refused,
+       a larger clamp current never giving fewer or smaller units, the buffer's refusal moving to
+       the next candidate); the clamp_cell bench on the redrawn cell at 3.3 V and at 3.6 V and 0 °C
+   * - 22
+     - Equal outer arrays do not cancel the wells at the guard. The kit's parasitic junctions of
+       those wells carry far more at 85 °C than at 27 °C, and neither was in ladis's tables.
+     - degrades margin at 85 °C
+     - ladis characterises ps2nw, ps2dn and pw2dn per area and perimeter on the fixed grid and sums
+       them over the well outlines with the output drains on the guard. A deep n-well at the guard
+       would put its junction to the substrate on the guard (1.11 pA at 27 °C and 1.39 nA at
+       85 °C for 20,000 um² and 600 um of edge by ``char/diode_ps2dn.tcl``), so the isolated p-well at the guard sits
+       in a tub at vdd and the guard's n-well sits on the substrate.
+     - ``tests/parasitic.test`` (one hand-checked point of each table); the row
+       ``standby_guard_current`` of ``sizes.md`` against the standby bench
 
 Cases of the second reading
 ---------------------------
