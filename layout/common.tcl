@@ -13,9 +13,20 @@ namespace eval layout {
         via4  {0.19 0.8 0.8}
     }
 
-    # unit spacing of the kit diode generators with doverlap 0: ring
-    # contact, well surround and diffusion spacing on each side
-    variable diode_margin 1.66
+    # Diode arrays are drawn with doverlap 1, so neighbouring units share
+    # one tap row: diffusion to tap, the tap contact and tap to diffusion.
+    variable diode_margin 0.85
+    # unit diffusion to the middle and to the outer edge of its tap row,
+    # and to the edge of the generator's well
+    variable tap_middle 0.425
+    variable tap_reach 0.51
+    variable well_reach 0.69
+}
+
+# Magic goes on after a script error and exits 0, so a check stops it here.
+proc layout::fail {message} {
+    puts stderr $message
+    exit 1
 }
 
 proc layout::grid {value} {
@@ -72,20 +83,28 @@ proc layout::tally {name kind count} {
     dict incr cuts_drawn "$name $kind" $count
 }
 
-# Place a generator cell turned by 90 degrees with its origin at (x, y).
-proc layout::place {instance device x y parameters} {
+# Draw a generator cell as instance `instance`, turned by 90 degrees with
+# the lower-left of its extent at (x, y), and return its definition.
+proc layout::place {instance device parameters x y} {
     box values 0 0 0 0
     magic::gencell sky130::$device $instance {*}$parameters
     set cell [instance list celldef $instance]
     select cell $instance
     delete
-    getcell $cell 90 child 0 0 parent [um $x] [um $y]
-    identify $instance
-    select clear
+    put $cell $instance $x $y
     return $cell
 }
 
-# Extent of a generator cell in um after a turn by 90 degrees
+# One more use of a cell, turned like those of `place`
+proc layout::put {cell instance x y} {
+    getcell $cell 90 child 0 0 parent 0 0
+    identify $instance
+    select cell $instance
+    move to [um $x] [um $y]
+    select clear
+}
+
+# Extent of a placed cell in um
 proc layout::turned_bbox {instance} {
     select cell $instance
     set values [box values]
@@ -95,6 +114,7 @@ proc layout::turned_bbox {instance} {
 
 # Diode array drawn by the generator and turned by 90 degrees, so each
 # unit lies with its length l along x. Rows come from nx, columns from ny.
+# x0 y0 x1 y1 bound the unit diffusions.
 proc layout::diode_array {name entry x0 y0} {
     variable diode_margin
     set w [dict get $entry w]
@@ -103,7 +123,7 @@ proc layout::diode_array {name entry x0 y0} {
     set ny [dict get $entry ny]
     foreach value [list $w $l] {
         if {abs($value * 100 - round($value * 100)) > 1e-6} {
-            error "$name: w and l must lie on a 0.01 um grid, not $value"
+            fail "$name: w and l must lie on a 0.01 um grid, not $value"
         }
     }
     set pitch_x [expr {$l + $diode_margin}]
@@ -158,6 +178,51 @@ proc layout::freeze_gds_dates {path} {
         puts -nonewline $channel $stamp
     }
     close $channel
+}
+
+# Cuts of each kind in each structure of a GDS file, keyed by
+# "structure kind". Records read: STRNAME 6, BOUNDARY 8, LAYER 13,
+# DATATYPE 14, ENDEL 17.
+proc layout::gds_cuts {path} {
+    set layers {66 licon 67 mcon 68 via1 69 via2 70 via3 71 via4}
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    set counts [dict create]
+    set structure ""
+    set boundary 0
+    set layer -1
+    set offset 0
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            fail "$path: broken GDS record at byte $offset"
+        }
+        set body [expr {$offset + 4}]
+        switch -- $type {
+            6 {
+                set structure [string trimright [string range $data $body [expr {$offset + $length - 1}]] "\0"]
+            }
+            8 {
+                set boundary 1
+            }
+            13 {
+                binary scan $data @${body}S layer
+            }
+            14 {
+                binary scan $data @${body}S datatype
+                if {$boundary && $datatype == 44 && [dict exists $layers $layer]} {
+                    dict incr counts "$structure [dict get $layers $layer]"
+                }
+            }
+            17 {
+                set boundary 0
+            }
+        }
+        incr offset $length
+    }
+    return $counts
 }
 
 # Magic stamps each .mag and each use of a cell with the time of writing.

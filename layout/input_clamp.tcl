@@ -11,6 +11,20 @@ set bus [dict get $sizes bus width]
 set out_dir [file join $build guarded_input]
 file mkdir $out_dir [file join $views lef]
 
+# The wells are drawn for these devices, so another model is refused.
+foreach {name model} {
+    outer_vss sky130_fd_pr__diode_pw2nd_05v5
+    outer_vdd sky130_fd_pr__diode_pw2nd_05v5
+    pad_vss sky130_fd_pr__diode_pw2nd_05v5
+    pad_vdd sky130_fd_pr__diode_pd2nw_05v5
+    sec_vss sky130_fd_pr__diode_pw2nd_05v5
+    sec_vdd sky130_fd_pr__diode_pd2nw_05v5
+} {
+    if {[dict get $sizes $name model] ne $model} {
+        layout::fail "input_clamp: $name is drawn as $model, not [dict get $sizes $name model]"
+    }
+}
+
 units internal
 snap internal
 drc off
@@ -18,304 +32,472 @@ cellname create input_clamp
 load input_clamp
 select top cell
 
-# Tap grid of one diode array
+# Distances (um)
+set nwell_ring 1.6
+set ring_gap 0.6
+set ring_band [expr {$nwell_ring + $ring_gap + 0.6}]
+set well_margin 0.9
+set tub_ring 1.03        ;# nwell.6
+set tub_overhang 0.4     ;# nwell.5
+set tub_spacing 6.3      ;# dnwell.3
+set tub_to_nwell 4.5     ;# nwell.7
+set hole_margin 0.4      ;# m3.3ab, next to the wide plate
+set island_width 0.5
+
+# Tap rows and islands of one diode array
 #
-# The generator gives each unit its own narrow ring. We fill the space
-# from one ring to the next (0.34 to 1.32 um from a unit's edge) with tap,
-# li, m1 and m2 of the ring net and add a middle row of contacts, so the
-# ring net becomes one mesh. No
-# contact rectangle of ours overlaps a generator contact: Magic cuts each
-# cell on its own, and overlapping cut arrays would break the licon rules.
-proc tap_grid {array tap_type contact_type tally {up_to_m3 0}} {
+# Units lie in rows along x and every tap row runs the whole width of
+# the array. The guard net takes the m3 plate; the other net of the
+# array climbs through m3 islands to a plate in m4. Islands stop 0.5 um
+# short of each unit end, so the plate stays joined across each column
+# gap.
+proc tap_rows {array} {
+    set middles {}
     dict with array {
-        set grid_x0 [expr {$x0 - 1.32}]
-        set grid_x1 [expr {$x1 + 1.32}]
-        set grid_y0 [expr {$y0 - 1.32}]
-        set grid_y1 [expr {$y1 + 1.32}]
-        set layers [list $tap_type locali metal1 metal2]
-        if {$up_to_m3} {
-            lappend layers metal3
-        }
-        for {set row 0} {$row <= $rows} {incr row} {
-            set edge [expr {$y0 + $row * $pitch_y}]
-            layout::rect $layers $grid_x0 [expr {$edge - 1.32}] $grid_x1 [expr {$edge - 0.34}]
-            layout::contact $contact_type licon $tally \
-                [expr {$grid_x0 + 0.12}] [expr {$edge - 0.98}] [expr {$grid_x1 - 0.12}] [expr {$edge - 0.68}]
-            foreach {type kind} {mcon mcon via1 via1 via2 via2} {
-                if {$kind eq "via2" && !$up_to_m3} continue
-                layout::contact $type $kind $tally \
-                    [expr {$grid_x0 + 0.06}] [expr {$edge - 1.26}] [expr {$grid_x1 - 0.06}] [expr {$edge - 0.40}]
-            }
-        }
-        for {set column 0} {$column <= $columns} {incr column} {
-            set edge [expr {$x0 + $column * $pitch_x}]
-            layout::rect $layers [expr {$edge - 1.32}] $grid_y0 [expr {$edge - 0.34}] $grid_y1
-            for {set row 0} {$row < $rows} {incr row} {
-                set bottom [expr {$y0 + $row * $pitch_y}]
-                set top [expr {$bottom + $w}]
-                layout::contact $contact_type licon $tally \
-                    [expr {$edge - 0.98}] $bottom [expr {$edge - 0.68}] $top
-                foreach {type kind} {mcon mcon via1 via1} {
-                    layout::contact $type $kind $tally [expr {$edge - 1.26}] $bottom [expr {$edge - 0.40}] $top
-                }
-                if {$up_to_m3} {
-                    layout::contact via2 via2 $tally [expr {$edge - 1.20}] $bottom [expr {$edge - 0.46}] $top
-                }
-            }
+        for {set k 0} {$k <= $rows} {incr k} {
+            lappend middles [expr {$y0 - $layout::tap_middle + $k * $pitch_y}]
         }
     }
+    return $middles
 }
 
-# Generator contacts of one diode array: the unit contact and the unit ring
-proc count_generator_contacts {array unit_tally ring_tally} {
-    dict with array {
-        set units [expr {$rows * $columns}]
-        set inner [layout::cut_count licon 0 0 [expr {$l - 0.12}] [expr {$w - 0.12}]]
-        layout::tally $unit_tally licon [expr {$units * $inner}]
-        layout::tally $unit_tally mcon [expr {$units * [layout::cut_count mcon 0 0 [expr {$l - 0.12}] [expr {$w - 0.12}]]}]
-        set ring [expr {2 * [layout::cut_count licon 0 0 [expr {$l + 0.06}] 0.17] \
-                        + 2 * [layout::cut_count licon 0 0 0.17 [expr {$w + 0.06}]]}]
-        layout::tally $ring_tally licon [expr {$units * $ring}]
-    }
-}
-
-# Via stack from each unit contact up to the given metal
-#
-# The m2 and m3 islands keep the outline of the generator's m1 on the
-# unit, 0.34 um inside the ring mesh, so the mesh keeps its spacing.
-proc unit_stack {array top_metal tally} {
-    set stack {via1 metal2 via2 metal3 via3 metal4}
-    dict with array {
-        for {set row 0} {$row < $rows} {incr row} {
-            for {set column 0} {$column < $columns} {incr column} {
-                lassign [layout::unit_box $array $row $column] left bottom right top
-                set island [list $left [expr {$bottom + 0.03}] $right [expr {$top - 0.03}]]
-                set cut [list [expr {$left + 0.06}] [expr {$bottom + 0.09}] [expr {$right - 0.06}] [expr {$top - 0.09}]]
-                foreach {via metal} $stack {
-                    layout::contact $via $via $tally {*}$cut
-                    layout::rect $metal {*}$island
-                    if {$metal eq $top_metal} break
-                }
-            }
-        }
-    }
-}
-
-proc unit_islands {array margin} {
+proc unit_boxes {array} {
     set boxes {}
     dict with array {
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
-                lassign [layout::unit_box $array $row $column] left bottom right top
-                lappend boxes [list [expr {$left - $margin}] [expr {$bottom + 0.03 - $margin}] \
-                    [expr {$right + $margin}] [expr {$top - 0.03 + $margin}]]
+                lappend boxes [layout::unit_box $array $row $column]
             }
         }
     }
     return $boxes
 }
 
-proc array_top {array} {
-    return [expr {[dict get $array y1] + 1.32}]
+proc column_spans {array} {
+    set spans {}
+    dict with array {
+        for {set column 0} {$column < $columns} {incr column} {
+            set left [expr {$x0 + $column * $pitch_x}]
+            lappend spans [list $left [expr {$left + $l}]]
+        }
+    }
+    return $spans
 }
 
-proc array_right {array} {
-    return [expr {[dict get $array x1] + 1.32}]
+proc island_boxes {array} {
+    set boxes {}
+    if {[dict get $array guard] eq "taps"} {
+        set half [expr {([dict get $array w] - $::island_width) / 2.0}]
+        foreach box [unit_boxes $array] {
+            lassign $box left bottom right top
+            set middle [expr {($bottom + $top) / 2.0}]
+            lappend boxes [list [expr {$left + 0.5}] [expr {$middle - $half}] [expr {$right - 0.5}] [expr {$middle + $half}]]
+        }
+    } else {
+        set half [expr {$::island_width / 2.0}]
+        foreach middle [tap_rows $array] {
+            foreach span [column_spans $array] {
+                lassign $span left right
+                lappend boxes [list [expr {$left + 0.5}] [expr {$middle - $half}] [expr {$right - 0.5}] [expr {$middle + $half}]]
+            }
+        }
+    }
+    return $boxes
 }
 
-proc place_array {array parameters} {
+proc hole_boxes {array} {
+    return [lmap box [island_boxes $array] {grow $box $::hole_margin}]
+}
+
+proc grow {box margin} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+}
+
+proc shrink {box along across} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $along}] [expr {$y0 + $across}] [expr {$x1 - $along}] [expr {$y1 - $across}]]
+}
+
+# m1 and m2 on every tap row and m2 on every unit, joined by mcon and via1
+#
+# The generator's m1 on a unit wider than 3 um needs 0.28 um to other
+# m1, so the tap rows of such an array take narrower metal.
+proc tap_half {array} {
+    return [expr {[dict get $array w] - 0.06 >= 3.0 ? 0.175 : 0.3}]
+}
+
+proc tap_and_unit_straps {array} {
     set name [dict get $array name]
-    set device [dict get $array model]
-    layout::place $name $device [dict get $array cx] [dict get $array cy] $parameters
-    lassign [layout::turned_bbox $name] bx0 by0 bx1 by1
-    lassign [layout::array_outline $array 0.69] ex0 ey0 ex1 ey1
-    foreach got [list $bx0 $by0 $bx1 $by1] want [list $ex0 $ey0 $ex1 $ey1] {
-        if {abs($got - $want) > 0.003} {
-            error "$name: generator extent [list $bx0 $by0 $bx1 $by1] differs from [list $ex0 $ey0 $ex1 $ey1]"
+    set reach $layout::tap_reach
+    set left [expr {[dict get $array x0] - $reach}]
+    set right [expr {[dict get $array x1] + $reach}]
+    set half [tap_half $array]
+    foreach middle [tap_rows $array] {
+        layout::rect {metal1 metal2} $left [expr {$middle - $half}] $right [expr {$middle + $half}]
+        layout::contact mcon mcon ${name}_tap [expr {$left + 0.06}] [expr {$middle - 0.085}] [expr {$right - 0.06}] [expr {$middle + 0.085}]
+        layout::contact via1 via1 ${name}_tap [expr {$left + 0.06}] [expr {$middle - $half + 0.045}] \
+            [expr {$right - 0.06}] [expr {$middle + $half - 0.045}]
+    }
+    foreach box [unit_boxes $array] {
+        set strap [shrink $box 0 0.03]
+        layout::rect metal2 {*}$strap
+        layout::contact via1 via1 ${name}_unit {*}[shrink $strap 0.06 0.06]
+    }
+}
+
+# via2 from the guard side of an array into the m3 plate
+proc guard_vias {array} {
+    set name [dict get $array name]
+    if {[dict get $array guard] eq "taps"} {
+        set left [expr {[dict get $array x0] - $layout::tap_reach + 0.06}]
+        set right [expr {[dict get $array x1] + $layout::tap_reach - 0.06}]
+        set half [expr {min(0.16, [tap_half $array] - 0.035)}]
+        foreach middle [tap_rows $array] {
+            layout::contact via2 via2 ${name}_tap $left [expr {$middle - $half}] $right [expr {$middle + $half}]
+        }
+    } else {
+        set half [expr {([dict get $array w] - 0.45) / 2.0 - 0.1}]
+        foreach box [unit_boxes $array] {
+            lassign $box left bottom right top
+            set middle [expr {($bottom + $top) / 2.0}]
+            layout::contact via2 via2 ${name}_unit [expr {$left + 0.1}] [expr {$middle - $half}] [expr {$right - 0.1}] [expr {$middle + $half}]
         }
     }
 }
 
-proc diode_parameters {entry guard_ring} {
-    set parameters [dict create w [dict get $entry w] l [dict get $entry l] \
-        nx [dict get $entry nx] ny [dict get $entry ny]]
-    if {[string match *pd2nw* [dict get $entry model]]} {
-        dict set parameters guard $guard_ring
+# m3 islands with via2 and via3 on the other side of an array
+proc islands {array} {
+    set name [dict get $array name]
+    set on_units [expr {[dict get $array guard] eq "taps"}]
+    set tally [expr {$on_units ? "${name}_unit" : "${name}_tap"}]
+    foreach box [island_boxes $array] {
+        layout::rect metal3 {*}$box
+        set cut [shrink $box 0.06 0.09]
+        if {!$on_units} {
+            lassign $cut x0 y0 x1 y1
+            set middle [expr {($y0 + $y1) / 2.0}]
+            set half [expr {min(($y1 - $y0) / 2.0, [tap_half $array] - 0.035)}]
+            layout::contact via2 via2 $tally $x0 [expr {$middle - $half}] $x1 [expr {$middle + $half}]
+        } else {
+            layout::contact via2 via2 $tally {*}$cut
+        }
+        layout::contact via3 via3 $tally {*}$cut
     }
-    return $parameters
 }
 
-# Height of each diode array, units only
-set ring_width 0.6
-set rows_of [dict create]
-foreach name {pad_vdd pad_vss outer_vdd outer_vss sec_vdd sec_vss} {
-    set entry [dict get $sizes $name]
-    dict set rows_of $name [expr {([dict get $entry nx] - 1) * ([dict get $entry w] + $layout::diode_margin) + [dict get $entry w]}]
+# Generator cell of an array, checked against the array's geometry
+proc place_array {array} {
+    set name [dict get $array name]
+    set model [dict get $array model]
+    set parameters [dict create w [dict get $array w] l [dict get $array l] \
+        nx [dict get $array rows] ny [dict get $array columns] doverlap 1]
+    if {[string match *pd2nw* $model]} {
+        dict set parameters guard 0
+    }
+    set want [layout::array_outline $array $layout::well_reach]
+    set cell [layout::place $name $model $parameters {*}[lrange $want 0 1]]
+    set got [layout::turned_bbox $name]
+    foreach a $got b $want {
+        if {abs($a - $b) > 0.003} {
+            layout::fail "$name: generator extent $got differs from $want"
+        }
+    }
+    return $cell
 }
 
-# Resistor, measured once at the origin and placed later
+proc array_at {name x0 y0 guard} {
+    set array [layout::diode_array $name [dict get $::sizes $name] $x0 $y0]
+    dict set array guard $guard
+    return $array
+}
+
+proc top_tap {array} {
+    return [lindex [tap_rows $array] end]
+}
+
+# Tap strips and rings
+#
+# A strip is tap, li and m1 with a row of licon and mcon along its
+# middle; a stack adds vias and metal above it up to a plate. The contact
+# rows of a ring's sides stop short of each other, so that Magic cuts
+# every contact rectangle on its own and the tallies hold.
+proc strip_rows {box horizontal inset} {
+    lassign $box x0 y0 x1 y1
+    if {$horizontal} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set narrow [list [expr {$x0 + $inset + 0.12}] [expr {$middle - 0.085}] [expr {$x1 - $inset - 0.12}] [expr {$middle + 0.085}]]
+        set wide [list [expr {$x0 + $inset + 0.06}] [expr {$middle - 0.2}] [expr {$x1 - $inset - 0.06}] [expr {$middle + 0.2}]]
+    } else {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set narrow [list [expr {$middle - 0.085}] [expr {$y0 + $inset + 0.12}] [expr {$middle + 0.085}] [expr {$y1 - $inset - 0.12}]]
+        set wide [list [expr {$middle - 0.2}] [expr {$y0 + $inset + 0.06}] [expr {$middle + 0.2}] [expr {$y1 - $inset - 0.06}]]
+    }
+    return [list $narrow $wide]
+}
+
+proc tap_strip {tally tap box horizontal {inset 0}} {
+    set contact [dict get {nsd nsc psd psc} $tap]
+    layout::rect [list $tap locali metal1] {*}$box
+    lassign [strip_rows $box $horizontal $inset] narrow wide
+    layout::contact $contact licon $tally {*}$narrow
+    layout::contact mcon mcon $tally {*}$wide
+}
+
+proc stack {tally box horizontal vias {inset 0}} {
+    lassign [strip_rows $box $horizontal $inset] - wide
+    foreach {via metal} {via1 metal2 via2 metal3 via3 metal4} {
+        if {$via ni $vias} continue
+        layout::rect $metal {*}$box
+        layout::contact $via $via $tally {*}$wide
+    }
+}
+
+proc ring_sides {box width} {
+    lassign $box x0 y0 x1 y1
+    return [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $width}]] 1 \
+        [list $x0 [expr {$y1 - $width}] $x1 $y1] 1 \
+        [list $x0 $y0 [expr {$x0 + $width}] $y1] 0 \
+        [list [expr {$x1 - $width}] $y0 $x1 $y1] 0]
+}
+
+proc tap_ring {tally tap box width {vias {}}} {
+    foreach {side horizontal} [ring_sides $box $width] {
+        set inset [expr {$horizontal ? 0 : $width + 0.3}]
+        tap_strip $tally $tap $side $horizontal $inset
+        stack $tally $side $horizontal $vias $inset
+    }
+}
+
+# Deep n-well tub: the deep n-well, its n-well ring with an n+ tap ring,
+# and the isolated p-wells inside
+proc tub {tally box pwells {vias {}}} {
+    layout::rect dnwell {*}$box
+    layout::rect nwell {*}[grow $box $::tub_overhang]
+    foreach pwell $pwells {
+        layout::rect pwell {*}$pwell
+    }
+    tap_ring $tally nsd [shrink $box 0.015 0.015] 0.6 $vias
+}
+
+# Resistor measured at the origin
+#
+# Each segment is one generator instance turned so that its body runs
+# along x. Its ends are the two m1 pads, and its n+ ring carries li only.
 set resistor [dict get $sizes rseries]
+set segments [expr {[dict exists $resistor segments] ? [dict get $resistor segments] : 1}]
+if {![string is integer -strict $segments] || $segments < 1} {
+    layout::fail "input_clamp: rseries needs a whole number of segments, not $segments"
+}
 set resistor_parameters [dict create w [dict get $resistor w] l [dict get $resistor l] n_guard 1]
-set resistor_cell [layout::place rseries [dict get $resistor model] 0 0 $resistor_parameters]
-lassign [layout::turned_bbox rseries] rx0 ry0 rx1 ry1
+set resistor_cell [layout::place rseries [dict get $resistor model] $resistor_parameters 0 0]
+lassign [layout::turned_bbox rseries] - - segment_width segment_height
+
+proc find_paint {layer x0 y0 x1 y1} {
+    layout::to_box $x0 $y0 $x1 $y1
+    select area $layer
+    set found [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    lassign $found fx0 fy0 fx1 fy1
+    if {[llength $found] != 4 || $fx1 <= $fx0 || $fy1 <= $fy0} {
+        layout::fail "no $layer found in [list $x0 $y0 $x1 $y1]"
+    }
+    return $found
+}
+select top cell
+expand
+set half_width [expr {$segment_width / 2.0}]
+set left_end [find_paint metal1 0 0 $half_width $segment_height]
+set right_end [find_paint metal1 $half_width 0 $segment_width $segment_height]
+set body_x0 [expr {[lindex $left_end 2] + 0.6}]
+set body_x1 [expr {[lindex $right_end 0] - 0.6}]
+set ring_li {}
+foreach probe_y [list 0.3 [expr {$segment_height - 0.3}]] {
+    lassign [find_paint nsc $body_x0 [expr {$probe_y - 0.25}] $body_x1 [expr {$probe_y + 0.25}]] - li_y0 - li_y1
+    lappend ring_li [list $li_y0 $li_y1]
+}
 select cell rseries
 delete
 select clear
-set resistor_length [expr {$rx1 - $rx0}]
-set resistor_half [expr {($ry1 - $ry0) / 2.0}]
 
-# Rows, bottom to top: vss rail, outer_vss, the tub (pad_vss, pad_vdd),
-# a substrate strip, outer_vdd and the vdd rail.
-set x_left [expr {max($bus + 0.5, 4.0)}]
-set x_units [expr {$x_left + 1.32}]
-
-set outer_vss [layout::diode_array outer_vss [dict get $sizes outer_vss] $x_units [expr {$bus + 1.32}]]
-set outer_vss_top [array_top $outer_vss]
-
-set tub_y0 [expr {$outer_vss_top + 0.7}]
-set pwell_row_y0 [expr {$tub_y0 + 2.65}]
-set pad_vss [layout::diode_array pad_vss [dict get $sizes pad_vss] $x_units $pwell_row_y0]
-set pwell_row_top [expr {$pwell_row_y0 + max([dict get $rows_of pad_vss], [dict get $rows_of sec_vss]) + 1.32}]
-
-set guard_nwell_y0 [expr {$pwell_row_top + 0.3}]
-set nwell_row_y0 [expr {$guard_nwell_y0 + 1.62}]
-set pad_vdd [layout::diode_array pad_vdd [dict get $sizes pad_vdd] $x_units $nwell_row_y0]
-set nwell_row_height [expr {max([dict get $rows_of pad_vdd], [dict get $rows_of sec_vdd])}]
-set resistor_cy [expr {$nwell_row_y0 + $nwell_row_height / 2.0}]
-set nwell_row_top [expr {max($nwell_row_y0 + $nwell_row_height + 1.32, $resistor_cy + $resistor_half)}]
-
-set resistor_x0 [expr {max([array_right $pad_vdd], [array_right $pad_vss]) + 1.5}]
-set resistor_cx [expr {$resistor_x0 + $resistor_length / 2.0}]
-set sec_x0 [expr {$resistor_x0 + $resistor_length + 1.5 + 1.32}]
-set sec_vdd [layout::diode_array sec_vdd [dict get $sizes sec_vdd] $sec_x0 $nwell_row_y0]
-set sec_vss [layout::diode_array sec_vss [dict get $sizes sec_vss] $sec_x0 $pwell_row_y0]
-
-set tub_x0 [expr {$x_left - 1.33}]
-set tub_x1 [expr {max([array_right $sec_vdd], [array_right $sec_vss]) + 0.3 + 1.03}]
-set tub_y1 [expr {$nwell_row_top + 0.5}]
-set guard_nwell_y1 [expr {$tub_y1 + 0.4}]
-
-set strip_y0 [expr {$tub_y1 + 2.2}]
-set strip_y1 [expr {$tub_y1 + 2.8}]
-
-set outer_vdd [layout::diode_array outer_vdd [dict get $sizes outer_vdd] $x_units [expr {$tub_y1 + 6.1}]]
-set vdd_y0 [expr {[array_top $outer_vdd] - 0.98}]
-set vdd_y1 [expr {$vdd_y0 + 0.98 + $bus}]
-
-set inner_right [expr {max($tub_x1 + 0.4, [dict get $outer_vdd x1] + 1.5, [array_right $outer_vss]) + 1.0}]
-set cell_width [expr {$inner_right + $ring_width}]
-set cell_height [expr {$vdd_y1 + 0.5 + $ring_width}]
-
-# Substrate ring
-proc ring_side {x0 y0 x1 y1 horizontal} {
-    layout::rect {psd locali metal1} $x0 $y0 $x1 $y1
-    if {$horizontal} {
-        set middle [expr {($y0 + $y1) / 2.0}]
-        layout::contact psc licon vss_ring [expr {$x0 + 0.12}] [expr {$middle - 0.085}] [expr {$x1 - 0.12}] [expr {$middle + 0.085}]
-        layout::contact mcon mcon vss_ring [expr {$x0 + 0.06}] [expr {$middle - 0.2}] [expr {$x1 - 0.06}] [expr {$middle + 0.2}]
-    } else {
-        set middle [expr {($x0 + $x1) / 2.0}]
-        layout::contact psc licon vss_ring [expr {$middle - 0.085}] [expr {$y0 + 0.9}] [expr {$middle + 0.085}] [expr {$y1 - 0.9}]
-        layout::contact mcon mcon vss_ring [expr {$middle - 0.2}] [expr {$y0 + 0.9}] [expr {$middle + 0.2}] [expr {$y1 - 0.9}]
-    }
-}
-ring_side 0 0 $cell_width $ring_width 1
-ring_side 0 [expr {$cell_height - $ring_width}] $cell_width $cell_height 1
-ring_side 0 0 $ring_width $cell_height 0
-ring_side $inner_right 0 $cell_width $cell_height 0
-layout::rect {psd locali metal1} 0 $strip_y0 $cell_width $strip_y1
-set strip_middle [expr {($strip_y0 + $strip_y1) / 2.0}]
-layout::contact psc licon vss_strip [expr {$ring_width + 0.3}] [expr {$strip_middle - 0.085}] [expr {$inner_right - 0.3}] [expr {$strip_middle + 0.085}]
-layout::contact mcon mcon vss_strip [expr {$ring_width + 0.3}] [expr {$strip_middle - 0.2}] [expr {$inner_right - 0.3}] [expr {$strip_middle + 0.2}]
-
-# Tub: deep n-well, its n-well ring and the isolated p-well
-layout::rect dnwell $tub_x0 $tub_y0 $tub_x1 $tub_y1
-layout::rect pwell [expr {$tub_x0 + 1.03}] [expr {$tub_y0 + 1.03}] [expr {$tub_x1 - 1.03}] $guard_nwell_y0
-layout::rect nwell [expr {$tub_x0 - 0.4}] $guard_nwell_y0 [expr {$tub_x1 + 0.4}] $guard_nwell_y1
-layout::rect nwell [expr {$tub_x0 - 0.4}] [expr {$tub_y0 - 0.4}] [expr {$tub_x1 + 0.4}] [expr {$tub_y0 + 1.03}]
-layout::rect nwell [expr {$tub_x0 - 0.4}] [expr {$tub_y0 - 0.4}] [expr {$tub_x0 + 1.03}] $guard_nwell_y0
-layout::rect nwell [expr {$tub_x1 - 1.03}] [expr {$tub_y0 - 0.4}] [expr {$tub_x1 + 0.4}] $guard_nwell_y0
-
-proc tub_tap {x0 y0 x1 y1 horizontal} {
-    layout::rect {nsd locali metal1 metal2} $x0 $y0 $x1 $y1
-    if {$horizontal} {
-        set middle [expr {($y0 + $y1) / 2.0}]
-        layout::contact nsc licon tub_ring [expr {$x0 + 0.12}] [expr {$middle - 0.085}] [expr {$x1 - 0.12}] [expr {$middle + 0.085}]
-        foreach type {mcon via1} {
-            layout::contact $type $type tub_ring [expr {$x0 + 0.06}] [expr {$middle - 0.2}] [expr {$x1 - 0.06}] [expr {$middle + 0.2}]
-        }
-    } else {
-        set middle [expr {($x0 + $x1) / 2.0}]
-        layout::contact nsc licon tub_ring [expr {$middle - 0.085}] [expr {$y0 + 0.9}] [expr {$middle + 0.085}] [expr {$y1 - 0.12}]
-        foreach type {mcon via1} {
-            layout::contact $type $type tub_ring [expr {$middle - 0.2}] [expr {$y0 + 0.9}] [expr {$middle + 0.2}] [expr {$y1 - 0.06}]
-        }
-    }
-}
-set tap_middle [expr {$tub_y0 + 0.315}]
-tub_tap [expr {$tub_x0 + 0.03}] [expr {$tap_middle - 0.3}] [expr {$tub_x1 - 0.03}] [expr {$tap_middle + 0.3}] 1
-tub_tap [expr {$tub_x0 + 0.015}] [expr {$tap_middle - 0.3}] [expr {$tub_x0 + 0.615}] [expr {$guard_nwell_y0 - 0.3}] 0
-tub_tap [expr {$tub_x1 - 0.615}] [expr {$tap_middle - 0.3}] [expr {$tub_x1 - 0.015}] [expr {$guard_nwell_y0 - 0.3}] 0
-
-# Devices
-foreach array [list $outer_vss $pad_vss $pad_vdd $outer_vdd $sec_vdd $sec_vss] {
-    set name [dict get $array name]
-    place_array $array [diode_parameters [dict get $sizes $name] 0]
-}
-getcell $resistor_cell 90 child 0 0 parent [layout::um $resistor_cx] [layout::um $resistor_cy]
-identify rseries
-select clear
-
-# n-well of outer_vdd, widened over its tap grid
-lassign [layout::array_outline $outer_vdd 1.5] ax0 ay0 ax1 ay1
-layout::rect nwell $ax0 $ay0 $ax1 $ay1
-
-# Tap grids and unit stacks
-tap_grid $outer_vdd nsd nsc outer_vdd_ring
-tap_grid $pad_vdd nsd nsc pad_vdd_ring 1
-tap_grid $sec_vdd nsd nsc sec_vdd_ring 1
-tap_grid $pad_vss psd psc pad_vss_ring 1
-tap_grid $sec_vss psd psc sec_vss_ring 1
-tap_grid $outer_vss psd psc outer_vss_ring
-foreach array [list $outer_vdd $pad_vdd $sec_vdd $pad_vss $sec_vss $outer_vss] {
-    set name [dict get $array name]
-    count_generator_contacts $array ${name}_unit ${name}_ring
-}
-
-# Tub ring to the tap grids of the isolated p-well, in m1 and m2
-lassign [layout::array_outline $pad_vss 1.32] px0 py0 px1 py1
-layout::rect {metal1 metal2} [expr {$tub_x0 + 0.015}] $py0 $px0 [expr {$py0 + 0.98}]
-layout::rect {metal1 metal2} [expr {$tub_x0 + 0.015}] [expr {$tap_middle - 0.3}] [expr {$tub_x0 + 0.615}] $py1
-layout::rect {metal1 metal2} $px0 [expr {$tap_middle - 0.3}] [expr {$px0 + 0.98}] $py0
-lassign [layout::array_outline $sec_vss 1.32] sx0 sy0 sx1 sy1
-layout::rect {metal1 metal2} [expr {$sx1 - 0.98}] [expr {$tap_middle - 0.3}] [expr {$tub_x1 - 0.015}] [expr {$sy0 + 0.98}]
-
-# Guard plate in m3 over every array
+# Floorplan
 #
-# The holes for the pad and gate stacks keep 0.4 um around each island,
-# the spacing of m3 wider than 3 um.
-set guard_x1 [expr {max([dict get $outer_vdd x1], [dict get $outer_vss x1], $tub_x1) + 1.32}]
-set guard_y0 [expr {[dict get $outer_vss y0] + 0.03}]
-set guard_y1 [expr {[dict get $outer_vdd y1] - 0.03}]
-layout::rect metal3 $x_left $guard_y0 $guard_x1 $guard_y1
-foreach array [list $pad_vdd $pad_vss $sec_vdd $sec_vss] {
-    foreach hole [unit_islands $array 0.4] {
+# Left to right: the n-well ring and the substrate ring under the pad
+# bus, then the arrays. Bottom to top: outer_vss in the substrate under
+# the vss plate, the guard tub (pad_vss, pad_vdd, the resistor and the
+# secondary diodes), a substrate strip, the outer_vdd tub under the vdd
+# plate. Both rings go round the whole cell.
+set x_plate [expr {$bus + 0.5}]
+set x_units [expr {max($x_plate + 2.5, $nwell_ring + $tub_to_nwell + $tub_ring + $well_margin)}]
+
+set outer_vss [array_at outer_vss $x_units [expr {$ring_band + 1.5}] units]
+set vss_top [expr {max($bus, [top_tap $outer_vss] + 0.5)}]
+
+set guard_y0 [expr {max([dict get $outer_vss y1] + 1.5, $vss_top + 0.5)}]
+set pad_vss [array_at pad_vss $x_units [expr {$guard_y0 + $tub_ring + $well_margin}] taps]
+set pad_vdd [array_at pad_vdd $x_units [expr {[dict get $pad_vss y1] + 2 * $well_margin}] taps]
+set pad_y0 [expr {[dict get $pad_vss y0] - 0.81}]
+set pad_y1 [expr {[dict get $pad_vdd y1] + 0.81}]
+
+# The resistor and the secondary diodes share the row above pad_vdd. The
+# meander ends on the left after an even count of segments, and the
+# secondary diodes stand in a column on the side of that end.
+set row_y0 [expr {$pad_y1 + 0.5}]
+set gate_left [expr {$segments % 2 == 0}]
+set column_width 0.0
+foreach name {sec_vss sec_vdd} {
+    set entry [dict get $sizes $name]
+    set column_width [expr {max($column_width, ([dict get $entry ny] - 1) * ([dict get $entry l] + $layout::diode_margin) + [dict get $entry l])}]
+}
+set column_gap 1.5
+if {$gate_left} {
+    set column_x0 $x_units
+    set resistor_x0 [expr {$column_x0 + $column_width + $column_gap}]
+} else {
+    set resistor_x0 $x_units
+    set column_x0 [expr {$resistor_x0 + $segment_width + $column_gap}]
+}
+set resistor_y0 $row_y0
+set resistor_y1 [expr {$resistor_y0 + $segments * $segment_height}]
+set resistor_x1 [expr {$resistor_x0 + $segment_width}]
+set sec_vss [array_at sec_vss $column_x0 [expr {$row_y0 + 0.81}] taps]
+set sec_vdd [array_at sec_vdd $column_x0 [expr {[dict get $sec_vss y1] + 2 * $well_margin}] taps]
+set column_x1 [expr {$column_x0 + $column_width}]
+set sec_top [dict get $sec_vdd y1]
+
+set guard_x0 [expr {$x_units - $well_margin - $tub_ring}]
+set guard_x1 [expr {max([dict get $pad_vss x1], [dict get $pad_vdd x1], $column_x1) + $well_margin + $tub_ring}]
+set guard_x1 [expr {max($guard_x1, $resistor_x1 + 0.5 + $tub_ring)}]
+set guard_y1 [expr {max($sec_top + $well_margin, $resistor_y1 + 0.5) + $tub_ring}]
+set guard_box [list $guard_x0 $guard_y0 $guard_x1 $guard_y1]
+
+set strip_middle [expr {$guard_y1 + $tub_spacing / 2.0}]
+set outer_tub_y0 [expr {$guard_y1 + $tub_spacing}]
+set outer_vdd [array_at outer_vdd $x_units [expr {$outer_tub_y0 + $tub_ring + $well_margin}] taps]
+set outer_pwell [grow [layout::array_outline $outer_vdd 0] $well_margin]
+set outer_tub_box [grow $outer_pwell $tub_ring]
+set vdd_y0 [expr {[dict get $outer_vdd y0] - 0.5}]
+
+set tubs_x1 [expr {max($guard_x1, [lindex $outer_tub_box 2])}]
+set cell_width [expr {max($tubs_x1 + $tub_to_nwell + $nwell_ring, \
+    [dict get $outer_vss x1] + $layout::tap_reach + 1.2 + $ring_band)}]
+set cell_height [expr {max([lindex $outer_tub_box 3] + $tub_to_nwell + $nwell_ring, $vdd_y0 + $bus)}]
+
+# Rings round the cell: n-well at vdd outside, substrate taps at vss inside
+set cell_box [list 0 0 $cell_width $cell_height]
+layout::rect nwell 0 0 $cell_width $nwell_ring
+layout::rect nwell 0 [expr {$cell_height - $nwell_ring}] $cell_width $cell_height
+layout::rect nwell 0 0 $nwell_ring $cell_height
+layout::rect nwell [expr {$cell_width - $nwell_ring}] 0 $cell_width $cell_height
+set tap_inset [expr {($nwell_ring - 0.6) / 2.0}]
+tap_ring vdd_ring nsd [shrink $cell_box $tap_inset $tap_inset] 0.6
+set substrate_inset [expr {$nwell_ring + $ring_gap}]
+tap_ring vss_ring psd [shrink $cell_box $substrate_inset $substrate_inset] 0.6
+
+# The rings climb to the rails only right of the pad bus.
+set stack_x1 [expr {$cell_width - $substrate_inset - 0.9}]
+stack vdd_ring [list $x_plate [expr {$cell_height - $tap_inset - 0.6}] $stack_x1 [expr {$cell_height - $tap_inset}]] 1 {via1 via2 via3}
+stack vss_ring [list $x_plate $substrate_inset $stack_x1 [expr {$substrate_inset + 0.6}]] 1 {via1 via2 via3}
+
+# Substrate strip between the two tubs, joined to the substrate ring
+set strip_box [list $substrate_inset [expr {$strip_middle - 0.3}] [expr {$cell_width - $substrate_inset}] [expr {$strip_middle + 0.3}]]
+tap_strip vss_strip psd $strip_box 1 1.2
+
+# Guard tub and outer_vdd tub
+set pwells [list [grow [layout::array_outline $pad_vss 0] $well_margin] [grow [layout::array_outline $sec_vss 0] $well_margin]]
+tub guard_tub_ring $guard_box $pwells {via1 via2}
+tub outer_vdd_tub_ring $outer_tub_box [list $outer_pwell]
+lassign [shrink $outer_tub_box 0.015 0.015] tx0 - tx1 ty1
+stack outer_vdd_tub_ring [list $tx0 [expr {$ty1 - 0.6}] $tx1 $ty1] 1 {via1 via2 via3} 0.9
+
+# Diode arrays
+set arrays [list $outer_vss $pad_vss $pad_vdd $sec_vss $sec_vdd $outer_vdd]
+set array_cells [dict create]
+foreach array $arrays {
+    dict set array_cells [dict get $array name] [place_array $array]
+    tap_and_unit_straps $array
+}
+
+# Resistor segments in series
+#
+# Neighbouring rings are tied in m1 and m2 along the bodies and to the
+# guard plate; the links from one segment to the next are m1 across the
+# two rings, which carry li only there.
+for {set index 0} {$index < $segments} {incr index} {
+    layout::put $resistor_cell rseries_[expr {$index + 1}] $resistor_x0 [expr {$resistor_y0 + $index * $segment_height}]
+}
+proc segment_box {box index} {
+    lassign $box x0 y0 x1 y1
+    set dy [expr {$::resistor_y0 + $index * $::segment_height}]
+    return [list [expr {$x0 + $::resistor_x0}] [expr {$y0 + $dy}] [expr {$x1 + $::resistor_x0}] [expr {$y1 + $dy}]]
+}
+for {set index 0} {$index < $segments} {incr index} {
+    foreach li $ring_li {
+        lassign $li y0 y1
+        set strip [segment_box [list $body_x0 [expr {$y0 - 0.2}] $body_x1 [expr {$y1 + 0.2}]] $index]
+        layout::rect {metal1 metal2} {*}$strip
+        lassign [segment_box [list $body_x0 $y0 $body_x1 $y1] $index] sx0 sy0 sx1 sy1
+        layout::contact mcon mcon resistor_ring [expr {$sx0 + 0.06}] $sy0 [expr {$sx1 - 0.06}] $sy1
+    }
+}
+for {set index 0} {$index <= $segments} {incr index} {
+    if {$index == 0} {
+        lassign [lindex $ring_li 0] y0 y1
+        set middle [expr {$resistor_y0 + ($y0 + $y1) / 2.0}]
+    } elseif {$index == $segments} {
+        lassign [lindex $ring_li 1] y0 y1
+        set middle [expr {$resistor_y0 + ($index - 1) * $segment_height + ($y0 + $y1) / 2.0}]
+    } else {
+        set middle [expr {$resistor_y0 + $index * $segment_height}]
+    }
+    set edge [list [expr {$resistor_x0 + $body_x0}] [expr {$middle - 0.3}] [expr {$resistor_x0 + $body_x1}] [expr {$middle + 0.3}]]
+    stack resistor_ring $edge 1 {via1 via2} 0.04
+}
+for {set index 1} {$index < $segments} {incr index} {
+    set end [expr {$index % 2 ? $right_end : $left_end}]
+    lassign [segment_box $end [expr {$index - 1}]] ex0 ey0 ex1 -
+    lassign [segment_box $end $index] - - - ey1
+    layout::rect metal1 $ex0 $ey0 $ex1 $ey1
+}
+set pad_end [segment_box $left_end 0]
+set gate_end [segment_box [expr {$gate_left ? $left_end : $right_end}] [expr {$segments - 1}]]
+
+# Guard plate in m3 over every array and the resistor, with a hole
+# round each island of another net
+set plate_y0 [expr {[dict get $outer_vss y0] + 0.225}]
+set plate_y1 [expr {[top_tap $outer_vdd] + 0.275}]
+set plate_x1 [expr {$tubs_x1 + 0.3}]
+layout::rect metal3 $x_plate $plate_y0 $plate_x1 $plate_y1
+foreach array $arrays {
+    foreach hole [hole_boxes $array] {
         layout::clear metal3 {*}$hole
     }
 }
+foreach end [list $pad_end $gate_end] {
+    layout::clear metal3 {*}[grow $end $hole_margin]
+}
+foreach array $arrays {
+    islands $array
+    guard_vias $array
+}
+foreach {end tally} [list $pad_end resistor_pad $gate_end resistor_gate] {
+    foreach {via metal} {via1 metal2 via2 metal3 via3 metal4} {
+        layout::rect $metal {*}$end
+        layout::contact $via $via $tally {*}[shrink $end 0.06 0.06]
+    }
+}
 
-unit_stack $outer_vdd metal3 outer_vdd_unit
-unit_stack $outer_vss metal3 outer_vss_unit
-unit_stack $pad_vdd metal4 pad_vdd_unit
-unit_stack $pad_vss metal4 pad_vss_unit
-unit_stack $sec_vdd metal4 sec_vdd_unit
-unit_stack $sec_vss metal4 sec_vss_unit
-
-# Rails
+# Plates in m4 and m5
 #
-# Vias between the rail layers go in rows rather than over the whole
-# strap, which keeps the GDS and the extraction small. The gaps hold the
-# port labels, because Magic moves a label that lies on a via to the via.
+# The vss and vdd plates are the rails, at least the bus width high. The
+# pad plate joins the pad bus and reaches up to the resistor's first
+# end; the gate plate over the secondary diodes reaches across to its
+# last. A guard plate in m4 covers the resistor bodies between the two.
+layout::rect metal4 $x_plate 0 $cell_width $vss_top
+layout::rect metal4 $x_plate $vdd_y0 $cell_width $cell_height
+
+layout::rect {metal3 metal4 metal5} 0 0 $bus $cell_height
 proc via_rows {types tally x0 y0 x1 y1} {
     for {set bottom [expr {$y0 + 0.3}]} {$bottom + 1.2 <= $y1 - 0.3} {set bottom [expr {$bottom + 4.0}]} {
         foreach type $types {
@@ -323,154 +505,154 @@ proc via_rows {types tally x0 y0 x1 y1} {
         }
     }
 }
-
-proc rail {x0 y0 x1 y1 split upper_y0 tally} {
-    layout::rect {metal1 metal2} $x0 $y0 $x1 $y1
-    via_rows via1 $tally $x0 $upper_y0 $x1 $y1
-    layout::rect {metal3 metal4} $split $upper_y0 $x1 $y1
-    via_rows {via2 via3} $tally $split $upper_y0 $x1 $y1
-}
-set rail_split [expr {$bus + 0.5}]
-rail 0 0 [expr {$inner_right + $ring_width}] $bus $rail_split 0 vss_rail
-rail [expr {$ring_width + 0.5}] $vdd_y0 [expr {$inner_right - 0.5}] $vdd_y1 $rail_split [expr {$vdd_y0 + 0.98}] vdd_rail
-lassign [layout::array_outline $outer_vss 1.32] dx0 dy0 dx1 dy1
-layout::rect {metal1 metal2} $dx0 [expr {$bus - 0.1}] $dx1 [expr {$dy0 + 0.98}]
-
-# Resistor ends and guard ring, found from the generator's paint
-select top cell
-expand
-proc find_paint {layer x0 y0 x1 y1} {
-    layout::to_box $x0 $y0 $x1 $y1
-    select area $layer
-    set found [lmap value [select bbox] {expr {$value * 0.005}}]
-    select clear
-    return $found
-}
-lassign [list [expr {$resistor_cx - $resistor_length / 2.0}] [expr {$resistor_cy - $resistor_half}] \
-    [expr {$resistor_cx + $resistor_length / 2.0}] [expr {$resistor_cy + $resistor_half}]] rx0 ry0 rx1 ry1
-set plus_end [find_paint metal1 $rx0 $ry0 $resistor_cx $ry1]
-set minus_end [find_paint metal1 $resistor_cx $ry0 $rx1 $ry1]
-foreach {end tally} [list $plus_end resistor_plus $minus_end resistor_minus] {
-    lassign $end ex0 ey0 ex1 ey1
-    layout::clear metal3 [expr {$ex0 - 0.4}] [expr {$ey0 - 0.4}] [expr {$ex1 + 0.4}] [expr {$ey1 + 0.4}]
-    foreach {via metal} {via1 metal2 via2 metal3 via3 metal4} {
-        layout::contact $via $via $tally [expr {$ex0 + 0.06}] [expr {$ey0 + 0.06}] [expr {$ex1 - 0.06}] [expr {$ey1 - 0.06}]
-        layout::rect $metal $ex0 $ey0 $ex1 $ey1
-    }
-}
-
-# The generator leaves the resistor's n+ ring in li alone. Tie its long
-# sides up to the guard plate, so the ring is on guard by metal and not
-# only through the well. Its li is all contact, so we look for nsc.
-set body_x0 [expr {[lindex $plus_end 2] + 0.5}]
-set body_x1 [expr {[lindex $minus_end 0] - 0.5}]
-foreach {side outward} {1 1 -1 -1} {
-    set probe_y [expr {$resistor_cy + $side * ($resistor_half - 0.25)}]
-    lassign [find_paint nsc $body_x0 [expr {$probe_y - 0.1}] $body_x1 [expr {$probe_y + 0.1}]] - li_y0 - li_y1
-    if {$outward > 0} {
-        set strip [list [expr {$li_y0 - 0.06}] [expr {$li_y1 + 0.5}]]
-    } else {
-        set strip [list [expr {$li_y0 - 0.5}] [expr {$li_y1 + 0.06}]]
-    }
-    lassign $strip strip_bottom strip_top
-    layout::contact mcon mcon resistor_ring [expr {$body_x0 + 0.06}] $li_y0 [expr {$body_x1 - 0.06}] $li_y1
-    layout::rect {metal1 metal2} $body_x0 $strip_bottom $body_x1 $strip_top
-    foreach via {via1 via2} {
-        layout::contact $via $via resistor_ring [expr {$body_x0 + 0.1}] [expr {$strip_bottom + 0.08}] \
-            [expr {$body_x1 - 0.1}] [expr {$strip_top - 0.08}]
-    }
-}
-
-# Pad bus on the left edge and the pad plate over the pad-side arrays
-layout::rect {metal3 metal4 metal5} 0 0 $bus $cell_height
 via_rows {via3 via4} pad_bus 0 0 $bus $cell_height
-set pad_y0 [expr {[dict get $pad_vss y0] - 1.32}]
-set pad_y1 [expr {[dict get $pad_vdd y1] + 1.32}]
-set pad_x1 [expr {[lindex $plus_end 2] + 0.5}]
+
+set pad_x1 [expr {max([dict get $pad_vss x1] + 0.81, [dict get $pad_vdd x1] + 0.81, [lindex $pad_end 2] + 0.1)}]
 layout::rect {metal4 metal5} $bus $pad_y0 $pad_x1 $pad_y1
 layout::contact via4 via4 pad_plate [expr {$bus + 0.3}] [expr {$pad_y0 + 0.3}] [expr {$pad_x1 - 0.3}] [expr {$pad_y1 - 0.3}]
+lassign [grow $pad_end 0.1] ex0 - ex1 ey1
+layout::rect metal4 $ex0 [expr {$pad_y1 - 0.1}] $ex1 $ey1
 
-# Gate plate over the secondary diodes, and a guard strip in m4 between
-# the two plates over the resistor body
-set gate_x0 [expr {[lindex $minus_end 0] - 0.5}]
-set gate_x1 [expr {max([array_right $sec_vdd], [array_right $sec_vss])}]
-set gate_y0 [expr {[dict get $sec_vss y0] - 1.32}]
-set gate_y1 [expr {[dict get $sec_vdd y1] + 1.32}]
+set gate_y0 [expr {[dict get $sec_vss y0] - 0.81}]
+set gate_y1 [expr {$sec_top + 0.81}]
+set gate_x0 [expr {$column_x0 - 0.81}]
+set gate_x1 [expr {$column_x1 + 0.81}]
 layout::rect metal4 $gate_x0 $gate_y0 $gate_x1 $gate_y1
-set shield_x0 [expr {$pad_x1 + 0.5}]
-set shield_x1 [expr {$gate_x0 - 0.5}]
-layout::rect metal4 $shield_x0 $ry0 $shield_x1 $ry1
-layout::contact via3 via3 shield [expr {$shield_x0 + 0.06}] [expr {$ry0 + 0.06}] [expr {$shield_x1 - 0.06}] [expr {$ry1 - 0.06}]
+lassign [grow $gate_end 0.1] gx0 gy0 gx1 gy1
+if {$gate_left} {
+    layout::rect metal4 [expr {$gate_x1 - 0.1}] $gy0 $gx1 $gy1
+} else {
+    layout::rect metal4 $gx0 $gy0 [expr {$gate_x0 + 0.1}] $gy1
+}
+
+set shield [list [expr {$resistor_x0 + [lindex $left_end 2] + 0.6}] $resistor_y0 \
+    [expr {$resistor_x0 + [lindex $right_end 0] - 0.6}] $resistor_y1]
+layout::rect metal4 {*}$shield
+layout::contact via3 via3 shield {*}[shrink $shield 0.06 0.06]
 
 # Ports
-proc port_label {name index layer x0 y0 x1 y1} {
+proc port_label {name index layer box} {
     set use [dict create pad signal gate signal guard signal vdd power vss ground]
-    layout::to_box $x0 $y0 $x1 $y1
+    layout::to_box {*}$box
     label $name c $layer
     port make $index
     port use [dict get $use $name]
     port class inout
 }
-set pad_gap [expr {0.3 + 4.0 * ceil(($pad_y0 - 1.3) / 4.0)}]
-port_label pad 1 metal4 1.0 [expr {$pad_gap + 1.4}] [expr {$bus - 1.0}] [expr {$pad_gap + 3.8}]
-port_label gate 2 metal4 [dict get $sec_vdd x0] [expr {[dict get $sec_vdd y1] + 0.4}] \
-    [dict get $sec_vdd x1] [expr {[dict get $sec_vdd y1] + 1.2}]
-port_label guard 3 metal3 [expr {$x_left + 1.0}] $strip_y0 [expr {$x_left + 10.0}] $strip_y1
-port_label vdd 4 metal1 [expr {$ring_width + 1.0}] [expr {$vdd_y0 + 2.7}] [expr {$ring_width + 10.0}] [expr {$vdd_y0 + 5.1}]
-port_label vss 5 metal1 1.0 1.7 10.0 4.1
+port_label pad 1 metal4 [list 1.0 1.8 [expr {$bus - 1.0}] 4.0]
+port_label gate 2 metal4 [list $column_x0 [expr {$sec_top + 0.25}] $column_x1 [expr {$sec_top + 0.7}]]
+port_label guard 3 metal3 [list [expr {$x_plate + 1.0}] [expr {$guard_y1 + 1.5}] [expr {$x_plate + 10.0}] [expr {$guard_y1 + 2.5}]]
+set vdd_label_y [expr {[lindex $outer_tub_box 3] + 1.0}]
+port_label vdd 4 metal4 [list [expr {$x_plate + 1.0}] $vdd_label_y [expr {$x_plate + 10.0}] [expr {$vdd_label_y + 1.0}]]
+port_label vss 5 metal4 [list [expr {$x_plate + 1.0}] 0.3 [expr {$x_plate + 10.0}] 1.3]
 
 # Outputs
-#
-# The boundary takes in the p+ implant around the substrate ring, which
-# reaches 0.125 um past the diffusion.
 select top cell
-property FIXED_BBOX [list -25 -25 [expr {round($cell_width * 200) + 25}] [expr {round($cell_height * 200) + 25}]]
+property FIXED_BBOX [list 0 0 [expr {round($cell_width * 200)}] [expr {round($cell_height * 200)}]]
 layout::write_views input_clamp $out_dir [file join $views lef]
 
-# Clamp path figures
+# Cuts of the generator cells, read back from the GDS
 #
-# Cuts are counted with Magic's own cut rules from every contact rectangle
-# drawn here and by the generators, so the tables match the GDS.
-set cell_area [expr {($cell_width + 0.25) * ($cell_height + 0.25)}]
-puts [format "input_clamp: %.2f x %.2f um with implant margins, %.0f um2" \
-    [expr {$cell_width + 0.25}] [expr {$cell_height + 0.25}] $cell_area]
+# A unit's contacts follow from its size, and the tap rows hold what the
+# GDS has beyond them. Our own contact rectangles must not merge with
+# one another, or Magic would cut them differently from the tallies; the
+# count of the top cell checks that.
+set gds_path [file join $out_dir input_clamp.gds]
+set cuts_written [layout::gds_cuts $gds_path]
+proc written {structure kind} {
+    set key "$structure $kind"
+    return [expr {[dict exists $::cuts_written $key] ? [dict get $::cuts_written $key] : 0}]
+}
+foreach kind {licon mcon via1 via2 via3 via4} {
+    set counted 0
+    dict for {key count} $layout::cuts_drawn {
+        if {[lindex $key 1] eq $kind} {
+            incr counted $count
+        }
+    }
+    set found [written input_clamp $kind]
+    if {$counted != $found} {
+        file delete $gds_path
+        layout::fail "input_clamp: $found $kind cuts in the top cell, $counted in the tallies"
+    }
+}
+foreach array $arrays {
+    set name [dict get $array name]
+    set cell [dict get $array_cells $name]
+    set units [expr {[dict get $array rows] * [dict get $array columns]}]
+    set inner [expr {$units * [layout::cut_count licon 0 0 [expr {[dict get $array l] - 0.12}] [expr {[dict get $array w] - 0.12}]]}]
+    layout::tally ${name}_unit licon $inner
+    layout::tally ${name}_unit mcon [written $cell mcon]
+    layout::tally ${name}_tap licon [expr {[written $cell licon] - $inner}]
+}
 
+# Cell and well figures
+#
+# Each well region at the guard or in a tub of the guard, as drawn. The
+# guard tub's deep n-well and the edge of its n-well ring outside it face
+# the substrate (the edge's perimeter is its outer one); the guard tub's
+# p-wells sit on the guard's own deep n-well, and outer_vdd's p-well on
+# the deep n-well at vdd, which faces the substrate.
+puts [format "input_clamp: %.2f x %.2f um, %.0f um2" $cell_width $cell_height [expr {$cell_width * $cell_height}]]
+proc box_figures {boxes} {
+    set area 0.0
+    set perimeter 0.0
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}]
+        set perimeter [expr {$perimeter + 2.0 * (($x1 - $x0) + ($y1 - $y0))}]
+    }
+    return [list $area $perimeter]
+}
+proc well_line {name layer area perimeter} {
+    puts [format "well %s %s area %.2f perim %.2f" $name $layer $area $perimeter]
+}
+well_line guard_tub dnwell {*}[box_figures [list $guard_box]]
+lassign [box_figures [list [grow $guard_box $tub_overhang]]] outer_area outer_perimeter
+lassign [box_figures [list $guard_box]] tub_area -
+well_line guard_tub_edge nwell [expr {$outer_area - $tub_area}] $outer_perimeter
+well_line guard_tub_pwell pwell {*}[box_figures $pwells]
+well_line outer_vdd_pwell pwell {*}[box_figures [list $outer_pwell]]
+well_line outer_vdd_tub dnwell {*}[box_figures [list $outer_tub_box]]
+
+# Clamp path figures
 proc print_path {title stages} {
     set kinds {licon mcon via1 via2 via3 via4}
     puts $title
-    puts [format "  %-16s %8s %8s %8s %8s %8s %8s" stage {*}$kinds]
+    puts [format "  %-20s %8s %8s %8s %8s %8s %8s" stage {*}$kinds]
     foreach stage $stages {
         set counts {}
         foreach kind $kinds {
             set key "$stage $kind"
             lappend counts [expr {[dict exists $layout::cuts_drawn $key] ? [dict get $layout::cuts_drawn $key] : "-"}]
         }
-        puts [format "  %-16s %8s %8s %8s %8s %8s %8s" $stage {*}$counts]
+        puts [format "  %-20s %8s %8s %8s %8s %8s %8s" $stage {*}$counts]
     }
 }
 print_path "cuts on the path of a positive pulse (pad to vdd):" \
-    {pad_bus pad_plate pad_vdd_unit pad_vdd_ring outer_vdd_unit outer_vdd_ring vdd_rail}
+    {pad_bus pad_plate pad_vdd_unit pad_vdd_tap outer_vdd_tap outer_vdd_unit}
 print_path "cuts on the path of a negative pulse (vss to pad):" \
-    {vss_rail outer_vss_ring outer_vss_unit pad_vss_ring pad_vss_unit pad_plate pad_bus}
+    {outer_vss_tap outer_vss_unit pad_vss_tap pad_vss_unit pad_plate pad_bus}
 print_path "other cuts:" \
-    {sec_vdd_unit sec_vdd_ring sec_vss_unit sec_vss_ring tub_ring resistor_plus resistor_minus resistor_ring shield vss_ring vss_strip}
+    {sec_vdd_unit sec_vdd_tap sec_vss_unit sec_vss_tap guard_tub_ring outer_vdd_tub_ring \
+     resistor_pad resistor_gate resistor_ring shield vss_ring vss_strip vdd_ring}
 
 puts "metal on the clamp path (um, length along the current by width):"
 proc segment {name layers length width {note ""}} {
-    puts [format "  %-28s %-12s %8.2f x %8.2f  %s" $name $layers $length $width $note]
+    puts [format "  %-30s %-12s %8.2f x %8.2f  %s" $name $layers $length $width $note]
 }
 set pad_height [expr {$pad_y1 - $pad_y0}]
 segment "pad bus" m3+m4+m5 $bus $pad_height "fed along the left edge"
-segment "pad plate" m4+m5 [expr {[dict get $pad_vdd x1] - $bus}] $pad_height "unit stacks take the current evenly along it"
+segment "pad plate" m4+m5 [expr {$pad_x1 - $bus}] $pad_height "unit islands take the current evenly along it"
 segment "guard, pad_vdd to outer_vdd" m3 [expr {[dict get $outer_vdd cy] - [dict get $pad_vdd cy]}] \
-    [expr {[dict get $pad_vdd x1] - [dict get $pad_vdd x0]}] "centre to centre"
-segment "guard, pad_vss to outer_vss" m3 [expr {[dict get $pad_vss cy] - [dict get $outer_vss cy]}] \
-    [expr {[dict get $pad_vss x1] - [dict get $pad_vss x0]}] "centre to centre"
-foreach array [list $outer_vdd $outer_vss] {
-    set strips [expr {[dict get $array columns] + 1}]
-    set length [expr {([dict get $array rows] - 1) * [dict get $array pitch_y]}]
-    segment "[dict get $array name] ring mesh" m1+m2 $length 0.98 "$strips strips in parallel, from the inner ring rows to the rail side"
+    [expr {$plate_x1 - $x_plate}] "centre to centre"
+segment "guard, outer_vss to pad_vss" m3 [expr {[dict get $pad_vss cy] - [dict get $outer_vss cy]}] \
+    [expr {$plate_x1 - $x_plate}] "centre to centre"
+foreach array $arrays {
+    set strips [expr {[dict get $array rows] + 1}]
+    set length [expr {[dict get $array x1] - [dict get $array x0] + 2 * $layout::tap_reach}]
+    segment "[dict get $array name] tap rows" m1+m2 $length [expr {2 * [tap_half $array]}] "$strips rows, each with via2 to its plate"
 }
-segment "vdd rail" m1+m2+m3+m4 [expr {$inner_right - $ring_width - 1.0}] [expr {$vdd_y1 - $vdd_y0}] "m3 and m4 start at x = $rail_split"
-segment "vss rail" m1+m2+m3+m4 $cell_width $bus "m3 and m4 start at x = $rail_split"
+segment "vss plate" m4 [expr {$cell_width - $x_plate}] $vss_top "over outer_vss"
+segment "vdd plate" m4 [expr {$cell_width - $x_plate}] [expr {$cell_height - $vdd_y0}] "over outer_vdd"
 quit -noprompt
