@@ -66,7 +66,8 @@ proc ::ladis::size_clamp::round_up {value} {
 }
 
 # Contacts of one unit: the diffusion filled at the contact pitch, and the
-# generator's tap ring, which reaches one contact past each side.
+# generator's tap ring, each side of which Magic cuts as a row of its own
+# 0.07 um longer than the unit's side.
 
 proc ::ladis::size_clamp::contact_count {length} {
     set usable [expr {$length - 2*[rule contact_enclosure] - [rule contact_size]}]
@@ -76,7 +77,10 @@ proc ::ladis::size_clamp::contact_count {length} {
 
 proc ::ladis::size_clamp::unit_contacts {w l} {
     set inner [expr {[contact_count $w]*[contact_count $l]}]
-    set ring [expr {2*([contact_count $w] + [contact_count $l]) + 4}]
+    set ring 0
+    foreach side [list $w $l] {
+        incr ring [expr {2*int(floor(($side + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
+    }
     return [list $inner $ring]
 }
 

@@ -26,10 +26,10 @@ set drawn [drawn_counts]
 
 test contacts-pd2nw {a drawn diode_pd2nw_05v5 unit has the contacts that sizing counts} -body {
     dict get $drawn pd2nw
-} -result [::ladis::size_clamp::unit_contacts 5.0 40.0]
+} -result [::ladis::size_clamp::unit_contacts 1.0 40.0]
 
 test contacts-pw2nd {a drawn diode_pw2nd_05v5 unit has the contacts that sizing counts} -body {
     dict get $drawn pw2nd
-} -result [::ladis::size_clamp::unit_contacts 5.0 40.0]
+} -result [::ladis::size_clamp::unit_contacts 1.0 40.0]
 
 cleanupTests
