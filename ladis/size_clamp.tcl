@@ -101,6 +101,15 @@ proc ::ladis::size_clamp::contact_count {length} {
     return [expr {int(floor($usable/[rule contact_pitch])) + 1}]
 }
 
+# Tap contacts of a whole array, whose units share their tap rows: a row
+# above and below every unit along its length and a row at each end
+proc ::ladis::size_clamp::array_taps {units w l} {
+    lassign [shape $units] rows columns
+    set along [expr {int(floor(($l + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
+    set across [expr {int(floor(($w + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
+    return [expr {($rows + 1)*$columns*$along + ($columns + 1)*$rows*$across}]
+}
+
 proc ::ladis::size_clamp::unit_contacts {w l} {
     set inner [expr {[contact_count $w]*[contact_count $l]}]
     set ring 0
@@ -152,19 +161,18 @@ proc ::ladis::size_clamp::outline {width height {grow 0.0}} {
 # Drawn clamp path resistance of N units. The inner contacts land on the
 # unit's own diffusion and the tap rows on the well's tap of the other kind
 # (p+ inside and n+ taps for diode_pd2nw_05v5, the reverse for
-# diode_pw2nd_05v5). A unit shares each tap row with its neighbour, so it
-# owns half of its ring. The array is covered by a met2 and met3 plane
+# diode_pw2nd_05v5). The array is covered by a met2 and met3 plane
 # tapped evenly along its length, which gives a third of its end-to-end
 # resistance, and a feed strap of the bus width joins it to the pad or rail.
 # The well term runs from each junction to its tap rows.
 proc ::ladis::size_clamp::path_resistance {name units w bus_width} {
     set l [rule unit_l]
-    lassign [unit_contacts $w $l] inner ring
-    set taps [expr {$ring/2.0}]
+    lassign [unit_contacts $w $l] inner
+    set taps [array_taps $units $w $l]
     if {[string match *pd2nw* [model $name]]} {
-        set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_n]/($taps*$units)}]
+        set contacts [expr {[rule licon_p]/($inner*$units) + [rule licon_n]/$taps}]
     } else {
-        set contacts [expr {[rule licon_n]/($inner*$units) + [rule licon_p]/($taps*$units)}]
+        set contacts [expr {[rule licon_n]/($inner*$units) + [rule licon_p]/$taps}]
     }
     lassign [shape $units] rows columns
     set length [expr {$rows*($w + [rule tap_row])}]
