@@ -90,9 +90,8 @@ Findings of the first review
      - blocks active_current
      - The supply bench sweeps the leak bench's 50 mV grid with en high and low.
      - partly: ``buffer_dc.sp`` sweeps the 50 mV grid with en high (row
-       ``track_active_current``) and takes an operating point at each level with en low (stretch
-       row ``track_standby_current``, ``ladis:misses:standby_points``). The block's own supply
-       bench belongs to the whole layout.
+       ``track_active_current``) and again with en low (row ``track_standby_current``). The
+       block's own supply bench belongs to the whole layout.
    * - 9
      - The spec reader refused list fields, the 85 °C limit had no field, and characterisation
        at the spec's temperatures rewrote committed tables before a refusal.
@@ -145,11 +144,11 @@ Findings of the first review
        against the 10 pA wake figure. Found in ``buffer_dc.sp`` (``iin_standby``) and the study
        runs of the wake bench.
      - blocks wake_time in use
-     - not fixed: the plan's standby gate trades the guard's 50 mV drift for this current. A
-       standby keeper that holds the guard without drawing on the pad, or outer diodes with
-       less leakage, is for the plan to choose.
-     - ``ladis:misses:buffer_wake`` in ``signoff/pending``; the stretch rows of the block's wake
-       bench once it runs
+     - not fixed in the drawn cell: the plan now gives both outer arrays the same
+       diode_pw2nd_05v5 unit and count, so that their reverse currents cancel.
+     - the row ``standby_pad_current`` of ``standby.sp`` (1 pA at 27 °C), which reads 11.67 pA
+       on the drawn cell; ``ladis:misses:buffer_wake`` in ``signoff/pending``; the stretch rows
+       of the block's wake bench once it runs
    * - 17
      - The loads that hold the offset for the wake step are large: the top mirror's two stacks
        of six 55 x 19.5 um pfets put about 30 pF on its gate, which the standby switch holds at
@@ -204,8 +203,9 @@ held for the plan, with the rule that the part must follow once it is built.
        p-well at the guard), so their junctions clamp to the guard beside the secondary diodes.
      - built: both devices of standby_gate sit on the port ``well`` (an n-well and an isolated
        p-well over deep n-well), which the block ties to the guard; LVS sees both bulks on
-       ``well``. The clamp bench with the standby gate attached is written but stops in the
-       negative pulse (``ladis:misses:clamp_standby``).
+       ``well``. The clamp bench with the standby gate attached (``clamp_standby.sp``) runs at
+       tt, ss and ff with en low and high (stretch rows ``standby_clamp_gate_max`` and
+       ``standby_clamp_gate_min``).
    * - 4
      - The crossings use 3.0 V only with ff at 85 °C and never 3.6 V. At 3.6 V the clamped gate
        rises by 0.3 V, and at ss, 0 °C and 3.0 V a switch sized at 3.3 V misses 5 kOhm.

@@ -1,12 +1,14 @@
 """Standby pad current of one run of the standby bench, read again by other methods.
 
 RUN is the folder of a run of the standby bench by signoff sim (run.sp and
-cells.spice). Its deck is run again with the sweep turned round, with gmin,
-abstol and chgtol ten times lower and reltol ten times tighter, and as a
-transient from en high that holds the bottom, middle and top level for 1000 s
-and for 10000 s. SCHEMATIC, the folder of a run with --schematic, lends its
-bias, tracking_buffer and standby_gate to a last sweep beside the signed
-input_clamp of RUN. Each run writes its deck and log to build/studies/standby_state.
+cells.spice). Its deck is run again with the sweep turned round, with reltol
+at 1e-5 and 1e-2, with vntol at 5 mV and 50 mV, with gmin ten times lower,
+with gmin, abstol and chgtol ten times lower and reltol ten times tighter,
+and as a transient from en high that holds the bottom, middle and top level
+for 1000 s and for 10000 s. SCHEMATIC, the folder of a run with --schematic,
+lends its bias, tracking_buffer and standby_gate to a last sweep beside the
+signed input_clamp of RUN. Each run writes its deck and log to
+build/studies/standby_state.
 Usage: python3 doc/studies/standby_state.py RUN [SCHEMATIC]
 """
 import os
@@ -43,8 +45,7 @@ def simulate(name, text, netlist):
     trouble = re.search(r"(?im)^.*(aborted|too small;|could not|transient op).*$", output)
     if trouble:
         sys.exit(f"{name}: {trouble.group(0)}")
-    values = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", output))
-    return values
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", output))
 
 
 def control(text, body):
@@ -81,12 +82,25 @@ def settle(hold):
     return currents + [max(sums)]
 
 
-tight = re.sub(r"(?m)^\.option method=gear .*$",
-               ".option method=gear reltol=1e-4 gmin=1e-17 abstol=1e-17 chgtol=1e-20 vntol=20m", deck)
+def options(line):
+    return re.sub(r"(?m)^\.option method=gear .*$", ".option method=gear " + line, deck)
+
+
 rows = [
     ("dc sweep up, as the bench", sweep("up", deck, cells, low, high, step)),
     ("dc sweep down", sweep("down", deck, cells, high, low, -step)),
-    ("tolerances ten times tighter", sweep("tight", tight, cells, low, high, step)),
+    ("reltol 1e-5", sweep("reltol_1e-5", options("reltol=1e-5 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+                          cells, low, high, step)),
+    ("reltol 1e-2", sweep("reltol_1e-2", options("reltol=1e-2 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+                          cells, low, high, step)),
+    ("vntol 5 mV", sweep("vntol_5m", options("gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=5m"),
+                         cells, low, high, step)),
+    ("vntol 50 mV", sweep("vntol_50m", options("gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=50m"),
+                          cells, low, high, step)),
+    ("gmin 1e-17 S", sweep("gmin_1e-17", options("gmin=1e-17 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+                           cells, low, high, step)),
+    ("tolerances ten times tighter", sweep("tight", options("reltol=1e-4 gmin=1e-17 abstol=1e-17 chgtol=1e-20 vntol=20m"),
+                                           cells, low, high, step)),
     ("transient from en high, 1000 s", settle(1000)),
     ("transient from en high, 10000 s", settle(10000)),
 ]

@@ -36,7 +36,35 @@ Three more cells of block one are drawn and signed off as cells. The block's own
 
 The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The input pairs and the loads are sized so that the wake-up step C_c/(C_c + 10 pF)·(V_sys + 3σ_os) stays under 0.7 mV, with C_c summed over every junction between the guard and the pad or gate node and the extracted wiring. The Pelgrom coefficient is the largest σ(Vt)·sqrt(WL) of the transistor tables, and gm/ID and the Early voltage of a long device are read at L = 4 um with the same current per square. The bias unit current is the least that settles the guard within 0.7 of the wake time and keeps the leakage limits, within 0.7 of the active current. The 85 °C leakage limit is kept where that current allows it.
 
-The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low) and `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V). `buffer_wake.sp`, `bias_start.sp` and `clamp_standby.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
+The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp_cell pulses with the whole block attached, en low and en high). `buffer_wake.sp` and `bias_start.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
+
+## Standby testbench
+
+While en is low the standby gate joins the guard to the gate node, so the pad carries whatever current the guard's junctions leave over. `standby.sp` joins the four cells as the block does, holds en low from the start and sweeps the pad over the 50 mV grid of the input range from an ideal source. It prints in pA the largest magnitude of the pad current (`iin_standby`), the current into the pad at the bottom, middle and top of the range (`iin_low`, `iin_middle`, `iin_high`) and the largest sum of the pad, supply, ground and enable currents (`isum_standby`). The sweep uses Gear integration with gmin and abstol of 1e-16 and chgtol of 1e-19, three decades under the 1 pA row. The row `standby_pad_current` holds `iin_standby` to 1 pA at 27 °C, so that a 100 MΩ electrode sits within 0.1 mV of its source when en rises, and `standby_current_sum` holds the sum to 0.1 pA. `buffer_dc.sp` runs the same standby sweep after its enabled one.
+
+`buffer_dc.sp` used to take one operating point a level, and these went wrong in the load stacks of the tracking buffer. In standby the p+ nodes between their off pfets sit at vdd on a few femtoamperes of leakage, and at 27 °C Newton moves them by about 10 mV from one iteration to the next. ngspice's test of 1 µV plus reltol times the voltage is then never met, so the direct iteration, gmin stepping and source stepping all failed, and ngspice fell back to a 10 µs transient whose last point it keeps as the operating point. That point had not settled. At tt its junction capacitance was still charging through vss, and 38.7 nA flowed through the pad. The sweep therefore takes a vntol of 20 mV, which those nodes meet while every current is still held by reltol and abstol, and it turns the transient fallback off (`optran 1 1 1 0 0 0`). A level that does not converge then stops the sweep and no figure is printed, which signoff reports as an ngspice error and a missing figure (`tests/bench.test` shows both on a node that has no operating point).
+
+The state that the sweep reads is the circuit's own. `doc/studies/standby_state.py` reran the tt deck of the sign-off run at commit 52abdd6 (`build/signoff/guarded_input/spec/standby/tt`) by other methods, with the schematic cells of `signoff sim signoff/guarded_input.toml standby --corner tt --schematic` for the last row, and the pad current agreed within 0.04 pA at each level.
+
+| Method | 0.5 V | 1.65 V | 2.8 V | Current sum |
+|---|---|---|---|---|
+| dc sweep up, as the bench | 11.665 pA | 11.665 pA | 11.659 pA | 0.048 pA |
+| dc sweep down | 11.666 pA | 11.666 pA | 11.659 pA | 0.053 pA |
+| reltol 1e-5 | 11.665 pA | 11.665 pA | 11.659 pA | 0.050 pA |
+| reltol 1e-2 | 11.665 pA | 11.665 pA | 11.664 pA | 0.015 pA |
+| vntol 5 mV | 11.665 pA | 11.665 pA | 11.659 pA | 0.052 pA |
+| vntol 50 mV | 11.665 pA | 11.665 pA | 11.659 pA | 0.049 pA |
+| gmin 1e-17 S | 11.677 pA | 11.681 pA | 11.683 pA | 0.028 pA |
+| reltol, gmin, abstol and chgtol ten times tighter | 11.677 pA | 11.681 pA | 11.677 pA | 0.029 pA |
+| transient from en high, each level held 1000 s | 11.658 pA | 11.631 pA | 11.636 pA | 0.050 pA |
+| transient from en high, each level held 10000 s | 11.662 pA | 11.685 pA | 11.676 pA | 0.050 pA |
+| schematic bias, tracking buffer and standby gate | 11.664 pA | 11.662 pA | 11.652 pA | 0.073 pA |
+
+The runs with gmin at 1e-17 S read 12 to 24 fA more, under 3 % of the 1 pA row. reltol and vntol move the pad current by 5 fA at most over their ranges. The schematic input_clamp carries the kit's rs_int, on which the sweep stops, so the last row puts the signed input_clamp beside the other three schematics.
+
+## Clamp bench with the standby gate
+
+`clamp_standby.sp` drives the clamp_cell pulses into the pad with the whole block attached and the standby gate's guard side and well read through 0 V sources, once with en low and once with en high (`.param enable`, set by the rows' `at = {enable = [0, 1]}`). With en low it used to stop with a time step too small after the negative pulse. ngspice-45 starts the forward-biased sidewall charge of a diode from the bottom junction's continuation term, and diode_pw2nd_05v5 has a sidewall potential of 0.2 V against 0.729 V at the bottom. Its charge therefore steps by 0.32 V times the sidewall capacitance at 0.1 V forward. The secondary pw2nd diodes cross that point slowly while the standby gate pulls the gate node back to the guard, and no short time step has a Newton solution across the step. A lone diode_pw2nd_05v5 ramped through 0.1 V stops in the same way, and one without perimeter does not. The bench now takes steps of up to 5 ns, so the recovery crosses the step in one long step. It runs at tt, ss and ff at 27 °C with en low and high. Of the same six runs at 0 °C and six at 85 °C, the one at ss, 0 °C and en high still stops at 414 ns (`ladis:misses:clamp_standby`).
 
 ## Set-up and use
 
@@ -157,13 +185,35 @@ The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of th
 
 The sizing step predicts 4.950 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
 
-The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells, and the sign-off of `.ci/run` on a clean clone of 77678f3 read the same figures (`build/signoff/guarded_input/spec/values.csv`). The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The standby current is a stretch row, because some standby operating points on the extracted cells settle in a spurious state (`signoff/pending`, `ladis:misses:standby_points`). The phase margin reads high by the method described above.
+The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells, and the sign-off of `.ci/run` on a clean clone of 77678f3 read the same figures (`build/signoff/guarded_input/spec/values.csv`). The standby current column is from `signoff run -j 3 signoff/guarded_input.toml` in the working tree at commit 52abdd6, which read the same offset, active current and phase margin. At b82672c the standby points of the transient fallback read 2.56, 4.43 and 1.53 nA. The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The phase margin reads high by the method described above.
 
 | Corner | Offset | Active current | Standby current | Phase margin |
 |---|---|---|---|---|
-| tt | 0.035 mV | 1.357 uA | 2.56 nA | 87.9 deg |
-| ss | 0.035 mV | 1.242 uA | 4.43 nA | 88.1 deg |
-| ff | 0.037 mV | 1.529 uA | 1.53 nA | 87.8 deg |
+| tt | 0.035 mV | 1.357 uA | 0.0069 nA | 87.9 deg |
+| ss | 0.035 mV | 1.242 uA | 0.0039 nA | 88.1 deg |
+| ff | 0.037 mV | 1.529 uA | 0.0163 nA | 87.8 deg |
 | tt, 40 mismatch samples | 0.767 mV worst | | | |
 
 The offset bound is 1.47 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. With the feedback opened (the fault `feedback_open`), the offset row read 164 to 168 mV in the same run.
+
+The standby and clamp_standby figures below come from the same run at commit 52abdd6, from the run logs under `build/signoff/guarded_input/spec/standby` and `clamp_standby`, with the ngspice times of `.ci/times.py`. Today's clamp has 32 diode_pw2nd_05v5 units to vss against 44 diode_pd2nw_05v5 units to vdd, whose reverse currents do not cancel, so about 11.7 pA flows into the pad at every corner and `standby_pad_current` fails until the matched outer arrays are drawn. In a `signoff sim` run of `buffer_dc` with 300 mismatch samples at tt, every standby sweep ran to its end and read 11.671 to 11.674 pA.
+
+| Corner | Temperature | iin_low (0.5 V) | iin_middle (1.65 V) | iin_high (2.8 V) | iin_standby | Current sum | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 27 °C | 11.665 pA | 11.665 pA | 11.659 pA | 11.671 pA | 0.048 pA | 2.6 s |
+| ss | 27 °C | 11.665 pA | 11.665 pA | 11.657 pA | 11.672 pA | 0.049 pA | 2.2 s |
+| ff | 27 °C | 11.665 pA | 11.665 pA | 11.657 pA | 11.672 pA | 0.049 pA | 2.2 s |
+| tt | 85 °C | 187.96 pA | 190.57 pA | 193.49 pA | 193.49 pA | 0.105 pA | 0.8 s |
+| ss | 85 °C | 187.96 pA | 190.57 pA | 193.51 pA | 193.51 pA | 0.113 pA | 1.5 s |
+| ff | 85 °C | 187.96 pA | 190.56 pA | 193.52 pA | 193.52 pA | 0.106 pA | 1.1 s |
+
+| Corner | en | gate_max | gate_min | Standby gate junction | Standby gate channel | Run time |
+|---|---|---|---|---|---|---|
+| tt | low | 4.000 V | -0.969 V | 0.753 mA | 0.366 mA | 1.2 s |
+| tt | high | 4.282 V | -0.972 V | 0.609 mA | 0.018 mA | 1.0 s |
+| ss | low | 3.967 V | -0.958 V | 0.744 mA | 0.339 mA | 1.2 s |
+| ss | high | 4.222 V | -0.903 V | 0.599 mA | 0.017 mA | 1.0 s |
+| ff | low | 4.048 V | -0.983 V | 0.762 mA | 0.394 mA | 1.1 s |
+| ff | high | 4.361 V | -1.057 V | 0.620 mA | 0.019 mA | 0.9 s |
+
+The 67 testbench runs of that sign-off averaged 4.3 s of ngspice time on three cores, and `buffer_dc` took 6.2 s on average with its new standby sweep.
