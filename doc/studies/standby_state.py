@@ -86,24 +86,22 @@ def options(line):
     return re.sub(r"(?m)^\.option method=gear .*$", ".option method=gear " + line, deck)
 
 
+variants = [
+    ("reltol 1e-5", "reltol_1e-5", "reltol=1e-5 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+    ("reltol 1e-2", "reltol_1e-2", "reltol=1e-2 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+    ("vntol 5 mV", "vntol_5m", "gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=5m"),
+    ("vntol 50 mV", "vntol_50m", "gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=50m"),
+    ("gmin 1e-17 S", "gmin_1e-17", "gmin=1e-17 abstol=1e-16 chgtol=1e-19 vntol=20m"),
+    ("tolerances ten times tighter", "tight", "reltol=1e-4 gmin=1e-17 abstol=1e-17 chgtol=1e-20 vntol=20m"),
+]
 rows = [
     ("dc sweep up, as the bench", sweep("up", deck, cells, low, high, step)),
     ("dc sweep down", sweep("down", deck, cells, high, low, -step)),
-    ("reltol 1e-5", sweep("reltol_1e-5", options("reltol=1e-5 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
-                          cells, low, high, step)),
-    ("reltol 1e-2", sweep("reltol_1e-2", options("reltol=1e-2 gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=20m"),
-                          cells, low, high, step)),
-    ("vntol 5 mV", sweep("vntol_5m", options("gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=5m"),
-                         cells, low, high, step)),
-    ("vntol 50 mV", sweep("vntol_50m", options("gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=50m"),
-                          cells, low, high, step)),
-    ("gmin 1e-17 S", sweep("gmin_1e-17", options("gmin=1e-17 abstol=1e-16 chgtol=1e-19 vntol=20m"),
-                           cells, low, high, step)),
-    ("tolerances ten times tighter", sweep("tight", options("reltol=1e-4 gmin=1e-17 abstol=1e-17 chgtol=1e-20 vntol=20m"),
-                                           cells, low, high, step)),
-    ("transient from en high, 1000 s", settle(1000)),
-    ("transient from en high, 10000 s", settle(10000)),
 ]
+for method, name, line in variants:
+    rows.append((method, sweep(name, options(line), cells, low, high, step)))
+rows.append(("transient from en high, 1000 s", settle(1000)))
+rows.append(("transient from en high, 10000 s", settle(10000)))
 if len(sys.argv) > 2:
     drawn = subcircuits(cells)
     schematic = subcircuits(open(os.path.join(sys.argv[2], "cells.spice")).read())
