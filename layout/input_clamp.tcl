@@ -39,8 +39,9 @@ set ring_band [expr {$nwell_ring + $ring_gap + 0.6}]
 set well_margin 0.9
 set tub_ring 1.03        ;# nwell.6
 set tub_overhang 0.4     ;# nwell.5
-set tub_spacing 6.3      ;# dnwell.3
 set tub_to_nwell 4.5     ;# nwell.7
+set tub_margin [expr {$well_margin + $tub_ring}]
+set resistor_margin 0.5
 set hole_margin 0.4      ;# m3.3ab, next to the wide plate
 set island_width 0.5
 
@@ -325,64 +326,76 @@ select clear
 #
 # Left to right: the n-well ring and the substrate ring under the pad
 # bus, then the arrays. Bottom to top: outer_vss in the substrate under
-# the vss plate, the guard tub (pad_vss, pad_vdd, the resistor and the
-# secondary diodes), a substrate strip, the outer_vdd tub under the vdd
-# plate. Both rings go round the whole cell.
+# the vss plate; a row of the resistor and the secondary diodes; pad_vdd;
+# pad_vss and outer_vdd in one tub under the vdd plate. The guard n-well
+# holds pad_vdd and reaches down from it over sec_vdd and over the
+# resistor, on the substrate; sec_vss has a tub of its own below sec_vdd.
+# Both rings go round the whole cell.
 set x_plate [expr {$bus + 0.5}]
 set x_units [expr {max($x_plate + 2.5, $nwell_ring + $tub_to_nwell + $tub_ring + $well_margin)}]
 
 set outer_vss [array_at outer_vss $x_units [expr {$ring_band + 1.5}] units]
 set vss_top [expr {max($bus, [top_tap $outer_vss] + 0.5)}]
+set row_y0 [expr {max([dict get $outer_vss y1] + 1.5, $vss_top + 0.5)}]
 
-set guard_y0 [expr {max([dict get $outer_vss y1] + 1.5, $vss_top + 0.5)}]
-set pad_vss [array_at pad_vss $x_units [expr {$guard_y0 + $tub_ring + $well_margin}] taps]
-set pad_vdd [array_at pad_vdd $x_units [expr {[dict get $pad_vss y1] + 2 * $well_margin}] taps]
-set pad_y0 [expr {[dict get $pad_vss y0] - 0.81}]
-set pad_y1 [expr {[dict get $pad_vdd y1] + 0.81}]
-
-# The resistor and the secondary diodes share the row above pad_vdd. The
-# meander ends on the left after an even count of segments, and the
-# secondary diodes stand in a column on the side of that end.
-set row_y0 [expr {$pad_y1 + 0.5}]
+# The meander runs down from its pad end at the top left and ends on the
+# left after an even count of segments. The secondary diodes stand in a
+# column at the edge of the row on the side of that end, so that the tub
+# of sec_vss lies next to the n-well ring.
 set gate_left [expr {$segments % 2 == 0}]
 set column_width 0.0
 foreach name {sec_vss sec_vdd} {
     set entry [dict get $sizes $name]
     set column_width [expr {max($column_width, ([dict get $entry ny] - 1) * ([dict get $entry l] + $layout::diode_margin) + [dict get $entry l])}]
 }
-set column_gap 1.5
+set column_gap [expr {$tub_margin + $tub_to_nwell + $resistor_margin}]
+set row_x1 [expr {$x_units + $column_width + $column_gap + $segment_width}]
+foreach name {outer_vss pad_vss pad_vdd outer_vdd} {
+    set row_x1 [expr {max($row_x1, [dict get [array_at $name $x_units 0 units] x1])}]
+}
 if {$gate_left} {
     set column_x0 $x_units
     set resistor_x0 [expr {$column_x0 + $column_width + $column_gap}]
 } else {
-    set resistor_x0 $x_units
-    set column_x0 [expr {$resistor_x0 + $segment_width + $column_gap}]
+    set column_x0 [expr {$row_x1 - $column_width}]
+    set resistor_x0 [expr {$column_x0 - $column_gap - $segment_width}]
 }
-set resistor_y0 $row_y0
-set resistor_y1 [expr {$resistor_y0 + $segments * $segment_height}]
-set resistor_x1 [expr {$resistor_x0 + $segment_width}]
-set sec_vss [array_at sec_vss $column_x0 [expr {$row_y0 + 0.81}] taps]
-set sec_vdd [array_at sec_vdd $column_x0 [expr {[dict get $sec_vss y1] + 2 * $well_margin}] taps]
 set column_x1 [expr {$column_x0 + $column_width}]
+set resistor_x1 [expr {$resistor_x0 + $segment_width}]
+set sec_vss [array_at sec_vss $column_x0 [expr {$row_y0 + $tub_margin}] taps]
+set sec_tub_box [grow [layout::array_outline $sec_vss 0] $tub_margin]
+set sec_vdd [array_at sec_vdd $column_x0 [expr {[lindex $sec_tub_box 3] + $tub_to_nwell + $well_margin}] taps]
 set sec_top [dict get $sec_vdd y1]
 
-set guard_x0 [expr {$x_units - $well_margin - $tub_ring}]
-set guard_x1 [expr {max([dict get $pad_vss x1], [dict get $pad_vdd x1], $column_x1) + $well_margin + $tub_ring}]
-set guard_x1 [expr {max($guard_x1, $resistor_x1 + 0.5 + $tub_ring)}]
-set guard_y1 [expr {max($sec_top + $well_margin, $resistor_y1 + 0.5) + $tub_ring}]
-set guard_box [list $guard_x0 $guard_y0 $guard_x1 $guard_y1]
+set row_y1 [expr {max($sec_top + 0.81, $row_y0 + $resistor_margin + $segments * $segment_height)}]
+set resistor_y1 $row_y1
+set resistor_y0 [expr {$resistor_y1 - $segments * $segment_height}]
 
-set strip_middle [expr {$guard_y1 + $tub_spacing / 2.0}]
-set outer_tub_y0 [expr {$guard_y1 + $tub_spacing}]
-set outer_vdd [array_at outer_vdd $x_units [expr {$outer_tub_y0 + $tub_ring + $well_margin}] taps]
-set outer_pwell [grow [layout::array_outline $outer_vdd 0] $well_margin]
-set outer_tub_box [grow $outer_pwell $tub_ring]
+set pad_y0 [expr {$row_y1 + 0.5}]
+set pad_vdd [array_at pad_vdd $x_units [expr {$pad_y0 + 0.81}] taps]
+set nwell_y1 [expr {[dict get $pad_vdd y1] + $well_margin}]
+set pad_vss [array_at pad_vss $x_units [expr {$nwell_y1 + $tub_to_nwell + $tub_margin}] taps]
+set pad_y1 [expr {[dict get $pad_vss y1] + 0.81}]
+set outer_vdd [array_at outer_vdd $x_units [expr {[dict get $pad_vss y1] + 2 * $well_margin}] taps]
 set vdd_y0 [expr {[dict get $outer_vdd y0] - 0.5}]
 
-set tubs_x1 [expr {max($guard_x1, [lindex $outer_tub_box 2])}]
-set cell_width [expr {max($tubs_x1 + $tub_to_nwell + $nwell_ring, \
+# Guard n-well with its two legs, and the tubs at vdd
+set guard_nwell [list [grow [layout::array_outline $pad_vdd 0] $well_margin] \
+    [list [expr {$column_x0 - $well_margin}] [expr {[dict get $sec_vdd y0] - $well_margin}] \
+        [expr {$column_x1 + $well_margin}] $nwell_y1] \
+    [list [expr {$resistor_x0 - $resistor_margin}] [expr {$resistor_y0 - $resistor_margin}] \
+        [expr {$resistor_x1 + $resistor_margin}] $nwell_y1]]
+set sec_pwell [grow [layout::array_outline $sec_vss 0] $well_margin]
+lassign [layout::array_outline $pad_vss 0] px0 py0 px1 -
+lassign [layout::array_outline $outer_vdd 0] ox0 - ox1 oy1
+set vdd_pwell [grow [list [expr {min($px0, $ox0)}] $py0 [expr {max($px1, $ox1)}] $oy1] $well_margin]
+set vdd_tub_box [grow $vdd_pwell $tub_ring]
+
+set tubs_x1 [expr {max([lindex $sec_tub_box 2], [lindex $vdd_tub_box 2])}]
+set nwell_x1 [expr {max([lindex [lindex $guard_nwell 0] 2], $column_x1 + $well_margin, $resistor_x1 + $resistor_margin)}]
+set cell_width [expr {max($tubs_x1 + $tub_to_nwell + $nwell_ring, $nwell_x1 + 1.2 + $ring_band, \
     [dict get $outer_vss x1] + $layout::tap_reach + 1.2 + $ring_band)}]
-set cell_height [expr {max([lindex $outer_tub_box 3] + $tub_to_nwell + $nwell_ring, $vdd_y0 + $bus)}]
+set cell_height [expr {max([lindex $vdd_tub_box 3] + $tub_to_nwell + $nwell_ring, $vdd_y0 + $bus)}]
 
 # Rings round the cell: n-well at vdd outside, substrate taps at vss inside
 set cell_box [list 0 0 $cell_width $cell_height]
@@ -400,16 +413,39 @@ set stack_x1 [expr {$cell_width - $substrate_inset - 0.9}]
 stack vdd_ring [list $x_plate [expr {$cell_height - $tap_inset - 0.6}] $stack_x1 [expr {$cell_height - $tap_inset}]] 1 {via1 via2 via3}
 stack vss_ring [list $x_plate $substrate_inset $stack_x1 [expr {$substrate_inset + 0.6}]] 1 {via1 via2 via3}
 
-# Substrate strip between the two tubs, joined to the substrate ring
+# Substrate strip between the guard n-well and the vdd tub, joined to
+# the substrate ring
+set strip_middle [expr {$nwell_y1 + $tub_to_nwell / 2.0}]
 set strip_box [list $substrate_inset [expr {$strip_middle - 0.3}] [expr {$cell_width - $substrate_inset}] [expr {$strip_middle + 0.3}]]
 tap_strip vss_strip psd $strip_box 1 1.2
 
-# Guard tub and outer_vdd tub
-set pwells [list [grow [layout::array_outline $pad_vss 0] $well_margin] [grow [layout::array_outline $sec_vss 0] $well_margin]]
-tub guard_tub_ring $guard_box $pwells {via1 via2}
-tub outer_vdd_tub_ring $outer_tub_box [list $outer_pwell]
-lassign [shrink $outer_tub_box 0.015 0.015] tx0 - tx1 ty1
-stack outer_vdd_tub_ring [list $tx0 [expr {$ty1 - 0.6}] $tx1 $ty1] 1 {via1 via2 via3} 0.9
+# Guard n-well and the two tubs at vdd
+foreach box $guard_nwell {
+    layout::rect nwell {*}$box
+}
+tub sec_vss_tub_ring $sec_tub_box [list $sec_pwell]
+tub vdd_tub_ring $vdd_tub_box [list $vdd_pwell]
+lassign [shrink $vdd_tub_box 0.015 0.015] tx0 - tx1 ty1
+stack vdd_tub_ring [list $tx0 [expr {$ty1 - 0.6}] $tx1 $ty1] 1 {via1 via2 via3} 0.9
+
+# The tub of sec_vss reaches vdd through an m2 strap to the side of the
+# n-well ring next to it, across the substrate ring.
+lassign $sec_tub_box tx0 ty0 tx1 ty1
+set middle [expr {($ty0 + $ty1) / 2.0}]
+if {$gate_left} {
+    set ring_side [list $tap_inset [expr {$tap_inset + 0.6}]]
+    set tub_side [list [expr {$tx0 + 0.015}] [expr {$tx0 + 0.615}]]
+} else {
+    set ring_side [list [expr {$cell_width - $tap_inset - 0.6}] [expr {$cell_width - $tap_inset}]]
+    set tub_side [list [expr {$tx1 - 0.615}] [expr {$tx1 - 0.015}]]
+}
+set strap_x0 [expr {min([lindex $ring_side 0], [lindex $tub_side 0])}]
+set strap_x1 [expr {max([lindex $ring_side 1], [lindex $tub_side 1])}]
+layout::rect metal2 $strap_x0 [expr {$middle - 0.5}] $strap_x1 [expr {$middle + 0.5}]
+foreach side [list $ring_side $tub_side] {
+    lassign $side sx0 sx1
+    layout::contact via1 via1 sec_vss_tub_ring [expr {$sx0 + 0.06}] [expr {$middle - 0.4}] [expr {$sx1 - 0.06}] [expr {$middle + 0.4}]
+}
 
 # Diode arrays
 set arrays [list $outer_vss $pad_vss $pad_vdd $sec_vss $sec_vdd $outer_vdd]
@@ -423,9 +459,10 @@ foreach array $arrays {
 #
 # Neighbouring rings are tied in m1 and m2 along the bodies and to the
 # guard plate; the links from one segment to the next are m1 across the
-# two rings, which carry li only there.
+# two rings, which carry li only there. Segments are counted from the
+# bottom; the first in series, at the pad end, is the top one.
 for {set index 0} {$index < $segments} {incr index} {
-    layout::put $resistor_cell rseries_[expr {$index + 1}] $resistor_x0 [expr {$resistor_y0 + $index * $segment_height}]
+    layout::put $resistor_cell rseries_[expr {$segments - $index}] $resistor_x0 [expr {$resistor_y0 + $index * $segment_height}]
 }
 proc segment_box {box index} {
     lassign $box x0 y0 x1 y1
@@ -455,19 +492,19 @@ for {set index 0} {$index <= $segments} {incr index} {
     stack resistor_ring $edge 1 {via1 via2} 0.04
 }
 for {set index 1} {$index < $segments} {incr index} {
-    set end [expr {$index % 2 ? $right_end : $left_end}]
+    set end [expr {($segments - $index) % 2 ? $right_end : $left_end}]
     lassign [segment_box $end [expr {$index - 1}]] ex0 ey0 ex1 -
     lassign [segment_box $end $index] - - - ey1
     layout::rect metal1 $ex0 $ey0 $ex1 $ey1
 }
-set pad_end [segment_box $left_end 0]
-set gate_end [segment_box [expr {$gate_left ? $left_end : $right_end}] [expr {$segments - 1}]]
+set pad_end [segment_box $left_end [expr {$segments - 1}]]
+set gate_end [segment_box [expr {$gate_left ? $left_end : $right_end}] 0]
 
 # Guard plate in m3 over every array and the resistor, with a hole
 # round each island of another net
 set plate_y0 [expr {[dict get $outer_vss y0] + 0.225}]
 set plate_y1 [expr {[top_tap $outer_vdd] + 0.275}]
-set plate_x1 [expr {$tubs_x1 + 0.3}]
+set plate_x1 [expr {max($tubs_x1, $nwell_x1) + 0.3}]
 layout::rect metal3 $x_plate $plate_y0 $plate_x1 $plate_y1
 foreach array $arrays {
     foreach hole [hole_boxes $array] {
@@ -491,7 +528,7 @@ foreach {end tally} [list $pad_end resistor_pad $gate_end resistor_gate] {
 # Plates in m4 and m5
 #
 # The vss and vdd plates are the rails, at least the bus width high. The
-# pad plate joins the pad bus and reaches up to the resistor's first
+# pad plate joins the pad bus and reaches down to the resistor's first
 # end; the gate plate over the secondary diodes reaches across to its
 # last. A guard plate in m4 covers the resistor bodies between the two.
 layout::rect metal4 $x_plate 0 $cell_width $vss_top
@@ -510,8 +547,8 @@ via_rows {via3 via4} pad_bus 0 0 $bus $cell_height
 set pad_x1 [expr {max([dict get $pad_vss x1] + 0.81, [dict get $pad_vdd x1] + 0.81, [lindex $pad_end 2] + 0.1)}]
 layout::rect {metal4 metal5} $bus $pad_y0 $pad_x1 $pad_y1
 layout::contact via4 via4 pad_plate [expr {$bus + 0.3}] [expr {$pad_y0 + 0.3}] [expr {$pad_x1 - 0.3}] [expr {$pad_y1 - 0.3}]
-lassign [grow $pad_end 0.1] ex0 - ex1 ey1
-layout::rect metal4 $ex0 [expr {$pad_y1 - 0.1}] $ex1 $ey1
+lassign [grow $pad_end 0.1] ex0 ey0 ex1 -
+layout::rect metal4 $ex0 $ey0 $ex1 [expr {$pad_y0 + 0.1}]
 
 set gate_y0 [expr {[dict get $sec_vss y0] - 0.81}]
 set gate_y1 [expr {$sec_top + 0.81}]
@@ -541,8 +578,8 @@ proc port_label {name index layer box} {
 }
 port_label pad 1 metal4 [list 1.0 1.8 [expr {$bus - 1.0}] 4.0]
 port_label gate 2 metal4 [list $column_x0 [expr {$sec_top + 0.25}] $column_x1 [expr {$sec_top + 0.7}]]
-port_label guard 3 metal3 [list [expr {$x_plate + 1.0}] [expr {$guard_y1 + 1.5}] [expr {$x_plate + 10.0}] [expr {$guard_y1 + 2.5}]]
-set vdd_label_y [expr {[lindex $outer_tub_box 3] + 1.0}]
+port_label guard 3 metal3 [list [expr {$x_plate + 1.0}] [expr {$nwell_y1 + 1.5}] [expr {$x_plate + 10.0}] [expr {$nwell_y1 + 2.5}]]
+set vdd_label_y [expr {[lindex $vdd_tub_box 3] + 1.0}]
 port_label vdd 4 metal4 [list [expr {$x_plate + 1.0}] $vdd_label_y [expr {$x_plate + 10.0}] [expr {$vdd_label_y + 1.0}]]
 port_label vss 5 metal4 [list [expr {$x_plate + 1.0}] 0.3 [expr {$x_plate + 10.0}] 1.3]
 
@@ -588,32 +625,60 @@ foreach array $arrays {
 
 # Cell and well figures
 #
-# Each well region at the guard or in a tub of the guard, as drawn. The
-# guard tub's deep n-well and the edge of its n-well ring outside it face
-# the substrate (the edge's perimeter is its outer one); the guard tub's
-# p-wells sit on the guard's own deep n-well, and outer_vdd's p-well on
-# the deep n-well at vdd, which faces the substrate.
+# Each well region at the guard, and the tubs at vdd round its p-wells,
+# as drawn on the 5 nm grid. The guard n-well faces the substrate and the
+# guard p-wells their tubs.
 puts [format "input_clamp: %.2f x %.2f um, %.0f um2" $cell_width $cell_height [expr {$cell_width * $cell_height}]]
-proc box_figures {boxes} {
-    set area 0.0
-    set perimeter 0.0
+
+# Area and perimeter of a union of boxes, over the grid of their edges
+proc union_figures {boxes} {
+    set boxes [lmap box $boxes {lmap value $box {layout::grid $value}}]
+    set xs {}
+    set ys {}
     foreach box $boxes {
         lassign $box x0 y0 x1 y1
-        set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}]
-        set perimeter [expr {$perimeter + 2.0 * (($x1 - $x0) + ($y1 - $y0))}]
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set covered [dict create]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach box $boxes {
+                lassign $box x0 y0 x1 y1
+                if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} {
+                    dict set covered $i,$j 1
+                    break
+                }
+            }
+        }
+    }
+    set area 0.0
+    set perimeter 0.0
+    foreach cell [dict keys $covered] {
+        lassign [split $cell ,] i j
+        set dx [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        set dy [expr {[lindex $ys $j+1] - [lindex $ys $j]}]
+        set area [expr {$area + $dx * $dy}]
+        foreach {di dj side} [list -1 0 $dy 1 0 $dy 0 -1 $dx 0 1 $dx] {
+            if {![dict exists $covered [expr {$i + $di}],[expr {$j + $dj}]]} {
+                set perimeter [expr {$perimeter + $side}]
+            }
+        }
     }
     return [list $area $perimeter]
 }
-proc well_line {name layer area perimeter} {
+
+proc well_line {name layer boxes} {
+    lassign [union_figures $boxes] area perimeter
     puts [format "well %s %s area %.2f perim %.2f" $name $layer $area $perimeter]
 }
-well_line guard_tub dnwell {*}[box_figures [list $guard_box]]
-lassign [box_figures [list [grow $guard_box $tub_overhang]]] outer_area outer_perimeter
-lassign [box_figures [list $guard_box]] tub_area -
-well_line guard_tub_edge nwell [expr {$outer_area - $tub_area}] $outer_perimeter
-well_line guard_tub_pwell pwell {*}[box_figures $pwells]
-well_line outer_vdd_pwell pwell {*}[box_figures [list $outer_pwell]]
-well_line outer_vdd_tub dnwell {*}[box_figures [list $outer_tub_box]]
+well_line guard_pwell pwell [list $vdd_pwell $sec_pwell]
+well_line guard_nwell nwell $guard_nwell
+well_line vdd_tub dnwell [list $vdd_tub_box $sec_tub_box]
 
 # Clamp path figures
 proc print_path {title stages} {
@@ -634,7 +699,7 @@ print_path "cuts on the path of a positive pulse (pad to vdd):" \
 print_path "cuts on the path of a negative pulse (vss to pad):" \
     {outer_vss_tap outer_vss_unit pad_vss_tap pad_vss_unit pad_plate pad_bus}
 print_path "other cuts:" \
-    {sec_vdd_unit sec_vdd_tap sec_vss_unit sec_vss_tap guard_tub_ring outer_vdd_tub_ring \
+    {sec_vdd_unit sec_vdd_tap sec_vss_unit sec_vss_tap sec_vss_tub_ring vdd_tub_ring \
      resistor_pad resistor_gate resistor_ring shield vss_ring vss_strip vdd_ring}
 
 puts "metal on the clamp path (um, length along the current by width):"
