@@ -28,7 +28,7 @@ Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. T
 
 `tests/well_mesh.test` compares R_well with an ngspice resistor mesh of one unit's well, the junction current injected evenly and the taps on both long sides. For a 1 × 40 um unit in the p-well the formula gives 9.17 Ohm and the mesh 9.21 Ohm.
 
-The standby guard current is the net reverse current into the guard with the guard at the pad: the two outer arrays, the wells at the guard or under it and the drains of the tracking buffer's output devices. The extracted netlist holds no well-to-substrate or deep n-well junction, so ladis sums the kit's parasitic junctions over the drawn well outlines (ps2dn under the guard's own tub and the standby gate, pw2dn between the outer_vdd p-well and its tub at vdd). The sum is held to 1 pA at the spec's temperature, which keeps a 100 MOhm electrode within 0.1 mV of its source, and is printed at the hot temperature.
+The standby guard current is the net reverse current into the guard with the guard at the pad: the two outer arrays, the wells at the guard or under it and the drains of the tracking buffer's output devices. The extracted netlist holds no well-to-substrate or deep n-well junction, so ladis sums the kit's parasitic junctions over the drawn well outlines (ps2nw under the guard's n-well, pw2dn between the guard's p-wells and their tubs at vdd, ps2dn under the standby gate's tub). The sum is held to 1 pA at the spec's temperature, which keeps a 100 MOhm electrode within 0.1 mV of its source, and is printed at the hot temperature.
 
 ## Tracking buffer, bias and standby gate
 
