@@ -48,8 +48,9 @@ layout: size
 
 signed: netlist layout extract
 
-# extraction of what is already built
+# drawn wells against the sizes, then extraction of what is already built
 extract:
+	$(LADIS) wells $(BLOCK) input_clamp
 	signoff extract $(VARS) -D input_clamp_signed= $(CONFIG) input_clamp
 	$(LADIS) signed input_clamp
 

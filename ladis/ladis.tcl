@@ -86,8 +86,13 @@ proc ::ladis::signed {cell} {
     ::ladis::extract::fix $input $output
 }
 
+proc ::ladis::wells {block cell} {
+    set sizes [::ladis::sizes::read [file join [views $block] sizes.tcl]]
+    puts [::ladis::size_clamp::check_wells $sizes [file join $::ladis::build $block $cell.wells]]
+}
+
 proc ::ladis::main {arguments} {
-    set usage "usage: ladis.tcl ?-build DIR? ?-tables DIR? size SPEC BLOCK | netlist SPEC BLOCK CELL... | signed CELL"
+    set usage "usage: ladis.tcl ?-build DIR? ?-tables DIR? size SPEC BLOCK | netlist SPEC BLOCK CELL... | signed CELL | wells BLOCK CELL"
     set tables {}
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
@@ -113,6 +118,10 @@ proc ::ladis::main {arguments} {
         signed {
             if {[llength $rest] != 1} {return -code error $usage}
             signed {*}$rest
+        }
+        wells {
+            if {[llength $rest] != 2} {return -code error $usage}
+            wells {*}$rest
         }
         default {
             return -code error $usage

@@ -511,33 +511,35 @@ proc ::ladis::size_clamp::size {spec {rank 0}} {
         positive [dict get $chosen positive state] negative [dict get $chosen negative state] resistance $resistance]
 }
 
-# Well outlines at the guard, as the layout draws them. One isolated
-# p-well at the guard holds outer_vdd, pad_vss and sec_vss over a deep
-# n-well tub at vdd, so its junction to the tub draws current into the
-# guard. The n-well at the guard under pad_vdd, sec_vdd and the resistor
-# sits on the substrate. A tub at the guard would put the deep n-well's
-# much larger junction to the substrate on the guard.
+# Well outlines at the guard, as the layout draws them. outer_vdd and
+# pad_vss share one isolated p-well at the guard over a deep n-well tub at
+# vdd, and sec_vss has a tub of its own, so their junction to the tub draws
+# current into the guard. The n-well at the guard under pad_vdd, sec_vdd
+# and the resistor is one band on the substrate. A tub at the guard would
+# put the deep n-well's much larger junction to the substrate on the guard.
 proc ::ladis::size_clamp::wells {sizes} {
-    set pwell {area 0.0 perim 0.0}
-    foreach name {outer_vdd pad_vss sec_vss} {
-        set outline [array_outline [dict get $sizes $name]]
-        dict set pwell area [expr {[dict get $pwell area] + [dict get $outline area]}]
-        dict set pwell perim [expr {[dict get $pwell perim] + [dict get $outline perim]}]
+    set band 0.0
+    set shared 0.0
+    foreach name {outer_vdd pad_vss} {
+        lassign [array_extent [dict get $sizes $name]] width height
+        set band [expr {max($band, $width)}]
+        set shared [expr {$shared + $width*$height}]
     }
-    set nwell {area 0.0 perim 0.0}
+    lassign [array_extent [dict get $sizes sec_vss]] width height
+    set pwell [dict create area [expr {$shared + $width*$height}] \
+        perim [expr {2.0*($band + $shared/$band) + 2.0*($width + $height)}]]
+
+    set nwell 0.0
     foreach name {pad_vdd sec_vdd} {
-        set outline [array_outline [dict get $sizes $name]]
-        dict set nwell area [expr {[dict get $nwell area] + [dict get $outline area]}]
-        dict set nwell perim [expr {[dict get $nwell perim] + [dict get $outline perim]}]
+        lassign [array_extent [dict get $sizes $name]] width height
+        set nwell [expr {$nwell + $width*$height}]
     }
     set resistor [dict get $sizes rseries]
-    set segments [dict get $resistor segments]
-    set length [expr {[dict get $resistor l] + 2*[rule resistor_end]}]
-    set width [expr {[rule resistor_w] + 2*[rule resistor_ring]}]
-    dict set nwell area [expr {[dict get $nwell area] + $segments*$length*$width}]
-    dict set nwell perim [expr {[dict get $nwell perim] + 2.0*$segments*($length + $width)}]
-    set side [expr {sqrt([dict get $pwell area])}]
-    set result [dict create guard_pwell $pwell guard_nwell $nwell vdd_tub [outline $side $side [rule tub_margin]]]
+    set nwell [expr {$nwell + [resistor_area [dict get $resistor segments] [dict get $resistor l]]}]
+    set nwell [dict create area $nwell perim [expr {2.0*($band + $nwell/$band)}]]
+
+    set tub [outline $band [expr {[dict get $pwell area]/$band}] [rule tub_margin]]
+    set result [dict create guard_pwell $pwell guard_nwell $nwell vdd_tub $tub]
     dict for {name figures} $result {
         dict for {key value} $figures {
             dict set result $name $key [format %.1f $value]
@@ -546,9 +548,8 @@ proc ::ladis::size_clamp::wells {sizes} {
     return $result
 }
 
-proc ::ladis::size_clamp::array_outline {entry} {
-    lassign [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]] width height
-    return [outline $width $height]
+proc ::ladis::size_clamp::array_extent {entry} {
+    return [extent [expr {[dict get $entry nx]*[dict get $entry ny]}] [dict get $entry w] [dict get $entry l]]
 }
 
 proc ::ladis::size_clamp::predict_gate {result spec polarity process temp} {
@@ -691,4 +692,37 @@ proc ::ladis::size_clamp::standby_guard {sizes spec} {
         net_hot [expr {[dict get $warm net]*1e12}] extracted_hot [expr {[dict get $warm extracted]*1e12}] \
         extracted_hot_tt [expr {[dict get $warm_all tt extracted]*1e12}]]
     return [dict create row $row predicted $predicted]
+}
+
+# Drawn well figures, as the layout writes them, against the outlines that
+# the standby guard current was summed over
+proc ::ladis::size_clamp::check_wells {sizes path {tolerance 0.2}} {
+    if {![file exists $path]} {
+        return -code error "wells: $path not found; run the layout step first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set drawn {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^well (\S+) (\S+) area (\S+) perim (\S+)$} $line - name layer area perim]
+                || ![string is double -strict $area] || ![string is double -strict $perim] || $area <= 0} {
+            return -code error "wells: unreadable line in $path: $line"
+        }
+        dict set drawn $name $area
+    }
+    set report {}
+    dict for {name figures} [dict get $sizes wells] {
+        if {![dict exists $drawn $name]} {
+            return -code error "wells: $path holds no figure for $name"
+        }
+        set sized [dict get $figures area]
+        set ratio [expr {[dict get $drawn $name]/$sized}]
+        if {abs($ratio - 1.0) > $tolerance} {
+            return -code error [format "wells: drawn %s of %.0f um2 is more than %g %% from the %.0f um2 of the sizes" \
+                $name [dict get $drawn $name] [expr {$tolerance*100}] $sized]
+        }
+        lappend report [format "%s %.0f um2 drawn, %.0f um2 sized" $name [dict get $drawn $name] $sized]
+    }
+    return [join $report \n]
 }

@@ -583,6 +583,62 @@ set vdd_label_y [expr {[lindex $vdd_tub_box 3] + 1.0}]
 port_label vdd 4 metal4 [list [expr {$x_plate + 1.0}] $vdd_label_y [expr {$x_plate + 10.0}] [expr {$vdd_label_y + 1.0}]]
 port_label vss 5 metal4 [list [expr {$x_plate + 1.0}] 0.3 [expr {$x_plate + 10.0}] 1.3]
 
+# Area and perimeter of a union of boxes, over the grid of their edges
+proc union_figures {boxes} {
+    set boxes [lmap box $boxes {lmap value $box {layout::grid $value}}]
+    set xs {}
+    set ys {}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set covered [dict create]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach box $boxes {
+                lassign $box x0 y0 x1 y1
+                if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} {
+                    dict set covered $i,$j 1
+                    break
+                }
+            }
+        }
+    }
+    set area 0.0
+    set perimeter 0.0
+    foreach cell [dict keys $covered] {
+        lassign [split $cell ,] i j
+        set dx [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        set dy [expr {[lindex $ys $j+1] - [lindex $ys $j]}]
+        set area [expr {$area + $dx * $dy}]
+        foreach {di dj side} [list -1 0 $dy 1 0 $dy 0 -1 $dx 0 1 $dx] {
+            if {![dict exists $covered [expr {$i + $di}],[expr {$j + $dj}]]} {
+                set perimeter [expr {$perimeter + $side}]
+            }
+        }
+    }
+    return [list $area $perimeter]
+}
+
+# The sizing step sums the parasitic junctions of these wells over its own
+# outlines; `ladis.tcl wells` holds the drawn figures to them after layout.
+proc well_line {channel name layer boxes} {
+    lassign [union_figures $boxes] area perimeter
+    set line [format "well %s %s area %.2f perim %.2f" $name $layer $area $perimeter]
+    puts $line
+    puts $channel $line
+}
+set wells_file [open [file join $out_dir input_clamp.wells] w]
+well_line $wells_file guard_pwell pwell [list $vdd_pwell $sec_pwell]
+well_line $wells_file guard_nwell nwell $guard_nwell
+well_line $wells_file vdd_tub dnwell [list $vdd_tub_box $sec_tub_box]
+close $wells_file
+
 # Outputs
 select top cell
 property FIXED_BBOX [list 0 0 [expr {round($cell_width * 200)}] [expr {round($cell_height * 200)}]]
@@ -630,55 +686,6 @@ foreach array $arrays {
 # guard p-wells their tubs.
 puts [format "input_clamp: %.2f x %.2f um, %.0f um2" $cell_width $cell_height [expr {$cell_width * $cell_height}]]
 
-# Area and perimeter of a union of boxes, over the grid of their edges
-proc union_figures {boxes} {
-    set boxes [lmap box $boxes {lmap value $box {layout::grid $value}}]
-    set xs {}
-    set ys {}
-    foreach box $boxes {
-        lassign $box x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    set xs [lsort -real -unique $xs]
-    set ys [lsort -real -unique $ys]
-    set covered [dict create]
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
-            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
-            foreach box $boxes {
-                lassign $box x0 y0 x1 y1
-                if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} {
-                    dict set covered $i,$j 1
-                    break
-                }
-            }
-        }
-    }
-    set area 0.0
-    set perimeter 0.0
-    foreach cell [dict keys $covered] {
-        lassign [split $cell ,] i j
-        set dx [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
-        set dy [expr {[lindex $ys $j+1] - [lindex $ys $j]}]
-        set area [expr {$area + $dx * $dy}]
-        foreach {di dj side} [list -1 0 $dy 1 0 $dy 0 -1 $dx 0 1 $dx] {
-            if {![dict exists $covered [expr {$i + $di}],[expr {$j + $dj}]]} {
-                set perimeter [expr {$perimeter + $side}]
-            }
-        }
-    }
-    return [list $area $perimeter]
-}
-
-proc well_line {name layer boxes} {
-    lassign [union_figures $boxes] area perimeter
-    puts [format "well %s %s area %.2f perim %.2f" $name $layer $area $perimeter]
-}
-well_line guard_pwell pwell [list $vdd_pwell $sec_pwell]
-well_line guard_nwell nwell $guard_nwell
-well_line vdd_tub dnwell [list $vdd_tub_box $sec_tub_box]
 
 # Clamp path figures
 proc print_path {title stages} {

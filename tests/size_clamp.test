@@ -227,6 +227,51 @@ test rank-accepted {a clamp whose capacitance the buffer refuses gives way to th
     file delete -force $folder
 } -result 1
 
+# Drawn well files written here, each well at a given ratio to its sized area
+proc wells_file {sizes ratios {extra {}}} {
+    set path [file join $::root build tests wells.[pid]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    dict for {name figures} [dict get $sizes wells] {
+        set ratio [expr {[dict exists $ratios $name] ? [dict get $ratios $name] : 1.0}]
+        puts $channel [format "well %s layer area %.2f perim %.2f" $name [expr {$ratio*[dict get $figures area]}] [dict get $figures perim]]
+    }
+    puts -nonewline $channel $extra
+    close $channel
+    return $path
+}
+
+test wells-within {drawn wells 19 % either way of the sizes pass} -body {
+    set sizes [dict get [::ladis::size_clamp::size $sensor] sizes]
+    set path [wells_file $sizes {guard_pwell 1.19 guard_nwell 0.81}]
+    set report [::ladis::size_clamp::check_wells $sizes $path]
+    file delete $path
+    llength [split $report \n]
+} -result 3
+
+test wells-past {a drawn well 21 % over or under the sizes fails, naming it} -body {
+    set sizes [dict get [::ladis::size_clamp::size $sensor] sizes]
+    set over [catch {::ladis::size_clamp::check_wells $sizes [wells_file $sizes {guard_pwell 1.21}]} first]
+    set under [catch {::ladis::size_clamp::check_wells $sizes [wells_file $sizes {guard_nwell 0.79}]} second]
+    list $over [string match {wells: drawn guard_pwell *} $first] $under [string match {wells: drawn guard_nwell *} $second]
+} -result {1 1 1 1}
+
+test wells-broken {a missing file, a garbled line or a missing well fails} -body {
+    set sizes [dict get [::ladis::size_clamp::size $sensor] sizes]
+    set missing [catch {::ladis::size_clamp::check_wells $sizes [file join $root build tests no.wells]} first]
+    set garbled [catch {::ladis::size_clamp::check_wells $sizes [wells_file $sizes {} "well guard_pwell pwell area many perim 1\n"]} second]
+    set path [wells_file $sizes {}]
+    set channel [open $path]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set short [catch {::ladis::size_clamp::check_wells $sizes $path} third]
+    list $missing [string match {*not found*} $first] $garbled [string match {*unreadable line*} $second] \
+        $short [string match {*no figure for guard_pwell} $third]
+} -result {1 1 1 1 1 1}
+
 test contact-count {contacts of one 5 by 40 um unit by the layout rule} -body {
     ::ladis::size_clamp::unit_contacts 5.0 40.0
 } -result {1638 266}

@@ -68,9 +68,11 @@ The state that the sweep reads is the circuit's own. `doc/studies/standby_state.
 
 The runs with gmin at 1e-17 S read 12 to 24 fA more, under 3 % of the 1 pA row. reltol and vntol move the pad current by 5 fA at most over their ranges. The schematic input_clamp carries the kit's rs_int, on which the sweep stops, so the last row puts the signed input_clamp beside the other three schematics.
 
-## Clamp bench with the standby gate
+## Clamp benches
 
-`clamp_standby.sp` drives the clamp_cell pulses into the pad with the whole block attached and the standby gate's guard side and well read through 0 V sources, once with en low and once with en high (`.param enable`, set by the rows' `at = {enable = [0, 1]}`). With en low it used to stop with a time step too small after the negative pulse. ngspice-45 starts the forward-biased sidewall charge of a diode from the bottom junction's continuation term, and diode_pw2nd_05v5 has a sidewall potential of 0.2 V against 0.729 V at the bottom. Its charge therefore steps by 0.32 V times the sidewall capacitance at 0.1 V forward. The secondary pw2nd diodes cross that point slowly while the standby gate pulls the gate node back to the guard, and no short time step has a Newton solution across the step. A lone diode_pw2nd_05v5 ramped through 0.1 V stops in the same way, and one without perimeter does not. The bench now takes steps of up to 5 ns, so the recovery crosses the step in one long step. It runs at tt, ss and ff at 27 °C with en low and high. Of the same six runs at 0 °C and six at 85 °C, the one at ss, 0 °C and en high still stops at 414 ns (`ladis:misses:clamp_standby`).
+`clamp_cell.sp` drives the clamp current into the pad of input_clamp alone, and `clamp_standby.sp` does the same with the whole block attached and the standby gate's guard side and well read through 0 V sources, once with en low and once with en high (`.param enable`, set by the rows' `at = {enable = [0, 1]}`). Both sweep the clamp current in DC from zero to +0.5 A and to -0.5 A and read the steady clamp. The gate charges through the series resistor into the secondary diodes and the gate load for longer than the 100 ns pulse lasts, so the steady level bounds the pulse's peak.
+
+The benches do not run the pulse as a transient. ngspice-45 starts the forward-biased sidewall charge of a diode from the bottom junction's continuation term, and diode_pw2nd_05v5 has a sidewall potential of 0.2 V against 0.729 V at the bottom, so its charge steps by 0.32 V times the sidewall capacitance at 0.1 V forward. A lone diode_pw2nd_05v5 ramped through 0.1 V stops with a time step too small, and one without perimeter does not. The narrow units of the redrawn cell carry four times the sidewall of the first cell, and the pulse stopped at the pad-side units' turn-on at every corner. Looser charge tolerances let it pass but gave gate voltages of tens of volts, while a DC operating point of the same extracted cell at -0.5 A read a gate of -1.497 V at tt. The open item stands in `signoff/pending` as a 'tool:' row.
 
 ## Set-up and use
 
