@@ -149,8 +149,11 @@ Findings of the first review
        and temperature. The standby guard current of ``sizes.md`` sums every junction on the guard,
        the wells included, and holds it to 1 pA at 27 °C.
      - the standby bench (``standby.sp``) on the extracted cells with the binding row
-       ``standby_pad_current`` at tt, ss and ff; ``tests/size_clamp.test`` (equal outer arrays, a
-       spec whose standby current cannot be held refused with the tree unchanged)
+       ``standby_pad_current``, which read 0.043 pA at tt, ss and ff against 11.67 pA on the first
+       cell (sign-off of ``.ci/run`` on a clean clone of @COMMIT@); ``tests/size_clamp.test``
+       (equal outer arrays, a spec whose standby current cannot be held refused with the tree
+       unchanged). The 85 °C sweep does not converge on the redrawn cell
+       (``ladis:misses:standby_85c``).
    * - 17
      - The loads that hold the offset for the wake step are large: the top mirror's two stacks
        of six 55 x 19.5 um pfets put about 30 pF on its gate, which the standby switch holds at
@@ -178,7 +181,10 @@ Findings of the first review
        mesh).
      - ``tests/size_clamp.test`` (larger count in both orders, one unit short of the row refused,
        a larger clamp current never giving fewer or smaller units, the buffer's refusal moving to
-       the next candidate); the clamp_cell bench on the redrawn cell at 3.3 V and at 3.6 V and 0 °C
+       the next candidate); the clamp_cell bench on the redrawn cell, which read 4.885 V and
+       -1.497 V at tt and 3.3 V, and 5.308 V and -1.587 V at ff, 3.6 V and 0 °C (same run). The
+       bench sweeps the clamp current in DC, since a transient across the narrow units' turn-on
+       does not converge in ngspice-45 (``ladis:sim:clamp_transient``).
    * - 22
      - Equal outer arrays do not cancel the wells at the guard. The kit's parasitic junctions of
        those wells carry far more at 85 °C than at 27 °C, and neither was in ladis's tables.

@@ -116,11 +116,11 @@ We therefore sign off on our own extracted netlist. `make signed` takes the netl
 
 ## Wiring resistance of the clamp path
 
-input_clamp is signed off on an extraction with capacitance only (`parasitics = "c"`), and the clamp bench places the computed contact and metal resistance of the clamp path at the pad and the two rails. The sizing step computes these resistances from the drawn contact counts and metal planes and writes them to `blocks/guarded_input/sizes.tcl` (`path_pad`, `path_vdd`, `path_vss`). `tests/contacts.test` draws one unit of each diode with the kit's generator and counts its contacts against the sizing step's count.
+input_clamp is signed off on an extraction with capacitance only (`parasitics = "c"`), and the clamp bench places the computed contact, metal and well resistance of the clamp path at the pad and the two rails. The sizing step computes these resistances from the drawn contact counts, the metal planes and R_well, and writes them to `blocks/guarded_input/sizes.tcl` (`path_pad`, `path_vdd`, `path_vss`). `tests/contacts.test` draws one 1 × 40 um unit of each diode with the kit's generator, as the layout does with shared tap rows, and counts its contacts against the sizing step's count. The tap contacts of a whole array are counted as the layout draws them, a row along each long side of every unit shared with its neighbour and a row at each end.
 
 We do not use Magic's resistance extraction here because it fails on the diodes. It joins each diode's well terminal at a single point and reaches it through the well's sheet resistance, so the well side of every diode array reads several ohms on top of the card's series term. `doc/studies/well_resistance.py` computes the resistance from each port to each diode group's terminals in an rc-extracted netlist. `make PARASITICS=rc` runs the whole flow with rc extraction for a look at this, and the open item stands in `signoff/pending` as a 'tool:' row.
 
-Where the rc extraction can be read, it gives less than the computed path. In the run of `make PARASITICS=rc` of the same cell, the metal and contacts from the pad port to the anodes of pad_vdd read 0.058 Ohm and to the cathodes of pad_vss 0.036 Ohm, against the computed `path_pad` of 0.23 Ohm. The rail ports reach their diodes only through the well side, so their share of the path cannot be read from this extraction.
+Where the rc extraction can be read, it gives less than the computed path. In the run of `make PARASITICS=rc` on the first drawn cell (units of 5 × 40 um), the metal and contacts from the pad port to the anodes of pad_vdd read 0.058 Ohm and to the cathodes of pad_vss 0.036 Ohm, against the computed `path_pad` of 0.23 Ohm of that cell. It was not rerun on the redrawn cell. The rail ports reach their diodes only through the well side, so their share of the path cannot be read from this extraction.
 
 ## Device tables
 
@@ -229,51 +229,52 @@ At ss the capacitance at 0 V is 5 to 21 % higher than at tt, and at ff 5 to 21 %
 
 ## Results
 
-The clamp_cell bench drives +0.5 A and then -0.5 A for 100 ns into the pad of the extracted input_clamp, with ideal rails and the computed path resistance. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 9841942 (`build/signoff/guarded_input/spec/values.csv`). The gate limits are 5.5 V and -2.0 V.
+These figures come from the sign-off of `.ci/run` on a clean clone of commit @COMMIT@ (`build/signoff/guarded_input/spec/values.csv` and the run logs under `spec/`). input_clamp is the redrawn cell of 124 diode_pw2nd_05v5 units of 1 × 40 um a side on the outer arrays and 52 units on each pad-side array, 193.58 × 238.84 um (46,235 um²). The first cell had 44 diode_pd2nw_05v5 and 32 diode_pw2nd_05v5 units of 5 × 40 um on the outer arrays and 12 units a pad-side array, 15,200 um² of outer junction against 9,920 um² now.
+
+The clamp_cell bench sweeps the clamp current to +0.5 A and to -0.5 A into the pad of the extracted input_clamp, with ideal rails and the computed path resistance (contacts, metal and R_well). The gate limits are 5.5 V and -2.0 V.
 
 | Corner | Rail | Temperature | gate_max | Margin | gate_min | Margin |
 |---|---|---|---|---|---|---|
-| tt | 3.3 V | 27 °C | 4.946 V | 0.554 V | -1.507 V | 0.493 V |
-| ss | 3.3 V | 27 °C | 4.942 V | 0.558 V | -1.503 V | 0.497 V |
-| ff | 3.3 V | 27 °C | 4.951 V | 0.549 V | -1.512 V | 0.488 V |
-| tt | 3.6 V | 27 °C | 5.246 V | 0.254 V | | |
-| ss | 3.6 V | 27 °C | 5.242 V | 0.258 V | | |
-| ff | 3.6 V | 27 °C | 5.251 V | 0.249 V | | |
-| tt | 3.6 V | 0 °C | 5.383 V | 0.117 V | | |
-| ss | 3.6 V | 0 °C | 5.380 V | 0.120 V | | |
-| ff | 3.6 V | 0 °C | 5.388 V | 0.112 V | | |
+| tt | 3.3 V | 27 °C | 4.885 V | 0.615 V | -1.497 V | 0.503 V |
+| ss | 3.3 V | 27 °C | 4.881 V | 0.619 V | -1.493 V | 0.507 V |
+| ff | 3.3 V | 27 °C | 4.891 V | 0.609 V | -1.501 V | 0.499 V |
+| tt | 3.6 V | 27 °C | 5.185 V | 0.315 V | | |
+| ss | 3.6 V | 27 °C | 5.181 V | 0.319 V | | |
+| ff | 3.6 V | 27 °C | 5.191 V | 0.309 V | | |
+| tt | 3.6 V | 0 °C | 5.303 V | 0.197 V | -1.583 V | 0.417 V |
+| ss | 3.6 V | 0 °C | 5.300 V | 0.200 V | -1.579 V | 0.421 V |
+| ff | 3.6 V | 0 °C | 5.308 V | 0.192 V | -1.587 V | 0.413 V |
 
-The sizing step predicts 4.950 V and -1.514 V at tt, 3.3 V and 27 °C (`predicted.tcl`).
+The sizing step predicts 4.958 V and -1.570 V at tt, 3.3 V and 27 °C (`predicted.tcl`), and a guard of -0.989 V under -0.5 A, which the bench reads to the millivolt. The bench's gate sits 73 mV less negative than predicted, because it places the pad's path resistance outside the cell's pad port, where it lowers the voltage across the series resistor and so the secondary current.
 
-The buffer rows come from `signoff run signoff/guarded_input.toml` in the working tree at commit b82672c, on the extracted cells, and the sign-off of `.ci/run` on a clean clone of 77678f3 read the same figures (`build/signoff/guarded_input/spec/values.csv`). The standby current column is from `signoff run -j 3 signoff/guarded_input.toml` in the working tree at commit 52abdd6, which read the same offset, active current and phase margin. At b82672c the standby points of the transient fallback read 2.56, 4.43 and 1.53 nA. The offset is the largest |v(guard) - v(gate)| over the 50 mV grid. The phase margin reads high by the method described above.
+The standby bench reads the pad current of the four extracted cells with en low over the 50 mV grid. The matched outer arrays take it from 11.67 pA on the first cell to 0.043 pA. Positive figures flow into the pad.
+
+| Corner | 0.5 V | 1.65 V | 2.8 V | iin_standby | Current sum |
+|---|---|---|---|---|---|
+| tt | -0.0435 pA | -0.0083 pA | -0.0262 pA | 0.0435 pA | 0.154 pA |
+| ss | -0.0435 pA | -0.0092 pA | -0.0280 pA | 0.0435 pA | 0.153 pA |
+| ff | -0.0435 pA | -0.0092 pA | -0.0280 pA | 0.0435 pA | 0.153 pA |
+
+At 85 °C the sweep stops at 0.55 V at every corner (`ladis:misses:standby_85c`). The sizing step predicts a net reverse current into the guard of 0.112 pA at 27 °C, of which 0.0070 pA sits in the junctions that the extraction holds, and 157 pA at 85 °C (`sizes.md`, row standby_guard_current). At 85 °C the wells carry most of it: the isolated p-well of the guard over its tubs at vdd against the guard's n-well on the substrate. That current leaves through the pad in standby. At 1.65 V and tt the bench reads 0.0083 pA out of the pad against the 0.0070 pA predicted for the extracted junctions. At 0.5 V it reads 0.0435 pA, six times the prediction, so the bottom of the range carries a current that the sizing does not count. Both stay under a twentieth of the 1 pA row.
+
+clamp_standby sweeps the same clamp current into the whole block. With en low the standby gate's channel carries 12 to 13 uA and its junctions under 1 pA at tt, because the gate node sits only a secondary diode's drop from the guard in the steady clamp.
+
+| Corner | en | gate_max | gate_min |
+|---|---|---|---|
+| tt | low | 4.361 V | -1.012 V |
+| tt | high | 4.607 V | -1.172 V |
+| ss | low | 4.358 V | -1.011 V |
+| ss | high | 4.624 V | -1.196 V |
+| ff | low | 4.367 V | -1.015 V |
+| ff | high | 4.596 V | -1.156 V |
+
+The buffer rows on the same run are in the table below. The offset is the largest |v(guard) - v(gate)| over the 50 mV grid, and the phase margin reads high by the method described above.
 
 | Corner | Offset | Active current | Standby current | Phase margin |
 |---|---|---|---|---|
-| tt | 0.035 mV | 1.357 uA | 0.0069 nA | 87.9 deg |
-| ss | 0.035 mV | 1.242 uA | 0.0039 nA | 88.1 deg |
-| ff | 0.037 mV | 1.529 uA | 0.0163 nA | 87.8 deg |
-| tt, 40 mismatch samples | 0.767 mV worst | | | |
+| tt | 0.031 mV | 1.560 uA | 0.019 nA | 88.8 deg |
+| ss | 0.031 mV | 1.425 uA | 0.016 nA | 89.1 deg |
+| ff | 0.033 mV | 1.762 uA | 0.028 nA | 88.4 deg |
+| tt, 40 mismatch samples | 0.616 mV worst | | | |
 
-The offset bound is 1.47 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. With the feedback opened (the fault `feedback_open`), the offset row read 164 to 168 mV in the same run.
-
-The standby and clamp_standby figures below come from the same run at commit 52abdd6, from the run logs under `build/signoff/guarded_input/spec/standby` and `clamp_standby`, with the ngspice times of `.ci/times.py`. Today's clamp has 32 diode_pw2nd_05v5 units to vss against 44 diode_pd2nw_05v5 units to vdd, whose reverse currents do not cancel, so about 11.7 pA flows into the pad at every corner and `standby_pad_current` fails until the matched outer arrays are drawn. In a `signoff sim` run of `buffer_dc` with 300 mismatch samples at tt, every standby sweep ran to its end and read 11.671 to 11.674 pA.
-
-| Corner | Temperature | iin_low (0.5 V) | iin_middle (1.65 V) | iin_high (2.8 V) | iin_standby | Current sum | Run time |
-|---|---|---|---|---|---|---|---|
-| tt | 27 °C | 11.665 pA | 11.665 pA | 11.659 pA | 11.671 pA | 0.048 pA | 2.6 s |
-| ss | 27 °C | 11.665 pA | 11.665 pA | 11.657 pA | 11.672 pA | 0.049 pA | 2.2 s |
-| ff | 27 °C | 11.665 pA | 11.665 pA | 11.657 pA | 11.672 pA | 0.049 pA | 2.2 s |
-| tt | 85 °C | 187.96 pA | 190.57 pA | 193.49 pA | 193.49 pA | 0.105 pA | 0.8 s |
-| ss | 85 °C | 187.96 pA | 190.57 pA | 193.51 pA | 193.51 pA | 0.113 pA | 1.5 s |
-| ff | 85 °C | 187.96 pA | 190.56 pA | 193.52 pA | 193.52 pA | 0.106 pA | 1.1 s |
-
-| Corner | en | gate_max | gate_min | Standby gate junction | Standby gate channel | Run time |
-|---|---|---|---|---|---|---|
-| tt | low | 4.000 V | -0.969 V | 0.753 mA | 0.366 mA | 1.2 s |
-| tt | high | 4.282 V | -0.972 V | 0.609 mA | 0.018 mA | 1.0 s |
-| ss | low | 3.967 V | -0.958 V | 0.744 mA | 0.339 mA | 1.2 s |
-| ss | high | 4.222 V | -0.903 V | 0.599 mA | 0.017 mA | 1.0 s |
-| ff | low | 4.048 V | -0.983 V | 0.762 mA | 0.394 mA | 1.1 s |
-| ff | high | 4.361 V | -1.057 V | 0.620 mA | 0.019 mA | 0.9 s |
-
-The 67 testbench runs of that sign-off averaged 4.3 s of ngspice time on three cores, and `buffer_dc` took 6.2 s on average with its new standby sweep.
+The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 30.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.

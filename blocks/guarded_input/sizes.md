@@ -5,20 +5,23 @@
 | Size | Equation | Inputs | Value | Serves |
 |---|---|---|---|---|
 | bus_width | W_bus = max(W_min, I_clamp / J_metal), at most W_max | I_clamp = 0.5 A, J_metal = 25e-3 A/um, W_min = 10.0 um, W_max = 60.0 um | 20.0 um | clamp path metal |
-| pad_units | N_pad = I_clamp / (J_diode * A_unit), in whole rows | I_clamp = 0.5 A, J_diode = 0.25e-3 A/um2, A_unit = 200.0 um2, 4 units a row | 12 | pulse rating of the pad-side diodes |
-| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.0631 Ohm, worst of tt/ss/ff at 0/27/85 C | 44 | clamp_gate_max: guard 4.645 V, headroom 0.755 V for 0.754 V |
-| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 5e-05 A, margin = 0.10 V, R_path = 0.1101 Ohm, worst of tt/ss/ff at 0/27/85 C | 32 | clamp_gate_min: guard -0.972 V, headroom 0.628 V for 0.623 V |
-| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 5e-05 A, headroom 0.755 V and 0.628 V | 16 | gate clamp at the buffer gate |
-| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner | V_pad - V_gate = 0.566 V (positive 0.455, negative 0.566), I_R = 5e-05 A, W = 2.85 um | 116.75 um (R >= 11312 Ohm) | secondary diode current |
-| guard_capacitance | C_c = sum of Cj(0 V) between guard and pad or gate + C_wiring; C_guard = C_c + Cj of the outer diodes at their least reverse bias | pad-side, secondary, outer and standby gate junctions of input_clamp, C_wiring = 1.35 pF, worst of tt/ss/ff | C_guard = 23.11 pF, C_c = 9.06 pF | wake step and guard settling |
-| offset_bound | C_c / (C_c + C_e) * (V_sys + 3 sigma_os) <= 0.7 mV | C_c = 9.06 pF, C_e = 10 pF | V_sys + 3 sigma_os <= 1.473 mV | wake_time (electrode current after wake-up) |
-| guard_settling | Gm >= C_guard / tau, with tau * ln(C_c * V_step / (tau * I_leak)) <= t_wake * share | C_guard = 23.11 pF, C_c = 9.06 pF, V_step = 1.473 mV, I_leak = 1e-11 A, t_wake = 5e-05 s, share = 0.7 | tau <= 6.59 us, Gm >= 3.51e-06 S (4.33e-06 S at the worst end) | wake_time (guard settling) |
-| unit_current | I_tail = 4 I_u, I_sink = I_tail / 2 + 0.5 I_u | I_u on a 10 nA grid, at least 50 nA | I_u = 120 nA, I_tail = 480 nA, I_sink = 300 nA | guard settling |
-| load_widths | gm/ID of the sink and top stacks <= 8.0 /V at every process | 6 x 19.5 um in series, I_sink = 300 nA, I_top = 540 nA at the top of the range | sink W = 12 um, top W = 55 um | offset from the loads |
-| input_pairs | V_sys + 3 sigma_os <= bound, sigma_os^2 = sum of 2 (A_vt / sqrt(W L))^2 (gm / Gm)^2 over the pairs and loads | L = 20 um, A_vt the largest sigma(Vt) sqrt(WL) of the table, worst at ff high | nfet W = 188 um, pfet W = 188 um, 3 sigma_os = 1.105 mV, V_sys = 0.011 mV | wake_time (wake step) |
-| dc_gain | A = Gm (R_top \|\| R_bottom), R = gm_c ro_c ro_load, ro = V_A / I; V_sys = swing / A + I_outer / Gm | V_A from the Early table at L = 4 um, I_outer = 1.6e-11 A at 27 C, worst at ff high | A = 2.1e+05 | systematic offset at 0.5 and 2.8 V |
-| input_leakage | sum Is (exp((V_sys + 3 sigma_os) / nVt) - 1) over the guard-to-pad and guard-to-gate junctions <= limit | pad-side, secondary and standby gate junctions, V = 1.117 mV | 2.64e-13 A at 27 C, 9.5e-11 A at 85 C | input_current, input_current_85c |
-| bias_resistor | R = (Vgs(I_u, W) - Vgs(I_u, K W)) / I_u, 4 segments in series | K = 4, W = 4 um, L = 10 um, I_u = 120 nA, lowest delta Vgs of tt/ss/ff | R = 655 kOhm, 4 x 163.51 um at W = 0.35 um | bias current |
-| active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up | I_u = 120 nA, share 0.7 of 3e-06 A | 1.69e-06 A | active_current |
-| standby_current | I = reverse leakage of the outer diodes at the rail; every bias branch is cut by en | outer_vdd and outer_vss of input_clamp, transistors off | 1.6e-11 A | standby_current (transistor leakage is measured by the supply bench) |
+| pad_units | N_pad = I_clamp / (J_diode * A_unit), in whole rows | I_clamp = 0.5 A, J_diode = 0.25e-3 A/um2, A_unit = 40.0 um2, 4 units a row | 52 | pulse rating of the pad-side diodes |
+| outer_vdd_units | VDD_max + Vf(I_clamp, A_outer) + I_clamp*(R_s + R_well + R_path) + Vf(I_R, A_sec) <= 5.5 V - margin | VDD_max = 3.60 V, I_clamp = 0.5 A, I_R = 1e-05 A, margin = 0.10 V, R_well = 0.0739 Ohm, R_path = 0.0800 Ohm, worst of tt/ss/ff at 0/27/85 C | 124 (this row alone needs 87) | clamp_gate_max: guard 4.620 V, headroom 0.780 V for 0.702 V |
+| outer_vss_units | VSS_min - Vf(I_clamp, A_outer) - I_clamp*(R_s + R_well + R_path) - Vf(I_R, A_sec) >= -2.0 V + margin | VSS_min = -0.30 V, I_clamp = 0.5 A, I_R = 1e-05 A, margin = 0.10 V, R_well = 0.0739 Ohm, R_path = 0.0800 Ohm, worst of tt/ss/ff at 0/27/85 C | 124 (this row alone needs 121) | clamp_gate_min: guard -1.020 V, headroom 0.580 V for 0.574 V |
+| secondary_units | Vf(I_R, A_sec) + I_R*R_s,sec within the gate headroom | I_R = 1e-05 A, headroom 0.780 V and 0.580 V | 16 | gate clamp at the buffer gate |
+| resistor_length | R >= (V_pad - V_gate) / I_R, lowest corner, in segments of at most 100.0 um | V_pad - V_gate = 0.687 V (positive 0.491, negative 0.687), I_R = 1e-05 A, W = 2.85 um | 8 x 88.32 um (R >= 68706 Ohm) | secondary diode current |
+| well_resistance | R_well = R_sheet * W / (12 L) / N, taps along both long sides | W = 1.0 um, L = 40.0 um, R_sheet = 950 Ohm/sq n-well, 4400 Ohm/sq p-well and substrate | pad_vdd 0.0381, pad_vss 0.1763, outer_vdd 0.0739, outer_vss 0.0739 Ohm | clamp_gate_max, clamp_gate_min, resistor length |
+| unit_choice | least drawn area of the four arrays, the outer_vdd tub, the secondary diodes and the resistor over unit width and I_R | 1.0 um at 10 uA: 124 outer, 52 pad, 8 x 88 um, 48498 um2; 1.0 um at 20 uA: 136 outer, 52 pad, 4 x 86 um, 49101 um2; 1.0 um at 50 uA: 164 outer, 52 pad, 2 x 65 um, 54410 um2; 1.0 um at 100 uA: 188 outer, 52 pad, 1 x 63 um, 59640 um2; 1.5 um at 10 uA: 108 outer, 36 pad, 9 x 91 um, 51306 um2; 1.5 um at 20 uA: 120 outer, 36 pad, 5 x 80 um, 52334 um2; 1.5 um at 50 uA: 140 outer, 36 pad, 2 x 77 um, 56812 um2; 1.5 um at 100 uA: 164 outer, 36 pad, 1 x 75 um, 63498 um2; 2.0 um at 10 uA: 104 outer, 28 pad, 10 x 97 um, 57199 um2; 2.0 um at 20 uA: 116 outer, 28 pad, 5 x 94 um, 58541 um2; 2.0 um at 50 uA: 136 outer, 28 pad, 2 x 92 um, 64027 um2; 2.0 um at 100 uA: 156 outer, 28 pad, 1 x 89 um, 70698 um2; 3.0 um at 10 uA: 108 outer, 20 pad, 14 x 96 um, 74446 um2; 3.0 um at 20 uA: 120 outer, 20 pad, 7 x 94 um, 76155 um2; 3.0 um at 50 uA: 140 outer, 20 pad, 3 x 86 um, 83482 um2; 3.0 um at 100 uA: 160 outer, 20 pad, 2 x 63 um, 92457 um2; 5.0 um at 10 uA: 136 outer, 12 pad, 27 x 98 um, 129984 um2; 5.0 um at 20 uA: 148 outer, 12 pad, 14 x 94 um, 130761 um2; 5.0 um at 50 uA: 172 outer, 12 pad, 6 x 86 um, 143708 um2; 5.0 um at 100 uA: 196 outer, 12 pad, 3 x 86 um, 159876 um2 | W = 1.0 um, I_R = 1e-05 A, 48498 um2, rank 0 in area | clamp_gate_max, clamp_gate_min at the least area that the buffer's equations accept |
+| guard_capacitance | C_c = sum of Cj(0 V) between guard and pad or gate + C_wiring; C_guard = C_c + Cj of the outer diodes and the guard's wells at their least reverse bias | pad-side, secondary, outer and standby gate junctions and the wells of input_clamp, C_wiring = 1.35 pF, worst of tt/ss/ff | C_guard = 29.23 pF, C_c = 8.78 pF | wake step and guard settling |
+| offset_bound | C_c / (C_c + C_e) * (V_sys + 3 sigma_os) <= 0.7 mV | C_c = 8.78 pF, C_e = 10 pF | V_sys + 3 sigma_os <= 1.497 mV | wake_time (electrode current after wake-up) |
+| guard_settling | Gm >= C_guard / tau, with tau * ln(C_c * V_step / (tau * I_leak)) <= t_wake * share | C_guard = 29.23 pF, C_c = 8.78 pF, V_step = 1.497 mV, I_leak = 1e-11 A, t_wake = 5e-05 s, share = 0.7 | tau <= 6.61 us, Gm >= 4.42e-06 S (5.08e-06 S at the worst end) | wake_time (guard settling) |
+| unit_current | I_tail = 4 I_u, I_sink = I_tail / 2 + 0.5 I_u | I_u on a 10 nA grid, at least 50 nA | I_u = 140 nA, I_tail = 560 nA, I_sink = 350 nA | guard settling |
+| load_widths | gm/ID of the sink and top stacks <= 8.0 /V at every process | 6 x 19.5 um in series, I_sink = 350 nA, I_top = 630 nA at the top of the range | sink W = 14 um, top W = 65 um | offset from the loads |
+| input_pairs | V_sys + 3 sigma_os <= bound, sigma_os^2 = sum of 2 (A_vt / sqrt(W L))^2 (gm / Gm)^2 over the pairs and loads | L = 20 um, A_vt the largest sigma(Vt) sqrt(WL) of the table, worst at ff low | nfet W = 188 um, pfet W = 188 um, 3 sigma_os = 1.078 mV, V_sys = 0.013 mV | wake_time (wake step) |
+| dc_gain | A = Gm (R_top \|\| R_bottom), R = gm_c ro_c ro_load, ro = V_A / I; V_sys = swing / A + I_outer / Gm | V_A from the Early table at L = 4 um, I_outer = 2.79e-11 A at 27 C, worst at ff high | A = 2.13e+05 | systematic offset at 0.5 and 2.8 V |
+| input_leakage | sum Is (exp((V_sys + 3 sigma_os) / nVt) - 1) over the guard-to-pad and guard-to-gate junctions <= limit | pad-side, secondary and standby gate junctions, V = 1.091 mV | 3.29e-13 A at 27 C, 2.01e-10 A at 85 C, over the 1e-10 A hot limit within the active current share | input_current, input_current_85c |
+| bias_resistor | R = (Vgs(I_u, W) - Vgs(I_u, K W)) / I_u, 4 segments in series | K = 4, W = 4 um, L = 10 um, I_u = 140 nA, lowest delta Vgs of tt/ss/ff | R = 568 kOhm, 4 x 141.65 um at W = 0.35 um | bias current |
+| active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up | I_u = 140 nA, share 0.7 of 3e-06 A | 1.97e-06 A | active_current |
+| standby_current | I = reverse leakage of the outer diodes at the rail; every bias branch is cut by en | outer_vdd and outer_vss of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
 | standby_gate | smallest devices, both in wells at the guard | W = 1 um, L = 0.5 um | nfet and pfet 1 / 0.5 um | guard held at the pad in standby |
+| standby_guard_current | \|sum I_rev into the guard - sum I_rev out of it\| <= 1.0 pA at 27 C, guard at the pad | + outer_vdd 4960 um2, - outer_vss 4960 um2, + guard_pwell 16190 um2, - guard_nwell 10274 um2, - standby_gate_tub 84 um2, - tracking_buffer/MN6 3 um2, + tracking_buffer/MP6 6 um2; wells from the kit's ps2nw, ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of tt/ss/ff | 1.12e-13 A at 27 C (6.97e-15 A in the extracted junctions, 1.4e-11 A into the guard), 1.57e-10 A at 85 C (2.78e-11 A extracted) | standby pad current, electrode within 0.1 mV of its source before en rises |
