@@ -24,7 +24,7 @@ The first cell is `input_clamp`, the pad protection of the guarded analog input.
 
 The two outer arrays are the same device with the same unit and count, so their reverse currents cancel on the guard at every input, corner and temperature. In standby the standby gate joins the guard to the gate node, and whatever net current the guard's junctions draw comes out of the electrode. With the first cell's 44 diode_pd2nw_05v5 units to vdd against 32 diode_pw2nd_05v5 units to vss that was 11.6 pA, which left the electrode 1.2 mV off its source before en rose. diode_pw2nd_05v5 is the device for both sides because its forward drop at 0.5 A is the lower of the two.
 
-Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer count is the larger of what the two gate rows need: the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The drop of each array counts the card's series term, the contacts and metal of the drawn path and the lateral well resistance R_well = R_sheet·W/(12·L) from each junction to the tap rows on both long sides of its unit (950 Ohm/sq for the n-well, 4400 Ohm/sq for the p-well and the substrate). That term per unit of junction area grows as W², so the units are narrow and share their tap rows. The unit width and the secondary current I_R are chosen together for the least drawn area of the arrays, the outer_vdd tub, the secondary diodes and the series resistor, and sizes.md lists every candidate that was tried with its area. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`.
+Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer count is the larger of what the two gate rows need: the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The drop of each array counts the card's series term, the contacts and metal of the drawn path and the lateral well resistance R_well = R_sheet·W/(12·L) from each junction to the tap rows on both long sides of its unit (950 Ohm/sq for the n-well, 4400 Ohm/sq for the p-well and the substrate). That term per unit of junction area grows as W², so the units are narrow and share their tap rows. The unit width and the secondary current I_R are chosen together for the least drawn area of the arrays, the outer_vdd tub, the secondary diodes and the series resistor, and sizes.md lists every candidate that was tried with its area. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`. The narrow pad-side units carry four times the perimeter of the first cell's, and diode_pd2nw_05v5 leaks mostly at its perimeter, so the input leakage that `sizes.md` predicts at 85 °C rose from 95 pA to 201 pA, over the 100 pA stretch row.
 
 `tests/well_mesh.test` compares R_well with an ngspice resistor mesh of one unit's well, the junction current injected evenly and the taps on both long sides. For a 1 × 40 um unit in the p-well the formula gives 9.17 Ohm and the mesh 9.21 Ohm.
 
@@ -40,9 +40,9 @@ Three more cells of block one are drawn and signed off as cells. The block's own
 | bias | en en_b nb pb vdd vss | beta multiplier (K = 4) with four res_high_po_0p35 segments, enable inverter and switches, start-up set while en is low |
 | standby_gate | gate guard well en en_b | transmission gate from the buffer gate node to the guard, on while en is low; both devices sit on `well`, an n-well and an isolated p-well over deep n-well, which the block ties to the guard |
 
-The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The input pairs and the loads are sized so that the wake-up step C_c/(C_c + 10 pF)·(V_sys + 3σ_os) stays under 0.7 mV, with C_c summed over every junction between the guard and the pad or gate node and the extracted wiring. The Pelgrom coefficient is the largest σ(Vt)·sqrt(WL) of the transistor tables, and gm/ID and the Early voltage of a long device are read at L = 4 um with the same current per square. The bias unit current is the least that settles the guard within 0.7 of the wake time and keeps the leakage limits, within 0.7 of the active current. The 85 °C leakage limit is kept where that current allows it.
+The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The input pairs and the loads are sized so that the wake-up step C_c/(C_c + 10 pF)·(V_sys + 3σ_os) stays under 0.7 mV, with C_c summed over every junction between the guard and the pad or gate node and the extracted wiring. The Pelgrom coefficient is the largest σ(Vt)·sqrt(WL) of the transistor tables, and gm/ID and the Early voltage of a long device are read at L = 4 um with the same current per square. The bias unit current is the least, on a 10 nA grid, that settles the guard within 0.7 of the wake time and keeps the leakage limits, within 0.7 of the active current. The 85 °C leakage limit is kept where that current allows it.
 
-The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp_cell pulses with the whole block attached, en low and en high). `buffer_wake.sp` and `bias_start.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
+The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp current swept into the whole block, en low and en high). `buffer_wake.sp` and `bias_start.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
 
 ## Standby testbench
 
@@ -277,4 +277,4 @@ The buffer rows on the same run are in the table below. The offset is the larges
 | ff | 0.033 mV | 1.762 uA | 0.028 nA | 88.4 deg |
 | tt, 40 mismatch samples | 0.616 mV worst | | | |
 
-The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 30.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.
+The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 29.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.
