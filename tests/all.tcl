@@ -2,6 +2,9 @@
 #
 # A skipped test fails the run. tcltest counts the tests that -match or -skip
 # leave out as skipped too, so a run of part of a file fails as well.
+# A failing test that signoff/pending lists as ladis:misses:NAME is printed
+# as a listed miss and does not fail the run; on a run of every file, a
+# listed test that no longer fails does.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -31,7 +34,7 @@ proc run_file {path} {
     global output done timeout options
     set output {}
     set done {}
-    set command [list | [info nameofexecutable] $path -verbose bes {*}$options 2>@1]
+    set command [list | [info nameofexecutable] $path -verbose bpes {*}$options 2>@1]
     set channel [open $command r]
     set pid [pid $channel]
     fconfigure $channel -blocking 0 -translation auto
@@ -76,11 +79,26 @@ if {[llength $files] == 0} {
     exit 1
 }
 
+# listed misses of the pending list
+set listed {}
+set pending [file join $root signoff pending]
+if {[file exists $pending]} {
+    set channel [open $pending]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^ladis:misses:([^\s*]+)\s} $line - test]} {
+            lappend listed $test
+        }
+    }
+    close $channel
+}
+
 set passed 0
 set failed 0
 set skipped 0
 set errored {}
 set held {}
+set missed {}
+set recovered {}
 foreach path $files {
     set name [file tail $path]
     set start [clock milliseconds]
@@ -96,6 +114,22 @@ foreach path $files {
         continue
     }
     lassign $result file_passed file_failed file_skipped file_held
+    set failing {}
+    foreach {- test} [regexp -all -inline -line {^==== (\S+) FAILED$} $log] {
+        lappend failing $test
+    }
+    foreach test [lsort -unique $failing] {
+        if {$test in $listed} {
+            lappend missed "$name: $test"
+            incr file_failed -1
+        }
+    }
+    foreach {- test} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $log] {
+        if {$test in $listed} {
+            lappend recovered "$name: $test"
+            incr file_failed
+        }
+    }
     foreach test $file_held {
         lappend held "$name: $test"
     }
@@ -114,6 +148,18 @@ if {[llength $errored] > 0} {
 if {[llength $held] > 0} {
     puts "skipped tests, which fail the run:"
     foreach test $held {
+        puts "  $test"
+    }
+}
+if {[llength $missed] > 0} {
+    puts "listed misses (signoff/pending), which do not fail the run:"
+    foreach test $missed {
+        puts "  $test"
+    }
+}
+if {[llength $recovered] > 0} {
+    puts "listed misses that now pass, which fail the run until their rows go:"
+    foreach test $recovered {
         puts "  $test"
     }
 }

@@ -104,7 +104,7 @@ After a change to a spec or to ladis, `make regenerate` empties `build/views/`, 
 
 signoff's rebuilt check compares whitespace-separated tokens, so it would pass a file that differs only in spacing. ladis holds byte-identical output with its own determinism test, `make determinism` (`tests/determinism.tcl`). It runs the size, netlist and layout steps twice from `specs/sensor_input.tcl` into `build/determinism/one` and `two`, on the tables just built, and compares the two folders file by file, GDS and `.mag` files included. The second generation runs from a copy of the sources in `build/determinism/source`, so a view that carries the project's own path fails too. A failure names the first file that differs and the byte offset and line where it parts. Magic stamps every `.mag` file with the time of writing, so the layout script sets one fixed stamp, as it does for the GDS dates. `tests/determinism.test` shows the check failing on a copy of the project whose size emitter writes the time (`tests/cases/determinism/stamp.patch`) and on one whose size files name the spec by its whole path (`root_path.patch`).
 
-`make test` fails when any test is skipped and names each one. tcltest counts the tests that `-match` or `-skip` leave out as skipped too, so a run of part of a file exits 1 as well.
+`make test` fails when any test is skipped and names each one. tcltest counts the tests that `-match` or `-skip` leave out as skipped too, so a run of part of a file exits 1 as well. A failing test that `signoff/pending` lists as `ladis:misses:NAME` is printed as a listed miss and does not fail the run, and a listed test that passes again fails it until its row goes (`tests/runner.test`).
 
 ## Deviation from the kit: the diodes' series resistance
 
