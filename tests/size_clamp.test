@@ -194,6 +194,26 @@ test standby-worst-both-orders {the standby guard current takes the largest magn
     rename ::ladis::tables::reverse_current_saved ::ladis::tables::reverse_current
 } -result {tt ff}
 
+# Candidates from a stand-in whose drawn areas come in a given order over
+# the unit widths, so the least area is seen to win wherever it stands
+test least-area-both-orders {the clamp of least drawn area is taken whichever candidate holds it} -setup {
+    rename ::ladis::size_clamp::candidate ::ladis::size_clamp::candidate_saved
+    proc ::ladis::size_clamp::candidate {current rail w target bus_width} {
+        set found [::ladis::size_clamp::candidate_saved $current $rail 1.0 20e-6 $bus_width]
+        set index [lsearch [::ladis::size_clamp::rule unit_widths] $w]
+        return [dict replace $found w $w area [lindex $::areas $index]]
+    }
+} -body {
+    set ::areas {900 100 500 700 800}
+    set first [dict get [::ladis::size_clamp::size $sensor] sizes outer_vdd w]
+    set ::areas {100 900 500 700 800}
+    set second [dict get [::ladis::size_clamp::size $sensor] sizes outer_vdd w]
+    list $first $second
+} -cleanup {
+    rename ::ladis::size_clamp::candidate {}
+    rename ::ladis::size_clamp::candidate_saved ::ladis::size_clamp::candidate
+} -result {1.5 1.0}
+
 test rank-accepted {a clamp whose capacitance the buffer refuses gives way to the next in area} -setup {
     set folder [scratch_tree]
     set spec [file join $folder specs good.tcl]
