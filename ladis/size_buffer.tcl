@@ -499,8 +499,8 @@ proc ::ladis::size_buffer::size {spec clamp} {
     if {$standby > $standby_limit} {
         refuse standby_current [format "outer diode leakage %.3g A is over the %.3g A standby current" $standby $standby_limit]
     }
-    lappend report standby_current [list equation "I = reverse leakage of the outer diodes at the rail; every bias branch is cut by en" \
-        inputs "outer_vdd and outer_vss of input_clamp, transistors off" \
+    lappend report standby_current [list equation "I = reverse leakage of the outer diodes and the guard's wells at the rail; every bias branch is cut by en" \
+        inputs "outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off" \
         value [format "%.3g A" $standby] serves "standby_current (transistor leakage is measured by the supply bench)"]
 
     # devices

@@ -22,6 +22,6 @@
 | input_leakage | sum Is (exp((V_sys + 3 sigma_os) / nVt) - 1) over the guard-to-pad and guard-to-gate junctions <= limit | pad-side, secondary and standby gate junctions, V = 1.091 mV | 3.29e-13 A at 27 C, 2.01e-10 A at 85 C, over the 1e-10 A hot limit within the active current share | input_current, input_current_85c |
 | bias_resistor | R = (Vgs(I_u, W) - Vgs(I_u, K W)) / I_u, 4 segments in series | K = 4, W = 4 um, L = 10 um, I_u = 140 nA, lowest delta Vgs of tt/ss/ff | R = 568 kOhm, 4 x 141.65 um at W = 0.35 um | bias current |
 | active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up | I_u = 140 nA, share 0.7 of 3e-06 A | 1.97e-06 A | active_current |
-| standby_current | I = reverse leakage of the outer diodes at the rail; every bias branch is cut by en | outer_vdd and outer_vss of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
+| standby_current | I = reverse leakage of the outer diodes and the guard's wells at the rail; every bias branch is cut by en | outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
 | standby_gate | smallest devices, both in wells at the guard | W = 1 um, L = 0.5 um | nfet and pfet 1 / 0.5 um | guard held at the pad in standby |
 | standby_guard_current | \|sum I_rev into the guard - sum I_rev out of it\| <= 1.0 pA at 27 C, guard at the pad | + outer_vdd 4960 um2, - outer_vss 4960 um2, + guard_pwell 16190 um2, - guard_nwell 10274 um2, - standby_gate_tub 84 um2, - tracking_buffer/MN6 3 um2, + tracking_buffer/MP6 6 um2; wells from the kit's ps2nw, ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of tt/ss/ff | 1.12e-13 A at 27 C (6.97e-15 A in the extracted junctions, 1.4e-11 A into the guard), 1.57e-10 A at 85 C (2.78e-11 A extracted) | standby pad current, electrode within 0.1 mV of its source before en rises |
