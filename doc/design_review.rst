@@ -150,7 +150,7 @@ Findings of the first review
        the wells included, and holds it to 1 pA at 27 °C.
      - the standby bench (``standby.sp``) on the extracted cells with the binding row
        ``standby_pad_current``, which read 0.043 pA at tt, ss and ff against 11.67 pA on the first
-       cell (sign-off of ``.ci/run`` on a clean clone of @COMMIT@); ``tests/size_clamp.test``
+       cell (sign-off of ``.ci/run`` on a clean clone of bea4012); ``tests/size_clamp.test``
        (equal outer arrays, a spec whose standby current cannot be held refused with the tree
        unchanged). The 85 °C sweep does not converge on the redrawn cell
        (``ladis:misses:standby_85c``).

@@ -229,7 +229,7 @@ At ss the capacitance at 0 V is 5 to 21 % higher than at tt, and at ff 5 to 21 %
 
 ## Results
 
-These figures come from the sign-off of `.ci/run` on a clean clone of commit @COMMIT@ (`build/signoff/guarded_input/spec/values.csv` and the run logs under `spec/`). input_clamp is the redrawn cell of 124 diode_pw2nd_05v5 units of 1 × 40 um a side on the outer arrays and 52 units on each pad-side array, 193.58 × 238.84 um (46,235 um²). The first cell had 44 diode_pd2nw_05v5 and 32 diode_pw2nd_05v5 units of 5 × 40 um on the outer arrays and 12 units a pad-side array, 15,200 um² of outer junction against 9,920 um² now.
+These figures come from the sign-off of `.ci/run` on a clean clone of commit bea4012 (`build/signoff/guarded_input/spec/values.csv` and the run logs under `spec/`). input_clamp is the redrawn cell of 124 diode_pw2nd_05v5 units of 1 × 40 um a side on the outer arrays and 52 units on each pad-side array, 193.58 × 238.84 um (46,235 um²). The first cell had 44 diode_pd2nw_05v5 and 32 diode_pw2nd_05v5 units of 5 × 40 um on the outer arrays and 12 units a pad-side array, 15,200 um² of outer junction against 9,920 um² now.
 
 The clamp_cell bench sweeps the clamp current to +0.5 A and to -0.5 A into the pad of the extracted input_clamp, with ideal rails and the computed path resistance (contacts, metal and R_well). The gate limits are 5.5 V and -2.0 V.
 
