@@ -46,7 +46,6 @@ namespace eval ::ladis::size_clamp {
         resistor_segment_max 100.0
         resistor_end        2.0
         resistor_ring       1.5
-        drain_extent        0.29
         standby_limit       1e-12
         standby_gate_tub    {area 83.64 perim 37.1}
         grid                0.01
@@ -627,7 +626,7 @@ proc ::ladis::size_clamp::guard_junctions {sizes} {
     lappend list guard_nwell diode_ps2nw [dict get $wells guard_nwell area] [dict get $wells guard_nwell perim] -1 well
     set tub [rule standby_gate_tub]
     lappend list standby_gate_tub diode_ps2dn [dict get $tub area] [dict get $tub perim] -1 well
-    set extent [rule drain_extent]
+    set extent [::ladis::size_buffer::rule drain_extent]
     foreach key [lsort [dict keys $sizes tracking_buffer/*]] {
         set entry [dict get $sizes $key]
         if {[dict get $entry d] ne "out" && [dict get $entry s] ne "out"} continue

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec tables emit size_clamp} {
+foreach part {spec tables emit size_clamp size_buffer} {
     source [file join $root ladis $part.tcl]
 }
 
