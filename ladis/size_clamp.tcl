@@ -91,8 +91,7 @@ proc ::ladis::size_clamp::model {name} {
 }
 
 # Contacts of one unit: the diffusion filled at the contact pitch, and the
-# generator's tap ring, each side of which Magic cuts as a row of its own
-# 0.07 um longer than the unit's side.
+# generator's tap ring.
 
 proc ::ladis::size_clamp::contact_count {length} {
     set usable [expr {$length - 2*[rule contact_enclosure] - [rule contact_size]}]
@@ -104,17 +103,17 @@ proc ::ladis::size_clamp::contact_count {length} {
 # above and below every unit along its length and a row at each end
 proc ::ladis::size_clamp::array_taps {units w l} {
     lassign [shape $units] rows columns
-    set along [expr {int(floor(($l + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
-    set across [expr {int(floor(($w + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
-    return [expr {($rows + 1)*$columns*$along + ($columns + 1)*$rows*$across}]
+    return [expr {($rows + 1)*$columns*[tap_row_count $l] + ($columns + 1)*$rows*[tap_row_count $w]}]
+}
+
+# Magic cuts each side of a tap ring as a row 0.07 um longer than the side
+proc ::ladis::size_clamp::tap_row_count {side} {
+    return [expr {int(floor(($side + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
 }
 
 proc ::ladis::size_clamp::unit_contacts {w l} {
     set inner [expr {[contact_count $w]*[contact_count $l]}]
-    set ring 0
-    foreach side [list $w $l] {
-        incr ring [expr {2*int(floor(($side + 0.07 + [rule contact_size])/[rule contact_pitch] + 1e-9))}]
-    }
+    set ring [expr {2*([tap_row_count $w] + [tap_row_count $l])}]
     return [list $inner $ring]
 }
 
@@ -321,7 +320,7 @@ proc ::ladis::size_clamp::candidate {current rail w target bus_width} {
     if {$rated_units > $pad_units} {
         return [dict replace $result feasible 0 reason pulse_rating]
     }
-    set outer_units [whole_rows [larger [dict get $result positive units] [dict get $result negative units]]]
+    set outer_units [whole_rows [expr {max([dict get $result positive units], [dict get $result negative units])}]]
     foreach polarity {positive negative} {
         set state [gate_row $polarity $current $rail $outer_units $pad_units $w $bus_width \
             [dict get $result $polarity need]]
@@ -333,14 +332,10 @@ proc ::ladis::size_clamp::candidate {current rail w target bus_width} {
         set state [dict get $result $polarity state]
         lappend drops [expr {[dict get $state pad] - [dict get $state guard] - [dict get $result $polarity need]}]
     }
-    set resistance [expr {[larger {*}$drops]/$target}]
+    set resistance [expr {[tcl::mathfunc::max {*}$drops]/$target}]
     lassign [resistor $resistance] segments length
     return [dict merge $result [dict create outer_units $outer_units drops $drops resistance $resistance \
         segments $segments length $length area [drawn_area $outer_units $pad_units $w $segments $length]]]
-}
-
-proc ::ladis::size_clamp::larger {first second} {
-    return [expr {$first >= $second ? $first : $second}]
 }
 
 # The feasible candidate of the given rank in drawn area is sized, so that
@@ -442,7 +437,7 @@ proc ::ladis::size_clamp::size {spec {rank 0}} {
     lassign $drops drop_positive drop_negative
     lappend report resistor_length [list equation "R >= (V_pad - V_gate) / I_R, lowest corner, in segments of at most [rule resistor_segment_max] um" \
         inputs [format "V_pad - V_gate = %.3f V (positive %.3f, negative %.3f), I_R = %g A, W = %.2f um" \
-            [larger {*}$drops] $drop_positive $drop_negative $target [rule resistor_w]] \
+            [tcl::mathfunc::max {*}$drops] $drop_positive $drop_negative $target [rule resistor_w]] \
         value [format "%d x %.2f um (R >= %.0f Ohm)" $segments $length $resistance] serves "secondary diode current"]
 
     # well terms of the chosen unit
@@ -498,7 +493,7 @@ proc ::ladis::size_clamp::size {spec {rank 0}} {
 
     # one pad resistor serves both signs, so it takes the larger
     set paths {}
-    foreach {key value} [list path_pad [larger $path(pad_vdd) $path(pad_vss)] \
+    foreach {key value} [list path_pad [expr {max($path(pad_vdd), $path(pad_vss))}] \
             path_vdd $path(outer_vdd) path_vss $path(outer_vss)] {
         dict set paths $key [format %.4f $value]
     }
