@@ -24,9 +24,9 @@ The first cell is `input_clamp`, the pad protection of the guarded analog input.
 
 The two outer arrays are the same device with the same unit and count, so their reverse currents cancel on the guard at every input, corner and temperature. In standby the standby gate joins the guard to the gate node, and whatever net current the guard's junctions draw comes out of the electrode. With the first cell's 44 diode_pd2nw_05v5 units to vdd against 32 diode_pw2nd_05v5 units to vss that was 11.6 pA, which left the electrode 1.2 mV off its source before en rose. diode_pw2nd_05v5 is the device for both sides because its forward drop at 0.5 A is the lower of the two.
 
-Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer count is the larger of what the two gate rows need: the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The drop of each array counts the card's series term, the contacts and metal of the drawn path and the lateral well resistance R_well = R_sheet·W/(12·L) from each junction to the tap rows on both long sides of its unit (950 Ohm/sq for the n-well, 4400 Ohm/sq for the p-well and the substrate). That term per unit of junction area grows as W², so the units are narrow and share their tap rows. The unit width and the secondary current I_R are chosen together for the least drawn area of the arrays, the outer_vdd tub, the secondary diodes and the series resistor, and sizes.md lists every candidate that was tried with its area. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`. The narrow pad-side units carry four times the perimeter of the first cell's, and diode_pd2nw_05v5 leaks mostly at its perimeter, so the input leakage that `sizes.md` predicts at 85 °C rose from 95 pA to 201 pA, over the 100 pA stretch row.
+Each size, its equation and its inputs are in `blocks/guarded_input/sizes.md`. The pad-side diodes are sized from a pulse current density of 0.25 mA/um², which is our own rating and not the kit's. The outer count is the larger of what the two gate rows need: the buffer gate below 5.5 V at a 3.6 V rail and above -2.0 V with ground 0.3 V low, both with 0.1 V of margin, at the worst of tt, ss and ff at 0, 27 and 85 °C. The drop of each array counts the card's series term, the contacts and metal of the drawn path and the lateral well resistance R_well = R_sheet·W/(12·L) from each junction to the tap rows on both long sides of its unit (950 Ohm/sq for the n-well, 4400 Ohm/sq for the p-well and the substrate). That term per unit of junction area grows as W², so the units are narrow and share their tap rows. The unit width and the secondary current I_R are chosen together for the least drawn area of the arrays, the outer_vdd tub, the secondary diodes and the series resistor, and sizes.md lists every candidate that was tried with its area. The gate voltage under the clamp current, as the equations predict it, is in `blocks/guarded_input/predicted.tcl`. The narrow pad-side units carry four times the perimeter of the first cell's, and diode_pd2nw_05v5 leaks mostly at its perimeter, so the input leakage that `sizes.md` predicts at 85 °C rose from 95 pA (sizes of ba20d1f) to 201 pA (sizes of this change), over the 100 pA stretch row.
 
-`tests/well_mesh.test` compares R_well with an ngspice resistor mesh of one unit's well, the junction current injected evenly and the taps on both long sides. For a 1 × 40 um unit in the p-well the formula gives 9.17 Ohm and the mesh 9.21 Ohm.
+`tests/well_mesh.test` compares R_well with an ngspice resistor mesh of one unit's well, the junction current injected evenly and the taps on both long sides. For a 1 × 40 um unit in the p-well the formula gives 9.17 Ohm, and the test's mesh deck read 9.21 Ohm when it was run at commit a4a68b3.
 
 The standby guard current is the net reverse current into the guard with the guard at the pad: the two outer arrays, the wells at the guard or under it and the drains of the tracking buffer's output devices. The extracted netlist holds no well-to-substrate or deep n-well junction, so ladis sums the kit's parasitic junctions over the drawn well outlines (ps2nw under the guard's n-well, pw2dn between the guard's p-wells and their tubs at vdd, ps2dn under the standby gate's tub). The sum is held to 1 pA at the spec's temperature, which keeps a 100 MOhm electrode within 0.1 mV of its source, and is printed at the hot temperature.
 
@@ -72,7 +72,7 @@ The runs with gmin at 1e-17 S read 12 to 24 fA more, under 3 % of the 1 pA row. 
 
 `clamp_cell.sp` drives the clamp current into the pad of input_clamp alone, and `clamp_standby.sp` does the same with the whole block attached and the standby gate's guard side and well read through 0 V sources, once with en low and once with en high (`.param enable`, set by the rows' `at = {enable = [0, 1]}`). Both sweep the clamp current in DC from zero to +0.5 A and to -0.5 A and read the steady clamp. The gate charges through the series resistor into the secondary diodes and the gate load for longer than the 100 ns pulse lasts, so the steady level bounds the pulse's peak.
 
-The benches do not run the pulse as a transient. ngspice-45 starts the forward-biased sidewall charge of a diode from the bottom junction's continuation term, and diode_pw2nd_05v5 has a sidewall potential of 0.2 V against 0.729 V at the bottom, so its charge steps by 0.32 V times the sidewall capacitance at 0.1 V forward. A lone diode_pw2nd_05v5 ramped through 0.1 V stops with a time step too small, and one without perimeter does not. The narrow units of the redrawn cell carry four times the sidewall of the first cell, and the pulse stopped at the pad-side units' turn-on at every corner. Looser charge tolerances let it pass but gave gate voltages of tens of volts, while a DC operating point of the same extracted cell at -0.5 A read a gate of -1.497 V at tt. The open item stands in `signoff/pending` as a 'tool:' row.
+The benches do not run the pulse as a transient. ngspice-45 starts the forward-biased sidewall charge of a diode from the bottom junction's continuation term, and diode_pw2nd_05v5 has a sidewall potential of 0.2 V against 0.729 V at the bottom, so its charge steps by 0.32 V times the sidewall capacitance at 0.1 V forward. A lone diode_pw2nd_05v5 ramped through 0.1 V stops with a time step too small, and one without perimeter does not. The narrow units of the redrawn cell carry four times the sidewall of the first cell, and the pulse stopped at the pad-side units' turn-on at every corner. Looser charge tolerances let it pass but gave gate voltages of tens of volts, while the DC sweep of the same extracted cell to -0.5 A reads a gate of -1.497 V at tt (clamp_cell in the CI run of bea4012). The open item stands in `signoff/pending` as a 'tool:' row.
 
 ## Set-up and use
 
