@@ -5,7 +5,7 @@ The plan of ladis was read against the requirements before any part was built, a
 findings below changed it. Each row gives the failing case, how badly it hurts, the fix that
 the design carries, and the test or run that covers it. Where the covering part is not built
 yet, the row says so and names the part. The second table holds the cases of a second reading
-of the plan.
+of the plan, and the third those of a study of the wake-up.
 
 Findings of the first review
 ----------------------------
@@ -156,17 +156,22 @@ Findings of the first review
        (``ladis:misses:standby_85c``).
    * - 17
      - The loads that hold the offset for the wake step are large: the top mirror's two stacks
-       of six 55 x 19.5 um pfets put about 30 pF on its gate, which the standby switch holds at
-       vdd. After en rises that gate slews about 1.2 V on the cascode branch's tenth of a
-       microampere, and the bias itself takes about 27 us to reach 90 % of its current. In a
-       schematic run of ``buffer_wake.sp`` at tt and 0.5 V the guard still sat 250 mV from the
-       pad at 100 us, and the electrode current was 2.6 nA. The guard settling equation counts
-       only the guard's own capacitance.
+       of six 65 x 19.5 um pfets put 45.3 pF on its gate, which the standby switch holds at
+       vdd. After en rises that gate slews about 1.2 V on the cascode branch's 70 nA, and the
+       bias took 22 to 27 us to start. In a schematic run of ``buffer_wake.sp`` at tt and 0.5 V
+       the guard still sat 250 mV from the pad at 100 us, and the electrode current was 2.6 nA.
+       The guard settling equation counted only the guard's own capacitance.
      - blocks wake_time
-     - not fixed: the settling equation must take the slewing of the loads' gates and of the
-       bias start into account, or the standby state must hold those gates near their operating
-       point.
-     - ``ladis:misses:buffer_wake``; the stretch row ``bias_start_time``
+     - part fixed: the start-up now pulls up through sixteen series pfets on nb, so it starts
+       the bias whenever en is high and the bias is off, and nb and pb reach their levels within
+       10 mV in a few microseconds. ``sizes.md`` now computes the wake-up as four terms from the
+       sizes (``wake_bias``, ``wake_slew``, ``wake_guard``, ``wake_time``), which put the top
+       mirror's gate at 719 us and the sink bias at 88 us of slewing, so the equation refuses
+       nothing yet. A sequenced buffer (private output, ready timer, standby gate held until
+       release) was studied and is not built (findings of the wake study below).
+     - ``bias_start.sp`` in sign-off with the binding rows ``bias_start_time`` and
+       ``bias_start_forced``; ``tests/size_buffer.test`` (wake-up terms by hand);
+       ``ladis:misses:buffer_wake``
    * - 18
      - diode_pd2nw_05v5 on the vss side drops more at 0.5 A than diode_pw2nd_05v5 (1.014 V
        against 0.886 V for 44 units at 0 °C), so matching the outer arrays with it would take
@@ -185,6 +190,37 @@ Findings of the first review
        -1.497 V at tt and 3.3 V, and 5.308 V and -1.587 V at ff, 3.6 V and 0 °C (same run). The
        bench sweeps the clamp current in DC, since a transient across the narrow units' turn-on
        does not converge in ngspice-45 (``ladis:sim:clamp_transient``).
+   * - 19
+     - A kick of the guard during start-up moves the pad by k = C_c/(C_c + C_e) through the
+       pad-side capacitance, and the charge stays on the pad for about 2 ms. 5 fC leaves 3 pA in
+       the electrode at the end of the wake time, so a 0.1 V excursion of 10 us spends the budget
+       and the standby gate's channel charge takes about a third of it.
+     - blocks wake_time
+     - not fixed in the circuit: the output stage still starts with en. ``sizes.md`` computes the
+       charge, k/(1 − k)·V_step·τ/R_e plus the standby gate's channel charge, as 1.57 fC, of
+       which 1.46 fC is the standby gate.
+     - ``tests/size_buffer.test`` (the channel charge by hand); the wake bench's charge figure is
+       not run (``ladis:misses:buffer_wake``)
+   * - 20
+     - Loads sized for least gate area alone go to the narrowest device, and a six-high 5 um stack
+       at 540 nA needs 0.61 V of V_SD against 0.21 V at 55 um. At 2.8 V in only about 0.5 V is
+       left for the load and its cascode.
+     - blocks input_current and wake_time at the ends of the range
+     - checked, not yet sized for least area: ``sizes.md`` reports 2/(gm/ID) of each load and its
+       cascode against VDD − V_in,max − 0.1 V and V_in,min − 0.1 V at 0 °C (top 0.243 + 0.117 V,
+       sink 0.236 + 0.099 V, of 0.400 V each). The loads keep their gm/ID rule of 8.
+     - ``tests/size_buffer.test`` (a case just past the headroom and one just within; 2/(gm/ID)
+       against the review's simulated V_SD at both widths)
+   * - 21
+     - The guard settling term used C_guard alone. With a floating electrode the pad follows the
+       guard by k, so the buffer sees (1 − k) of its error and settles against
+       C_eff = C_outer·(C_c + C_e)/C_e + C_c.
+     - blocks wake_time
+     - ``sizes.md`` computes t_guard against C_eff, with the inverting inputs' gate capacitance
+       in C_outer: 57.8 pF and 13.2 us for this sizing, down to the error that leaves 3 pA in the
+       electrode. The older term against C_guard and the ideal source stays in ``guard_settling``.
+     - ``tests/size_buffer.test`` (t_guard by hand at one point); the comparison with the wake
+       bench is not run (``ladis:misses:guard_settling_predicted``)
    * - 22
      - Equal outer arrays do not cancel the wells at the guard. The kit's parasitic junctions of
        those wells carry far more at 85 °C than at 27 °C, and neither was in ladis's tables.
@@ -252,3 +288,46 @@ held for the plan, with the rule that the part must follow once it is built.
        ``char/pfet_g5v0d10v5.tcl``), and ``::ladis::tables::ron_tg_max`` takes the drive. The
        switch sizing and the crossings are not built yet (``ladis:size:equations``,
        ``ladis:study:crossings``).
+
+Findings of the wake study
+--------------------------
+
+These cases were found in study runs of a sequenced tracking buffer on the branch ``wake``
+(``doc/studies/wake.md``), which is not built on main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 31 31
+
+   * - #
+     - Case
+     - Rule for the design
+     - Status
+   * - 1
+     - The top mirror's gate settles with C_x/gm_x, 11 to 15 us, because the top loads need
+       about 4,000 um² each for their share of the offset (gm_top/Gm near 1 at the top of the
+       range, 13.6 mV·um for the pfet). The buffer's output leaves saturation only once x is
+       within about 100 mV, and a handover of the guard must wait for about 1 mV, so the
+       wake-up takes 50 us or more whatever the start-up does. The four-term equation leaves
+       this small-signal settling out and passed at 34.8 us.
+     - The wake-up counts the mirror's settling from the point where the output leaves
+       saturation, and the buffer gets a mirror that settles in a few microseconds, for example
+       by an offset correction that lets the loads be small.
+     - not fixed: the 35 us rows are not met (``ladis:misses:buffer_wake``)
+   * - 2
+     - While the private loop is saturated before the handover, the input pairs are steered to
+       one side and the gate charge of the input devices changes on the gate node, and the output
+       switches leak into the guard with the private output at a rail. 55 to 110 nA flowed from
+       an ideal pad source, and a floating electrode drifted by 90 mV.
+     - Nothing that touches the gate node or the guard may change state before the buffer has
+       settled, so the input pairs and the switches must see their final levels from en onwards.
+     - not fixed; the sequenced buffer is not built
+   * - 3
+     - An ideal pad source passes C_c·dV_guard/dt, so the guard may move by no more than
+       1.1 uV/us at the end of the wake time. The offset step alone then takes
+       τ_i·ln(C_c·V_os/(τ_i·10 pA)), 29 us for the 0.93 mV worst of the 40 sign-off samples with
+       τ_i = C_guard/Gm = 5.75 us.
+     - The wake-up equation takes the worse of the electrode and the ideal source, as the wake
+       figure does.
+     - the older ``guard_settling`` row of ``sizes.md`` holds the ideal-source term; the four-term
+       equation does not take it yet

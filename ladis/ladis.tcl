@@ -46,7 +46,7 @@ proc ::ladis::size {spec_file block} {
 namespace eval ::ladis {
     variable ports {
         input_clamp     {pad gate guard vdd vss}
-        tracking_buffer {inp out en en_b nb pb vdd vss}
+        tracking_buffer {inp out fb en en_b nb pb vdd vss}
         bias            {en en_b nb pb vdd vss}
         standby_gate    {gate guard well en en_b}
     }

@@ -1,14 +1,19 @@
 # Tracking buffer, bias and standby gate sizing of the guarded input
 
 namespace eval ::ladis::size_buffer {
-    # Design rules. The electrode capacitance is that of the wake bench.
-    # step_limit is the pad step at wake-up, 0.7 mV of the 1 mV that puts
-    # 10 pA through the electrode. guard_share is the part of the wake time
-    # given to the guard's settling. active_share is the part of the active
-    # current for the tracking buffer and the bias; the channel buffer has
-    # the rest. wiring_coupling is the shield and resistor-body capacitance
-    # from guard to pad and gate in the extraction of input_clamp. The p
-    # cascodes are 4 um long because at 2 um the ff card's impact
+    # Design rules. The electrode is that of the wake bench. step_limit is
+    # the pad step at wake-up, 0.7 mV of the 1 mV that puts 10 pA through
+    # the electrode. guard_share is the part of the wake time given to the
+    # guard's settling, and wake_share that of the four wake-up terms.
+    # residual_current is what the wake-up may leave in the electrode, 3 pA
+    # of the 10 pA, and electrode_charge the charge that leaves it once the
+    # pad relaxes. active_share is the part of the active current for the
+    # tracking buffer and the bias; the channel buffer has the rest.
+    # wiring_coupling is the shield and resistor-body capacitance from guard
+    # to pad and gate in the extraction of input_clamp. oxide_capacitance is
+    # that of the 11.6 nm oxide of the 5 V cards (toxe), and a device in weak
+    # inversion shows about a quarter of it at its gate (weak_inversion_gate).
+    # The p cascodes are 4 um long because at 2 um the ff card's impact
     # ionisation takes 10 % of their current into the well.
     variable rules {
         electrode_capacitance 10e-12
@@ -16,6 +21,11 @@ namespace eval ::ladis::size_buffer {
         guard_share         0.7
         active_share        0.7
         wiring_coupling     1.35e-12
+        oxide_capacitance   2.98e-15
+        electrode_resistance 100e6
+        residual_current    3e-12
+        electrode_charge    5e-15
+        wake_share          0.7
         unit_grid           10e-9
         unit_min            50e-9
         tail_units          4
@@ -36,7 +46,7 @@ namespace eval ::ladis::size_buffer {
         vcn_diode           {w 1 l 20}
         vcp_diode           {w 0.42 l 20}
         switch              {w 1 l 0.5}
-        startup_pull        {w 0.42 l 20}
+        startup_pull        {w 0.42 l 20 count 16}
         startup_sense       {w 4 l 10}
         startup_device      {w 1 l 1}
         resistor_model      sky130_fd_pr__res_high_po_0p35
@@ -44,6 +54,8 @@ namespace eval ::ladis::size_buffer {
         resistor_segments   4
         drain_extent        0.29
         table_length        4.0
+        weak_inversion_gate 0.25
+        headroom_margin     0.1
         processes           {tt ss ff}
     }
     variable nfet sky130_fd_pr__nfet_g5v0d10v5
@@ -301,10 +313,188 @@ proc ::ladis::size_buffer::worst_offset {design spec} {
     return $result
 }
 
-proc ::ladis::size_buffer::active_current {unit} {
+# Current of a device at a gate drive, by bisection of the Vgs table in
+# log density; a drive past the table gives its densest point
+proc ::ladis::size_buffer::drive_current {model process temp drive width length} {
+    set model [short $model]
+    set low 1e-10
+    set high 1e-5
+    if {[::ladis::tables::vgs $model $process $temp [rule table_length] $high] < $drive} {
+        return [expr {$high*$width*[rule table_length]/$length}]
+    }
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set middle [expr {sqrt($low*$high)}]
+        if {[::ladis::tables::vgs $model $process $temp [rule table_length] $middle] > $drive} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {$low*$width*[rule table_length]/$length}]
+}
+
+# The start-up pull-up stays on with the bias up, its gate at nb
+proc ::ladis::size_buffer::startup_current {unit rail} {
+    variable nfet
+    variable pfet
+    set pull [rule startup_pull]
+    set worst 0.0
+    foreach process [rule processes] {
+        set drive [expr {$rail - [vgs $nfet $process 27 $unit [rule reference_n_width] [rule mirror_length]]}]
+        set current [drive_current $pfet $process 27 $drive [dict get $pull w] \
+            [expr {[dict get $pull l]*[dict get $pull count]}]]
+        set worst [expr {max($worst, $current)}]
+    }
+    return $worst
+}
+
+proc ::ladis::size_buffer::active_current {unit rail} {
     lassign [currents $unit] tail sink
-    set startup [expr {$unit*[dict get [rule startup_pull] w]/[rule reference_p_width]}]
-    return [expr {2.0*$unit + $tail + 2.0*$sink + 3.0*$unit + $startup}]
+    return [expr {2.0*$unit + $tail + 2.0*$sink + 3.0*$unit + [startup_current $unit $rail]}]
+}
+
+# saturation voltage 2 / (gm/ID) of a device at its current
+proc ::ladis::size_buffer::saturation_voltage {model process temp current width length} {
+    return [expr {2.0/[gmid $model $process $temp $current $width $length]}]
+}
+
+# Headroom of each load and its cascode at ss and 0 C: towards vdd at the
+# top of the input range, towards vss at the bottom
+proc ::ladis::size_buffer::headroom {design spec} {
+    variable nfet
+    variable pfet
+    dict with design {}
+    set rail [dict get $spec rail]
+    lassign [dict get $spec input_range] low high
+    set margin [rule headroom_margin]
+    set stack [stacked]
+    set top [expr {$sink + $tail/2.0}]
+    lassign [dict values [rule cascode_p]] cpw cpl
+    lassign [dict values [rule cascode_n]] cnw cnl
+    set result {}
+    foreach side {top sink} model [list $pfet $nfet] current [list $top $sink] width [list $top_w $sink_w] \
+            cascode [list [list $cpw $cpl] [list $cnw $cnl]] room [list [expr {$rail - $high - $margin}] [expr {$low - $margin}]] {
+        lassign $cascode cw cl
+        set load 0.0
+        set upper 0.0
+        foreach process [rule processes] {
+            set load [expr {max($load, [saturation_voltage $model $process 0 $current $width $stack])}]
+            set upper [expr {max($upper, [saturation_voltage $model $process 0 $current $cw $cl])}]
+        }
+        dict set result $side [dict create load $load cascode $upper room $room met [expr {$load + $upper <= $room}]]
+    }
+    return $result
+}
+
+# gate capacitance on a net of the buffer or the bias, Cox W L of every
+# device whose gate it is
+proc ::ladis::size_buffer::gate_capacitance {cells net} {
+    set area 0.0
+    dict for {cell entries} $cells {
+        dict for {name entry} $entries {
+            if {[dict exists $entry g] && [dict get $entry g] eq $net} {
+                set area [expr {$area + [dict get $entry w]*[dict get $entry l]}]
+            }
+        }
+    }
+    return [expr {[rule oxide_capacitance]*$area}]
+}
+
+# node of the longest slewing time, and that time
+proc ::ladis::size_buffer::slowest {slews} {
+    set node ""
+    set time 0.0
+    dict for {name value} $slews {
+        if {$value > $time} {set node $name; set time $value}
+    }
+    if {$node eq ""} {
+        return -code error "wake-up: no slewing node"
+    }
+    return [list $node $time]
+}
+
+# Wake-up terms of the sized cells. The bias lines are charged by the
+# start-up device and then settle to 1 %; the buffer's bias and mirror nodes
+# slew at once from their standby levels, so the longest counts; the guard
+# settles against C_eff from the offset step down to the error that leaves
+# the residual current in the electrode.
+proc ::ladis::size_buffer::wake {design cells spec capacitance} {
+    variable nfet
+    variable pfet
+    dict with design {}
+    dict with capacitance {}
+    set rail [dict get $spec rail]
+    lassign [dict get $spec input_range] low high
+    set ml [rule mirror_length]
+    set ref_w [rule reference_n_width]
+    set ref_p [rule reference_p_width]
+
+    # bias lines
+    set start [rule startup_device]
+    set i_start 1e9
+    set t_settle 0.0
+    set v_nb 0.0
+    set v_pb 0.0
+    foreach process [rule processes] {
+        set i_start [expr {min($i_start, [drive_current $nfet $process 27 $rail [dict get $start w] [dict get $start l]])}]
+        set v_nb [expr {max($v_nb, [vgs $nfet $process 27 $unit $ref_w $ml])}]
+        set v_pb [expr {max($v_pb, [vgs $pfet $process 27 $unit $ref_p $ml])}]
+        set g_nb [expr {[gmid $nfet $process 27 $unit $ref_w $ml]*$unit}]
+        set g_pb [expr {[gmid $pfet $process 27 $unit $ref_p $ml]*$unit}]
+        set t_settle [expr {max($t_settle, log(100.0)*([gate_capacitance $cells nb]/$g_nb + [gate_capacitance $cells pb]/$g_pb))}]
+    }
+    set t_bias [expr {([gate_capacitance $cells nb]*$v_nb + [gate_capacitance $cells pb]*$v_pb)/$i_start + $t_settle}]
+
+    # internal nodes from their standby levels: x from vdd on the cascode's
+    # least current, the others from their rails on I_u
+    set stack [stacked]
+    set least [expr {$sink - $tail/2.0}]
+    set diode_w [expr {$sink_w*$unit/$sink}]
+    set nodes {}
+    foreach process [rule processes] {
+        dict lappend nodes x [vgs $pfet $process 27 $least $top_w $stack] $least
+        dict lappend nodes nsk [vgs $nfet $process 27 $unit $diode_w $stack] $unit
+        dict lappend nodes vcn [vgs $nfet $process 27 $unit [dict get [rule vcn_diode] w] [dict get [rule vcn_diode] l]] $unit
+        dict lappend nodes vcp [vgs $pfet $process 27 $unit [dict get [rule vcp_diode] w] [dict get [rule vcp_diode] l]] $unit
+    }
+    set slews {}
+    dict for {node pairs} $nodes {
+        set capacitance [gate_capacitance $cells $node]
+        if {$capacitance <= 0.0} {
+            return -code error "wake-up: no gate on node $node in the sized cells"
+        }
+        set worst 0.0
+        foreach {level current} $pairs {
+            set worst [expr {max($worst, $level*$capacitance/$current)}]
+        }
+        dict set slews $node $worst
+    }
+    lassign [slowest $slews] slowest t_slew
+
+    # guard from the offset step
+    set ce [rule electrode_capacitance]
+    set re [rule electrode_resistance]
+    set k [expr {$c_couple/($c_couple + $ce)}]
+    set c_input [expr {[gate_capacitance $cells fb]*[rule weak_inversion_gate]}]
+    set c_outer [expr {$c_guard - $c_couple + $c_input}]
+    set c_eff [expr {$c_outer*($c_couple + $ce)/$ce + $c_couple}]
+    set tau [expr {$c_eff/$gm_min}]
+    set error [expr {[rule residual_current]*$re*(1.0 - $k)/$k}]
+    set t_guard [expr {$step > $error ? $tau*log($step/$error) : 0.0}]
+
+    # charge through the electrode
+    set gate_switch [rule switch]
+    set vt 0.0
+    foreach process [rule processes] {
+        set vt [expr {max($vt, [::ladis::tables::vt [short $nfet] $process 27 [dict get $gate_switch w] [dict get $gate_switch l]])}]
+    }
+    set channel [expr {[rule oxide_capacitance]*[dict get $gate_switch w]*[dict get $gate_switch l]*($rail - $low - $vt)/2.0}]
+    set settling [expr {$k/(1.0 - $k)*$step*$tau/$re}]
+
+    return [dict create t_bias $t_bias t_slew $t_slew slowest $slowest slews $slews t_guard $t_guard t_out 0.0 \
+        total [expr {$t_bias + $t_slew + $t_guard}] tau $tau c_eff $c_eff c_input $c_input c_outer $c_outer k $k \
+        error $error charge [expr {$settling + $channel}] settling_charge $settling channel_charge $channel \
+        i_start $i_start]
 }
 
 # Smallest bias unit and input pairs that hold the offset bound, the
@@ -347,7 +537,7 @@ proc ::ladis::size_buffer::search {spec clamp coupled targets} {
         if {($total <= $bound && $leaks) || $stalled} {
             unset -nocomplain previous
             set unit [grid_up [expr {$unit + [rule unit_grid]}] [rule unit_grid]]
-            if {[active_current $unit] > $share} {
+            if {[active_current $unit [dict get $spec rail]] > $share} {
                 if {[info exists best]} {
                     return $best
                 }
@@ -430,9 +620,9 @@ proc ::ladis::size_buffer::size {spec clamp} {
     # bias unit, loads and input pairs
     set targets [dict create bound $bound limit $limit temp $temp hot_limit $hot_limit hot_temp $hot_temp \
         gm_need $gm_need tau $tau wake $wake share [expr {[rule active_share]*$active_limit}] active_limit $active_limit]
-    if {[active_current [rule unit_min]] > [dict get $targets share]} {
+    if {[active_current [rule unit_min] $rail] > [dict get $targets share]} {
         refuse active_current [format "I = %.3g A at the least unit current of %.0f nA, more than %g of the %.3g A active current" \
-            [active_current [rule unit_min]] [expr {[rule unit_min]*1e9}] [rule active_share] $active_limit]
+            [active_current [rule unit_min] $rail] [expr {[rule unit_min]*1e9}] [rule active_share] $active_limit]
     }
     set found [search $spec $clamp $coupled $targets]
     dict with found {}
@@ -491,9 +681,10 @@ proc ::ladis::size_buffer::size {spec clamp} {
         serves "bias current"]
 
     # supply
-    set active [active_current $unit]
-    lappend report active_current [list equation "I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up" \
-        inputs [format "I_u = %.0f nA, share %g of %.3g A" [expr {$unit*1e9}] [rule active_share] $active_limit] \
+    set active [active_current $unit $rail]
+    lappend report active_current [list equation "I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up pull-up" \
+        inputs [format "I_u = %.0f nA, pull-up %.2f nA at its gate drive VDD - V_nb, share %g of %.3g A" [expr {$unit*1e9}] \
+            [expr {[startup_current $unit $rail]*1e9}] [rule active_share] $active_limit] \
         value [format "%.3g A" $active] serves "active_current"]
     set standby [outer_leakage $clamp $temp]
     if {$standby > $standby_limit} {
@@ -520,9 +711,9 @@ proc ::ladis::size_buffer::size {spec clamp} {
         MNT [device $nfet $tail_nw $ml tn nb vss vss] \
         MPT [device $pfet $tail_pw $ml tp pb vdd vdd] \
         MN1 [device $nfet $input_n_w $il f1p inp tn vss $n_fingers] \
-        MN2 [device $nfet $input_n_w $il f2p out tn vss $n_fingers] \
+        MN2 [device $nfet $input_n_w $il f2p fb tn vss $n_fingers] \
         MP1 [device $pfet $input_p_w $il f1n inp tp vdd $p_fingers] \
-        MP2 [device $pfet $input_p_w $il f2n out tp vdd $p_fingers]]
+        MP2 [device $pfet $input_p_w $il f2n fb tp vdd $p_fingers]]
     set buffer [dict merge $buffer [stack MN3 $nfet $sink_w f1n nsk vss vss] [stack MN4 $nfet $sink_w f2n nsk vss vss]]
     dict set buffer MN5 [device $nfet $cnw $cnl x vcn f1n vss]
     dict set buffer MN6 [device $nfet $cnw $cnl out vcn f2n vss]
@@ -558,7 +749,13 @@ proc ::ladis::size_buffer::size {spec clamp} {
     dict set bias E1 [device $nfet $sw $sl nb en_b vss vss]
     dict set bias E2 [device $pfet $sw $sl pb en vdd vdd]
     dict set bias S1 [device $pfet $sw $sl su en vdd vdd]
-    dict set bias S2 [device $pfet [dict get [rule startup_pull] w] [dict get [rule startup_pull] l] su pb vdd vdd]
+    set pull [rule startup_pull]
+    set count [dict get $pull count]
+    for {set k 0} {$k < $count} {incr k} {
+        set upper [expr {$k == $count - 1 ? "vdd" : "s2_[expr {$k + 1}]"}]
+        set lower [expr {$k == 0 ? "su" : "s2_$k"}]
+        dict set bias S2[format %c [expr {97 + $k}]] [device $pfet [dict get $pull w] [dict get $pull l] $lower nb $upper vdd]
+    }
     dict set bias S3 [device $nfet [dict get [rule startup_sense] w] [dict get [rule startup_sense] l] su nb vss vss]
     dict set bias S4 [device $nfet [dict get [rule startup_device] w] [dict get [rule startup_device] l] pb su sx vss]
     dict set bias S5 [device $nfet [dict get [rule startup_device] w] [dict get [rule startup_device] l] sx en vss vss]
@@ -569,6 +766,59 @@ proc ::ladis::size_buffer::size {spec clamp} {
     lappend report standby_gate [list equation "smallest devices, both in wells at the guard" \
         inputs [format "W = %g um, L = %g um" $sw $sl] value "nfet and pfet $sw / $sl um" \
         serves "guard held at the pad in standby"]
+
+    # headroom of the loads
+    set room [headroom [dict create tail $tail sink $sink sink_w $sink_w top_w $top_w] $spec]
+    set parts {}
+    foreach side {top sink} {
+        set r [dict get $room $side]
+        lappend parts [format "%s %.3f + %.3f V of %.3f V%s" $side [dict get $r load] [dict get $r cascode] [dict get $r room] \
+            [expr {[dict get $r met] ? "" : ", not met"}]]
+    }
+    lappend report load_headroom [list equation "2 / (gm/ID) of the load + that of its cascode <= VDD - V_in,max - margin towards vdd, V_in,min - margin towards vss, worst of [join [rule processes] /] at 0 C" \
+        inputs [format "VDD = %.1f V, input %.1f to %.1f V, margin = %.2f V, I_top = %.0f nA, I_sink = %.0f nA" \
+            $rail $low $high [rule headroom_margin] [expr {($sink + $tail/2.0)*1e9}] [expr {$sink*1e9}]] \
+        value [join $parts {, }] serves "input_current and wake_time at the ends of the range (reported; the loads are not yet sized for least area)"]
+
+    # wake-up terms of the cells as sized
+    set cells [dict create tracking_buffer $buffer bias $bias standby_gate $gate]
+    set design [dict create unit $unit tail $tail sink $sink sink_w $sink_w top_w $top_w \
+        gm_min [dict get $worst gm_min] step $sigma3]
+    set w [wake $design $cells $spec [dict create c_guard $c_guard c_couple $c_couple]]
+    set budget [expr {[rule wake_share]*$wake}]
+    lappend report wake_bias [list equation "t_bias = (C_nb V_nb + C_pb V_pb) / I_start + ln(100) (C_nb / gm_nb + C_pb / gm_pb)" \
+        inputs [format "C_nb = %.2f pF, C_pb = %.2f pF from the gate areas, I_start = %.3g A of the start-up device at full drive, I_u = %.0f nA" \
+            [expr {[gate_capacitance $cells nb]*1e12}] [expr {[gate_capacitance $cells pb]*1e12}] [dict get $w i_start] [expr {$unit*1e9}]] \
+        value [format "%.2f us" [expr {[dict get $w t_bias]*1e6}]] serves "wake_time"]
+    set slews {}
+    dict for {node value} [dict get $w slews] {
+        lappend slews [format "%s %.2f pF %.1f us" $node [expr {[gate_capacitance $cells $node]*1e12}] [expr {$value*1e6}]]
+    }
+    lappend report wake_slew [list equation "t_slew = max over the internal nodes of dV C / I from the standby level, C = Cox W L of the gates on the node" \
+        inputs [format "Cox = %.2f fF/um2; x from vdd on the cascode's least current I_sink - I_tail / 2, nsk, vcn and vcp from their rails on I_u" \
+            [expr {[rule oxide_capacitance]*1e15}]] \
+        value [format "%.1f us (%s)" [expr {[dict get $w t_slew]*1e6}] [join $slews {, }]] serves "wake_time"]
+    lappend report wake_guard [list equation "t_guard = tau ln(V_step / e), tau = C_eff / Gm, C_eff = C_outer (C_c + C_e) / C_e + C_c, e = I_res R_e (1 - k) / k, k = C_c / (C_c + C_e)" \
+        inputs [format "C_outer = %.2f pF with %.2f pF of the inverting inputs (a quarter of Cox W L in weak inversion), C_c = %.2f pF, C_e = %.0f pF, R_e = %.0f MOhm, Gm = %.3g S, V_step = %.3f mV, I_res = %.0f pA" \
+            [expr {[dict get $w c_outer]*1e12}] [expr {[dict get $w c_input]*1e12}] [expr {$c_couple*1e12}] \
+            [expr {$ce*1e12}] [expr {[rule electrode_resistance]*1e-6}] [dict get $worst gm_min] \
+            [expr {$sigma3*1e3}] [expr {[rule residual_current]*1e12}]] \
+        value [format "k = %.3f, C_eff = %.2f pF, tau = %.2f us, e = %.3f mV, t_guard = %.2f us" [dict get $w k] \
+            [expr {[dict get $w c_eff]*1e12}] [expr {[dict get $w tau]*1e6}] [expr {[dict get $w error]*1e3}] \
+            [expr {[dict get $w t_guard]*1e6}]] serves "wake_time"]
+    lappend report wake_time [list equation "t_bias + t_slew + t_guard + t_out <= [rule wake_share] t_wake" \
+        inputs [format "t_out = 0 until the channel buffer is built, t_wake = %g s" $wake] \
+        value [format "%.2f + %.1f + %.2f + 0 = %.1f us against %.1f us, not met: %s slews on %.0f nA" \
+            [expr {[dict get $w t_bias]*1e6}] [expr {[dict get $w t_slew]*1e6}] [expr {[dict get $w t_guard]*1e6}] \
+            [expr {[dict get $w total]*1e6}] [expr {$budget*1e6}] [dict get $w slowest] \
+            [expr {($sink - $tail/2.0)*1e9}]] \
+        serves "wake_time (reported, refuses nothing yet)"]
+    lappend report electrode_charge [list equation "Q = k / (1 - k) V_step tau / R_e + q_standby <= [expr {[rule electrode_charge]*1e15}] fC, q_standby = Cox W L (VDD - V_in,min - Vt) / 2" \
+        inputs [format "k = %.3f, tau = %.2f us, standby gate %g / %g um" [dict get $w k] [expr {[dict get $w tau]*1e6}] \
+            [dict get [rule switch] w] [dict get [rule switch] l]] \
+        value [format "%.2f fC (guard settling %.2f, standby gate %.2f)" [expr {[dict get $w charge]*1e15}] \
+            [expr {[dict get $w settling_charge]*1e15}] [expr {[dict get $w channel_charge]*1e15}]] \
+        serves "wake_time (3 pA left in the electrode)"]
 
     set sizes {}
     foreach {cell devices} [list tracking_buffer $buffer bias $bias standby_gate $gate] {
@@ -584,6 +834,11 @@ proc ::ladis::size_buffer::size {spec clamp} {
         offset_systematic [expr {1e3*[dict get $worst systematic]}] \
         wake_step [expr {1e3*$c_couple/($c_couple + $ce)*$sigma3}] \
         guard_settling [expr {$settle_time*1e6}] \
+        bias_start [expr {[dict get $w t_bias]*1e6}] \
+        slew [expr {[dict get $w t_slew]*1e6}] \
+        guard_settling_electrode [expr {[dict get $w t_guard]*1e6}] \
+        wake [expr {[dict get $w total]*1e6}] \
+        electrode_charge [expr {[dict get $w charge]*1e15}] \
         idd_active [expr {$active*1e6}] \
         idd_standby [expr {$standby*1e9}] \
         unit_current [expr {$unit*1e9}]]]

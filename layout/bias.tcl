@@ -7,22 +7,26 @@ set entries [layout::cell_setup $root bias]
 
 # One row of transistors, left to right, over the resistors. M2a to M2d
 # flank M1, and S3, which mirrors M1 too, sits next to them. P1 and P2
-# stand side by side in their own n-well at the right.
+# stand side by side in their own n-well at the right. The start-up's
+# pull-up stack is folded into rows of its own above, each in its n-well.
 set nfet_row {MI2 E1 S4 S5 M2a M2b M1 M2c M2d S3}
-set pfet_row {P1 P2 E2 S1 S2 MI1}
+set pull_up [lsort -dictionary [lmap key [dict keys $entries S2?] {
+    expr {[regexp {^S2[a-z]$} $key] ? $key : [continue]}
+}]]
+set pfet_row {P1 P2 E2 S1 MI1}
 set resistors {}
 dict for {name entry} $entries {
     if {[string match *res_high_po* [dict get $entry model]]} {
         lappend resistors $name
     }
 }
-set listed [concat $nfet_row $pfet_row $resistors]
+set listed [concat $nfet_row $pfet_row $pull_up $resistors]
 foreach name [dict keys $entries] {
     if {$name ni $listed} {
         rows::fail "bias/$name has no place in the layout"
     }
 }
-foreach name [concat $nfet_row $pfet_row] {
+foreach name [concat $nfet_row $pfet_row $pull_up] {
     if {![dict exists $entries $name]} {
         rows::fail "bias/$name missing from sizes.tcl"
     }
@@ -81,7 +85,7 @@ select top cell
 # their guard ring. Resistors are turned to lie along x, with m1 on the
 # short sides of their rings.
 set devices [dict create]
-foreach name [concat $nfet_row $pfet_row] {
+foreach name [concat $nfet_row $pfet_row $pull_up] {
     set entry [dict get $entries $name]
     set nf [dict get $entry nf]
     set parameters [dict create w [layout::grid [expr {[dict get $entry w] / double($nf)}]] l [dict get $entry l] nf $nf botc 0 viagl 100]
@@ -92,6 +96,41 @@ foreach name $chain {
     set parameters [dict create w [dict get $entry w] l [dict get $entry l] viagt 100 viagb 100]
     set device [rows::measure $name [dict get $entry model] $parameters 1]
     dict set devices $name $device
+}
+
+# Pull-up rows
+#
+# The stack is cut into as few rows as keep each within the width of the
+# transistor row or the resistors, whichever is wider, and the pieces are
+# made as even as the count allows.
+proc row_width {devices names} {
+    set width -0.5
+    foreach name $names {
+        lassign [dict get $devices $name bbox] bx0 - bx1 -
+        set width [expr {$width + $bx1 - $bx0 + 0.5}]
+    }
+    return $width
+}
+set room [expr {[row_width $devices $nfet_row] + 2.0 + [row_width $devices $pfet_row]}]
+foreach name $chain {
+    lassign [dict get $devices $name bbox] bx0 - bx1 -
+    set room [expr {max($room, $bx1 - $bx0)}]
+}
+set stack_rows {}
+set count [expr {max(1, int(ceil([row_width $devices $pull_up] / $room)))}]
+set total [llength $pull_up]
+while {$total > 0} {
+    set stack_rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set first [expr {($index * $total + $count - 1) / $count}]
+        set next [expr {(($index + 1) * $total + $count - 1) / $count}]
+        lappend stack_rows [lrange $pull_up $first [expr {$next - 1}]]
+    }
+    set widest [tcl::mathfunc::max {*}[lmap names $stack_rows {row_width $devices $names}]]
+    if {$widest <= $room || $count >= $total} {
+        break
+    }
+    incr count
 }
 
 # Channels
@@ -106,6 +145,17 @@ foreach name [concat $nfet_row $pfet_row] {
         rows::add_net below [dict get $entry $terminal]
     }
     rows::add_net above [dict get $entry g]
+}
+foreach names $stack_rows index [lsearch -all $stack_rows *] {
+    rows::channel stack_below_$index down
+    rows::channel stack_above_$index up
+    foreach name $names {
+        set entry [dict get $entries $name]
+        foreach terminal {d s b} {
+            rows::add_net stack_below_$index [dict get $entry $terminal]
+        }
+        rows::add_net stack_above_$index [dict get $entry g]
+    }
 }
 set ports {en en_b nb pb vdd vss}
 set spine_nets [rows::spine_nets $ports]
@@ -133,7 +183,19 @@ set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::cha
 rows::set_edge below $y
 lassign [row_extent $devices [concat $nfet_row $pfet_row]] ry0 ry1
 set row_y [expr {$y - $ry0}]
-rows::set_edge above [expr {$row_y + $ry1}]
+set y [expr {$row_y + $ry1}]
+rows::set_edge above $y
+set channel_above above
+set stack_ys {}
+foreach names $stack_rows index [lsearch -all $stack_rows *] {
+    set y [expr {$y + [rows::channel_height $channel_above] + [rows::channel_height stack_below_$index]}]
+    rows::set_edge stack_below_$index $y
+    lassign [row_extent $devices $names] sy0 sy1
+    lappend stack_ys [expr {$y - $sy0}]
+    set y [expr {$y - $sy0 + $sy1}]
+    set channel_above stack_above_$index
+    rows::set_edge $channel_above $y
+}
 
 # Transistors, the p-well group and then the n-well group
 #
@@ -152,6 +214,20 @@ foreach {group well} [list $nfet_row pwell $pfet_row nwell] {
     lassign [row_extent $devices $group] wy0 wy1
     layout::rect $well $group_x0 [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
     set x [expr {$x + 1.5}]
+}
+
+# Pull-up rows, from the left like the transistor row
+foreach names $stack_rows stack_y $stack_ys index [lsearch -all $stack_rows *] {
+    set x $x_rows
+    foreach name $names {
+        lassign [dict get $devices $name bbox] bx0 - bx1 -
+        set device [rows::put [dict get $devices $name] [expr {$x - $bx0}] $stack_y]
+        dict set devices $name $device
+        rows::fet_pins $device [dict get $entries $name] stack_above_$index stack_below_$index
+        set x [expr {$x + $bx1 - $bx0 + 0.5}]
+    }
+    lassign [row_extent $devices $names] wy0 wy1
+    layout::rect nwell $x_rows [expr {$stack_y + $wy0}] [expr {$x - 0.5}] [expr {$stack_y + $wy1}]
 }
 
 # Resistor chain, first unit on top, joined at alternate ends

@@ -34,8 +34,8 @@ set rows [list \
     {MP1 MP2} \
     [concat [interleave [stack_members $devices MP3] [stack_members $devices MP4]] MP5 MP6] \
     {MS6 MPT MB1 MB3 MB6 MS1 MS2}]
-set ports {inp out en en_b nb pb vdd vss}
-set port_use {inp signal out signal en signal en_b signal nb signal pb signal vdd power vss ground}
+set ports {inp out fb en en_b nb pb vdd vss}
+set port_use {inp signal out signal fb signal en signal en_b signal nb signal pb signal vdd power vss ground}
 
 set placed [concat {*}$rows]
 foreach name [dict keys $devices] {
@@ -105,10 +105,6 @@ proc device_terminals {name entry cx cy} {
     set geometry [device_geometry $entry]
     set terminals {}
     set gate [dict get $entry g]
-    # the inverting inputs take the feedback net up to the strap
-    if {$gate eq "out"} {
-        set gate feedback
-    }
     dict with geometry {
         set diff_top [expr {$cy + $finger / 2.0 - $shift}]
         set pad_bottom [expr {$diff_top + $pad}]
@@ -249,17 +245,10 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-proc find_spine_x {wanted widths offsets} {
+proc find_spine_x {wanted width} {
     for {set step 0} {$step < 100000} {incr step} {
         set x [layout::grid [expr {$wanted + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
-        set free 1
-        foreach width $widths offset $offsets {
-            if {![spine_free [expr {$x + $offset}] $width]} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {
+        if {[spine_free $x $width]} {
             return $x
         }
     }
@@ -273,20 +262,9 @@ dict for {net indices} $net_rows {
     }
 }
 
-# out and feedback side by side, so the strap between them is short.
-# Where the sizes put no inverting gate on out there is no feedback net.
-set feedback [dict exists $net_xs feedback]
-if {$feedback} {
-    set pitch_out [expr {([spine_width out] + [spine_width feedback]) / 2.0 + 0.6}]
-    set x [find_spine_x [mean [concat [dict get $net_xs out] [dict get $net_xs feedback]]] \
-        [list [spine_width out] [spine_width feedback]] [list 0.0 $pitch_out]]
-    dict set spines out [dict create x $x width [spine_width out]]
-    dict set spines feedback [dict create x [expr {$x + $pitch_out}] width [spine_width feedback]]
-}
 foreach net [lsort $spine_nets] {
-    if {[dict exists $spines $net]} continue
     set width [spine_width $net]
-    dict set spines $net [dict create x [find_spine_x [mean [dict get $net_xs $net]] $width 0.0] width $width]
+    dict set spines $net [dict create x [find_spine_x [mean [dict get $net_xs $net]] $width] width $width]
 }
 
 # Tracks
@@ -419,21 +397,6 @@ dict for {net spine} $spines {
         set y1 [expr {[tcl::mathfunc::max {*}[dict get $track_spans $net]] + 0.3}]
     }
     layout::rect metal4 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Feedback strap
-#
-# The gates of MN2 and MP2 have their own net (feedback) up to here, so
-# this piece of m4 alone closes the loop from out.
-proc feedback_strap {} {
-    global spines track_spans
-    set x0 [expr {[dict get $spines out x] - 0.2}]
-    set x1 [expr {[dict get $spines feedback x] + 0.2}]
-    set y [mean [dict get $track_spans feedback]]
-    layout::rect metal4 $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-}
-if {$feedback} {
-    feedback_strap
 }
 
 # Ports, on the spines above the last channel

@@ -30,7 +30,7 @@ proc deck {name section seed body} {
     lappend lines ".include [file join $folder input_clamp.spice]" \
         "Xclamp pad gate guard vdd 0 input_clamp" \
         "Xbias en en_b nb pb vdd 0 bias" \
-        "Xbuffer gate guard en en_b nb pb vdd 0 tracking_buffer" \
+        "Xbuffer gate guard guard en en_b nb pb vdd 0 tracking_buffer" \
         "Xstandby gate guard guard en en_b standby_gate" \
         "Vdd vdd 0 3.3" "Ven en 0 3.3" "Vpad pad 0 1.65" \
         ".option method=gear gmin=1e-15 abstol=1e-15 seed=$seed" \

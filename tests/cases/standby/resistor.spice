@@ -10,7 +10,7 @@ Rnb nb vss 1Meg
 Rpb pb vdd 1Meg
 .ends
 
-.subckt tracking_buffer inp out en en_b nb pb vdd vss
+.subckt tracking_buffer inp out fb en en_b nb pb vdd vss
 .ends
 
 .subckt standby_gate gate guard well en en_b

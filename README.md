@@ -36,13 +36,35 @@ Three more cells of block one are drawn and signed off as cells. The block's own
 
 | Cell | Ports | Contents |
 |---|---|---|
-| tracking_buffer | inp out en en_b nb pb vdd vss | rail-to-rail folded cascode with nfet and pfet input pairs (L = 20 um), loads of six series devices, cascode bias and standby switches; the inverting gates are `out` inside the cell |
-| bias | en en_b nb pb vdd vss | beta multiplier (K = 4) with four res_high_po_0p35 segments, enable inverter and switches, start-up set while en is low |
+| tracking_buffer | inp out fb en en_b nb pb vdd vss | rail-to-rail folded cascode with nfet and pfet input pairs (L = 20 um), loads of six series devices, cascode bias and standby switches; the inverting gates are the port `fb`, which the level above joins to `out` |
+| bias | en en_b nb pb vdd vss | beta multiplier (K = 4) with four res_high_po_0p35 segments, enable inverter and switches, start-up pulled up through sixteen series pfets on nb, so it starts the bias whenever en is high and the bias is off |
 | standby_gate | gate guard well en en_b | transmission gate from the buffer gate node to the guard, on while en is low; both devices sit on `well`, an n-well and an isolated p-well over deep n-well, which the block ties to the guard |
 
 The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The input pairs and the loads are sized so that the wake-up step C_c/(C_c + 10 pF)·(V_sys + 3σ_os) stays under 0.7 mV, with C_c summed over every junction between the guard and the pad or gate node and the extracted wiring. The Pelgrom coefficient is the largest σ(Vt)·sqrt(WL) of the transistor tables, and gm/ID and the Early voltage of a long device are read at L = 4 um with the same current per square. The bias unit current is the least, on a 10 nA grid, that settles the guard within 0.7 of the wake time and keeps the leakage limits, within 0.7 of the active current. The 85 °C leakage limit is kept where that current allows it.
 
-The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp current swept into the whole block, en low and en high). `buffer_wake.sp` and `bias_start.sp` are written but do not run to their end on the extracted cells and are not in the sign-off configuration (`signoff/pending`). The loop gain is read as v(guard)/(v(gate) - v(guard)) with the pad held, which includes the pad's direct path through the pad-to-guard capacitance. On the netlists of an earlier sizing (input pairs of 80 and 100 um, plain ngspice at tt outside CI), a copy with the loop broken read 67 to 76 degrees where this method read 94 to 104, so the phase margin row is a stretch row.
+`sizes.md` also works out the wake-up of the cells as sized, in four terms from the sizes: t_bias, the start-up charging nb and pb and then settling them to 1 %; t_slew, the longest slewing of the buffer's internal nodes from their standby levels, ΔV·C/I with C the oxide capacitance of the gates on each node; t_guard, the guard's settling against C_eff = C_outer·(C_c + C_e)/C_e + C_c from the offset step down to the error that leaves 3 pA in the electrode; and t_out, zero until the channel buffer is built. Beside them it gives the charge that the wake-up pushes through the electrode and the headroom of each load and its cascode at 0 °C. For the present sizing the terms are 7.8, 719 and 13.2 us, because the top mirror's gate (45.3 pF) slews from vdd on the 70 nA that the cascode branch carries at the bottom of the range. The wake-up equation therefore refuses nothing yet (`signoff/pending`).
+
+The start-up pulls its node up through sixteen series pfets (0.42 × 20 um each) whose gates are on nb. While the bias is off nb is low and the pull-up sets the start-up, and once nb is up S3 sinks the pull-up's 43 nA (the sizing's figure) and the start-up stays off. The start-up therefore holds whenever en is high and the bias is off, not only on a rising en.
+
+The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `bias_start.sp` (the bias from standby and from a forced off state), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp current swept into the whole block, en low and en high). `buffer_wake.sp` is written but does not run to its end on the extracted cells and is not in the sign-off configuration (`signoff/pending`).
+
+`buffer_loop.sp` reads the loop gain with the loop closed, at the tracking buffer's output, which the deck puts on the guard apart from the inverting input `fb`. A 0 V source and a current source between them carry a voltage injection and then a current injection at each level, and Middlebrook's double-injection formula T = (Tv·Ti − 1)/(Tv + Ti + 2), which Tian et al. (2001) showed to be exact, joins the two. A second copy of the block in the same deck breaks the loop at the same node at 1.65 V, closed at DC through 1e12 H and driven into `fb` through 1 F, and the deck prints the difference of the two margins, which the row `track_loop_agreement` holds to 5 degrees. The inductor also takes the 8.7 pF of the inverting input off the output, so the broken copy reads about 3 degrees less and a unity-gain frequency about 1.2 times higher. The deck used before read v(guard)/(v(gate) − v(guard)) with the pad driven, which counted the pad's direct path through the pad-to-guard capacitance and read 94 to 104 degrees on an earlier sizing.
+
+| Corner | Margin at 0.5 / 1.65 / 2.8 V | Unity gain at 0.5 / 1.65 / 2.8 V | Broken loop at 1.65 V |
+|---|---|---|---|
+| tt | 62.8 / 58.7 / 67.9° | 11.2 / 24.1 / 16.9 kHz | 55.6° at 28.8 kHz |
+| ss | 63.1 / 59.3 / 68.7° | 9.8 / 21.5 / 15.1 kHz | 56.0° at 25.6 kHz |
+| ff | 62.6 / 58.2 / 66.7° | 13.2 / 27.8 / 19.6 kHz | 55.2° at 33.6 kHz |
+
+`bias_start.sp` holds the bias and the tracking buffer, with a 30 pF capacitor standing in for the guard, and leaves the clamp out. A guard that leaves the pad by 0.1 V forward-biases a pad-side diode_pw2nd_05v5, and ngspice-45 stops there with a time step too small (see Clamp benches), while the start of the bias does not depend on the guard. The start time is the last time that nb or pb is more than 10 mV from its final level, read once with en rising from standby and once with en high from the start and nb, pb and the start-up node forced off by `.ic`. In standby the buffer's load stacks leave nodes between off devices on femtoamperes, and the operating point failed every stepping method and fell back to ngspice's transient operating point. The deck therefore puts 1e15 Ohm from every node to ground (`rshunt`, 3.3 fA at most against the microamperes that it reads) and turns the fallback off. The forced run prints its start time only if its operating point held nb off.
+
+| Corner | From standby | Forced off | Final supply current | Peak supply current |
+|---|---|---|---|---|
+| tt | 3.44 us | 4.56 us | 1.48 uA | 332 uA |
+| ss | 3.44 us | 4.84 us | 1.19 uA | 317 uA |
+| ff | 3.27 us | 4.17 us | 1.88 uA | 348 uA |
+
+The figures of both tables come from `signoff run signoff/guarded_input.toml` in the tree of this change (`build/signoff/guarded_input/spec/buffer_loop` and `spec/bias_start`). The final supply current of the bias bench includes the tracking buffer, whose sink bias is still settling at 50 us.
 
 ## Standby testbench
 

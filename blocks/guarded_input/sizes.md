@@ -21,7 +21,13 @@
 | dc_gain | A = Gm (R_top \|\| R_bottom), R = gm_c ro_c ro_load, ro = V_A / I; V_sys = swing / A + I_outer / Gm | V_A from the Early table at L = 4 um, I_outer = 2.79e-11 A at 27 C, worst at ff high | A = 2.13e+05 | systematic offset at 0.5 and 2.8 V |
 | input_leakage | sum Is (exp((V_sys + 3 sigma_os) / nVt) - 1) over the guard-to-pad and guard-to-gate junctions <= limit | pad-side, secondary and standby gate junctions, V = 1.091 mV | 3.29e-13 A at 27 C, 2.01e-10 A at 85 C, over the 1e-10 A hot limit within the active current share | input_current, input_current_85c |
 | bias_resistor | R = (Vgs(I_u, W) - Vgs(I_u, K W)) / I_u, 4 segments in series | K = 4, W = 4 um, L = 10 um, I_u = 140 nA, lowest delta Vgs of tt/ss/ff | R = 568 kOhm, 4 x 141.65 um at W = 0.35 um | bias current |
-| active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up | I_u = 140 nA, share 0.7 of 3e-06 A | 1.97e-06 A | active_current |
+| active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up pull-up | I_u = 140 nA, pull-up 43.46 nA at its gate drive VDD - V_nb, share 0.7 of 3e-06 A | 2e-06 A | active_current |
 | standby_current | I = reverse leakage of the outer diodes and the guard's wells at the rail; every bias branch is cut by en | outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
 | standby_gate | smallest devices, both in wells at the guard | W = 1 um, L = 0.5 um | nfet and pfet 1 / 0.5 um | guard held at the pad in standby |
+| load_headroom | 2 / (gm/ID) of the load + that of its cascode <= VDD - V_in,max - margin towards vdd, V_in,min - margin towards vss, worst of tt/ss/ff at 0 C | VDD = 3.3 V, input 0.5 to 2.8 V, margin = 0.10 V, I_top = 630 nA, I_sink = 350 nA | top 0.243 + 0.117 V of 0.400 V, sink 0.236 + 0.099 V of 0.400 V | input_current and wake_time at the ends of the range (reported; the loads are not yet sized for least area) |
+| wake_bias | t_bias = (C_nb V_nb + C_pb V_pb) / I_start + ln(100) (C_nb / gm_nb + C_pb / gm_pb) | C_nb = 1.71 pF, C_pb = 1.91 pF from the gate areas, I_start = 4e-05 A of the start-up device at full drive, I_u = 140 nA | 7.78 us | wake_time |
+| wake_slew | t_slew = max over the internal nodes of dV C / I from the standby level, C = Cox W L of the gates on the node | Cox = 2.98 fF/um2; x from vdd on the cascode's least current I_sink - I_tail / 2, nsk, vcn and vcp from their rails on I_u | 719.0 us (x 45.33 pF 719.0 us, nsk 11.71 pF 87.7 us, vcn 0.18 pF 1.3 us, vcp 0.50 pF 6.0 us) | wake_time |
+| wake_guard | t_guard = tau ln(V_step / e), tau = C_eff / Gm, C_eff = C_outer (C_c + C_e) / C_e + C_c, e = I_res R_e (1 - k) / k, k = C_c / (C_c + C_e) | C_outer = 26.11 pF with 5.66 pF of the inverting inputs (a quarter of Cox W L in weak inversion), C_c = 8.78 pF, C_e = 10 pF, R_e = 100 MOhm, Gm = 5.08e-06 S, V_step = 1.091 mV, I_res = 3 pA | k = 0.467, C_eff = 57.81 pF, tau = 11.39 us, e = 0.342 mV, t_guard = 13.22 us | wake_time |
+| wake_time | t_bias + t_slew + t_guard + t_out <= 0.7 t_wake | t_out = 0 until the channel buffer is built, t_wake = 5e-05 s | 7.78 + 719.0 + 13.22 + 0 = 740.0 us against 35.0 us, not met: x slews on 70 nA | wake_time (reported, refuses nothing yet) |
+| electrode_charge | Q = k / (1 - k) V_step tau / R_e + q_standby <= 5.0 fC, q_standby = Cox W L (VDD - V_in,min - Vt) / 2 | k = 0.467, tau = 11.39 us, standby gate 1 / 0.5 um | 1.57 fC (guard settling 0.11, standby gate 1.46) | wake_time (3 pA left in the electrode) |
 | standby_guard_current | \|sum I_rev into the guard - sum I_rev out of it\| <= 1.0 pA at 27 C, guard at the pad | + outer_vdd 4960 um2, - outer_vss 4960 um2, + guard_pwell 16190 um2, - guard_nwell 10274 um2, - standby_gate_tub 84 um2, - tracking_buffer/MN6 3 um2, + tracking_buffer/MP6 6 um2; wells from the kit's ps2nw, ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of tt/ss/ff | 1.12e-13 A at 27 C (6.97e-15 A in the extracted junctions, 1.4e-11 A into the guard), 1.57e-10 A at 85 C (2.78e-11 A extracted) | standby pad current, electrode within 0.1 mV of its source before en rises |

@@ -1,0 +1,48 @@
+# Wake-up of a sequenced tracking buffer
+
+We tried a tracking buffer that holds the guard at the pad until its own loop has settled, and then hands the guard over. The buffer drives a private output `out`, closed on its inverting input, while the standby gate keeps the guard on the gate node. Two transmission gates join `out` to the guard, one while en is low and one once a ready signal rises. The ready signal is a delay: a mirror of nb discharges the gates of an inverter from vdd, and the inverter's output releases the guard and opens the standby gate. In standby the mirror gate `x` sits at vss and the input pairs' tails float near the input, so that the pairs stay out of strong inversion across the wake-up. The loads were sized for the least gate area at the densest point that the headroom allows, and the input pairs were widened to leave the loads more of the offset bound.
+
+The sizes, netlists and study decks are on the branch `wake` at commit 1f9a82e (`ladis/size_buffer.tcl`, `doc/studies/wake/`). None of it is on main. The runs were plain ngspice at tt and 27 °C on the schematic cells with the signed input_clamp netlist, outside CI.
+
+## Sizing
+
+The four-term wake-up equation passed at 34.8 us of the 35 us share, with a bias unit of 130 nA.
+
+| Term | Value | Largest part |
+|---|---|---|
+| t_bias | 5.2 us | nb and pb through the start-up, then settling to 1 % |
+| t_slew | 12.5 us | the sink bias line nsk, 6.9 pF on 520 nA |
+| t_guard | 17.0 us | C_eff = 57.8 pF on Gm = 4.7 uS |
+| electrode charge | 2.96 fC | the standby gate and the output switches |
+
+| Device | Size |
+|---|---|
+| input pairs | 188 x 20 um each |
+| top loads | 46.1 x 112.5 um, six in series |
+| sinks | 7.5 x 92.5 um, five in series |
+| top mirror gate x | 30.9 pF |
+
+## What the runs showed
+
+| Run | Result |
+|---|---|
+| bias alone | nb and pb settled within 10 mV in 3 to 4 us, and the start-up held with en high from the start |
+| x from vss | rose at about 0.12 V/us, on the 3.5 uA that the p cascode passes, and reached its level about 18 us after en at 1.65 V |
+| private output | sat at vdd until x was within about 100 mV of its level, then settled to 1 mV by 19 us at 1.65 V |
+| release after 12.6 us | the guard was joined to a saturated output and jumped to 0.94 V at 0.5 V in; ngspice stopped 37 to 70 us in with the guard 0.1 V above the pad |
+| release after 58 us | at 0.5 V in the private output was still 0.66 V off at 50 us, and the guard jumped to 0.69 V when it was joined |
+| before release | 55 to 110 nA flowed from an ideal pad source, and a 100 MOhm, 10 pF electrode drifted by 90 mV |
+
+The current before release has two causes. With `out` at a rail the output switches' pfets sit at Vgs = 0 with 2.8 V across them and leak into the guard. And while the private loop is saturated the input pairs are steered to one side, so their tails move and the gate charge of the input devices changes on the gate node, which is part of the pad.
+
+## Why it is slow
+
+The top mirror's gate settles with τ_x = C_x/gm_x, about 11 us at mid-range (30.9 pF, 2.7 uS) and 15 us at the bottom of the range. The load area that sets C_x comes from the offset bound. The top loads carry the n pair's current and the sink current, so gm_top/Gm is about 1 at the top of the range, and the pfet's Pelgrom coefficient is 13.6 mV·um. Even with 567 um input pairs the top loads stay near 4,000 um² each, or 24 pF on x.
+
+The output leaves saturation only once x is within about (I_tail/2)/gm_x, near 100 mV, of its level. The guard may be released once the residual is about 1 mV, so the handover needs about five τ_x after x arrives, which is 50 to 75 us. The four-term equation leaves this small-signal settling out, which is how it can pass while the circuit misses.
+
+An ideal pad source adds a bound of its own. Its current is C_c·dV_guard/dt, so the guard may move by no more than 1.1 uV/us at the end of the wake time. The offset step alone then takes τ_i·ln(C_c·V_os/(τ_i·10 pA)) with τ_i = C_guard/Gm, which is 29 us for the 0.93 mV worst offset of the 40 sign-off samples and 5.75 us of τ_i.
+
+## What would change it
+
+A mirror that settles in a few microseconds needs loads of a fraction of the present area, and hence far more of the offset bound than the loads can take. Two ways are open. An offset correction of the private loop while the guard is held, such as an auto-zero onto a capacitor, would let small, fast loads carry a large offset that the correction removes. A core whose mirror load carries much less current than the input pair would bring gm_load/Gm well below 1. Either is a new design of the tracking buffer, and neither has been tried.
