@@ -45,4 +45,6 @@ An ideal pad source adds a bound of its own. Its current is C_c·dV_guard/dt, so
 
 ## What would change it
 
-A mirror that settles in a few microseconds needs loads of a fraction of the present area, and hence far more of the offset bound than the loads can take. Two ways are open. An offset correction of the private loop while the guard is held, such as an auto-zero onto a capacitor, would let small, fast loads carry a large offset that the correction removes. A core whose mirror load carries much less current than the input pair would bring gm_load/Gm well below 1. Either is a new design of the tracking buffer, and neither has been tried.
+A mirror that settles in a few microseconds needs loads of a fraction of the present area, and hence far more of the offset bound than the loads can take. Two ways are open. An offset correction of the private loop while the guard is held, such as an auto-zero onto a capacitor, would let small, fast loads carry a large offset that the correction removes. A core whose mirror load carries much less current than the input pair would bring gm_load/Gm well below 1. Either is a new design of the tracking buffer.
+
+A quick look at the second way used a symmetrical rail-to-rail OTA (`doc/studies/wake/symmetrical_buffer.spice` with `symmetrical_wake.sp`, on main). Each input pair works into diode loads at a gm/ID of about 8, and mirrors carry its currents to a cascoded output, so each mirror's offset share is σ(Vt) times the ratio of the gm/ID values, near 0.36, and the mirrors need about a seventh of the folded cascode's load area. Its output was joined to the input by a switch until en rose and carried 30 pF. At tt the output left the input by up to 63 mV at 0.5 V, 44 mV at 1.65 V and 87 mV at 2.8 V, because the diode of a cross mirror slews from vss on 280 nA, and it came within about 2 mV of its final level 15 to 35 us after en. Its systematic offset in a DC sweep was 1.4 to 3.6 mV, because the cross mirrors' outputs sit at another drain voltage than their diodes, so it needs cascoded cross branches as well. It settles about twice as fast as the folded cascode but not within the 35 us share either.
