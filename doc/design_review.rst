@@ -164,7 +164,8 @@ Findings of the first review
      - blocks wake_time
      - part fixed: the start-up now pulls up through sixteen series pfets on nb, so it starts
        the bias whenever en is high and the bias is off, and nb and pb reach their levels within
-       10 mV in a few microseconds. ``sizes.md`` now computes the wake-up as four terms from the
+       10 mV in 3.3 to 4.8 us over tt, ss and ff, from standby and forced off (sign-off of the
+       change that built it). ``sizes.md`` now computes the wake-up as four terms from the
        sizes (``wake_bias``, ``wake_slew``, ``wake_guard``, ``wake_time``), which put the top
        mirror's gate at 719 us and the sink bias at 88 us of slewing, so the equation refuses
        nothing yet. A sequenced buffer (private output, ready timer, standby gate held until
