@@ -48,3 +48,17 @@ An ideal pad source adds a bound of its own. Its current is C_c·dV_guard/dt, so
 A mirror that settles in a few microseconds needs loads of a fraction of the present area, and hence far more of the offset bound than the loads can take. Two ways are open. An offset correction of the private loop while the guard is held, such as an auto-zero onto a capacitor, would let small, fast loads carry a large offset that the correction removes. A core whose mirror load carries much less current than the input pair would bring gm_load/Gm well below 1. Either is a new design of the tracking buffer.
 
 A quick look at the second way used a symmetrical rail-to-rail OTA (`doc/studies/wake/symmetrical_buffer.spice` with `symmetrical_wake.sp`, on main). Each input pair works into diode loads at a gm/ID of about 8, and mirrors carry its currents to a cascoded output, so each mirror's offset share is σ(Vt) times the ratio of the gm/ID values, near 0.36, and the mirrors need about a seventh of the folded cascode's load area. Its output was joined to the input by a switch until en rose and carried 30 pF. At tt the output left the input by up to 63 mV at 0.5 V, 44 mV at 1.65 V and 87 mV at 2.8 V, because the diode of a cross mirror slews from vss on 280 nA, and it came within about 2 mV of its final level 15 to 35 us after en. Its systematic offset in a DC sweep was 1.4 to 3.6 mV, because the cross mirrors' outputs sit at another drain voltage than their diodes, so it needs cascoded cross branches as well. It settles about twice as fast as the folded cascode but not within the 35 us share either.
+
+## A first auto-zero
+
+The first way was tried on the buffer of main (`doc/studies/wake/autozero_buffer.spice` with `autozero_wake.sp` and `bias_soft.spice`, tt, 27 °C, schematic cells with the signed input_clamp netlist). Its loads were shortened to 20 um at the same W/L (top 11.1 um, sinks 2.4 um, six devices each), which puts about a thirtieth of the gate area on x. The tails float in standby, and the start-up device is 0.42 × 10 um. While en is high and the guard is held, the inverting input sits on the input, so the input pairs stay balanced, and a pair of 4 × 4 um nfets on 140 nA into the top folding nodes nulls the output current through a 5 pF hold capacitor at 1.0 V of reference. At 8 us the hold is opened and the inverting input is moved to the output, and at 10 us the output is joined to the guard and the standby gate opens.
+
+| Figure | 0.5 V in | 2.8 V in |
+|---|---|---|
+| nsk within 10 mV of its level | 4 us | 4 us |
+| x within 30 mV of its level | 6 us | 4 us |
+| guard minus pad at 59 us, ideal source | 20.9 mV | −22.7 mV |
+| guard minus pad at 59 us, electrode | 19.7 mV | run stopped at the start |
+| largest current from the ideal source, in the first 0.5 us | 6.0 uA | 4.3 uA |
+
+The internal nodes settle in a few microseconds, against 18 to 50 us with the long loads. The offset is not cancelled, for two reasons. The nulling is done with the output at the reference (0.87 V and 2.31 V here) instead of at the input, and at 0.5 V the sink drains sit at 0.23 to 0.27 V against a saturation voltage near 0.24 V, so the gain there is low and the nulled current shifts once the output moves to the input. And the start-up still drives nb to 1.15 V for about a microsecond, and the tails' current through the input devices pushes charge into the gate node. The next try should null with the output held at the input level, give the sinks more room through vcn, and limit the tails' current until the bias has settled.
