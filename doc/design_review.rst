@@ -332,3 +332,12 @@ These cases were found in study runs of a sequenced tracking buffer on the branc
        figure does.
      - the older ``guard_settling`` row of ``sizes.md`` holds the ideal-source term; the four-term
        equation does not take it yet
+   * - 4
+     - When the tails of the input pairs start, the gate charge of the input devices changes,
+       and their gates are the gate node, so the charge comes out of the pad. In the auto-zero
+       study the floating electrode sat 33 mV above its source at 0.5 V before the guard was
+       released, about 1.3 pC against the 5 fC budget.
+     - The input pairs keep their operating point across standby (a small standby current in
+       the tails, or their sources held near the active level), and the electrode charge of
+       the wake-up equation counts the input devices' gate charge.
+     - not fixed; the standby tails of main are held at the rails (MS5, MS6)

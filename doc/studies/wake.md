@@ -62,3 +62,5 @@ The first way was tried on the buffer of main (`doc/studies/wake/autozero_buffer
 | largest current from the ideal source, in the first 0.5 us | 6.0 uA | 4.3 uA |
 
 The internal nodes settle in a few microseconds, against 18 to 50 us with the long loads. The offset is not cancelled, for two reasons. The nulling is done with the output at the reference (0.87 V and 2.31 V here) instead of at the input, and at 0.5 V the sink drains sit at 0.23 to 0.27 V against a saturation voltage near 0.24 V, so the gain there is low and the nulled current shifts once the output moves to the input. And the start-up still drives nb to 1.15 V for about a microsecond, and the tails' current through the input devices pushes charge into the gate node. The next try should null with the output held at the input level, give the sinks more room through vcn, and limit the tails' current until the bias has settled.
+
+One effect stays whatever the nulling does. With the electrode on the pad, the pad sat 33 mV above its source from 3 us on, before any release, while the guard was still held. The input devices' gates are the gate node, and when their tails start, the gate charge of MP1 changes with its source (its n-well is at vdd, so it sits in moderate inversion at 0.5 V in). With about 40 pF on the pad side, 33 mV is about 1.3 pC, against the 5 fC that the wake-up may push through the electrode. The input pairs must therefore keep their operating point across standby, for example with a small standby current in the tails or with their sources held near their active level, and the wake-up equation should count this charge.
