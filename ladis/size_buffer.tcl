@@ -459,13 +459,13 @@ proc ::ladis::size_buffer::wake {design cells spec capacitance} {
     }
     set slews {}
     dict for {node pairs} $nodes {
-        set capacitance [gate_capacitance $cells $node]
-        if {$capacitance <= 0.0} {
+        set gates [gate_capacitance $cells $node]
+        if {$gates <= 0.0} {
             return -code error "wake-up: no gate on node $node in the sized cells"
         }
         set worst 0.0
         foreach {level current} $pairs {
-            set worst [expr {max($worst, $level*$capacitance/$current)}]
+            set worst [expr {max($worst, $level*$gates/$current)}]
         }
         dict set slews $node $worst
     }
@@ -569,15 +569,16 @@ proc ::ladis::size_buffer::device {model width length d g s b {fingers 1}} {
     return [dict create model $model w $width l $length nf $fingers d $d g $g s $s b $b]
 }
 
-proc ::ladis::size_buffer::stack {prefix model width top gate bottom body} {
-    set count [rule stack_count]
+proc ::ladis::size_buffer::stack {prefix model width top gate bottom body {count {}} {length {}}} {
+    if {$count eq ""} {set count [rule stack_count]}
+    if {$length eq ""} {set length [rule stack_length]}
     set nodes [list $top]
     for {set k 1} {$k < $count} {incr k} {lappend nodes [string tolower $prefix]_$k}
     lappend nodes $bottom
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
         set letter [format %c [expr {97 + $k}]]
-        dict set devices $prefix$letter [device $model $width [rule stack_length] \
+        dict set devices $prefix$letter [device $model $width $length \
             [lindex $nodes $k] $gate [lindex $nodes [expr {$k + 1}]] $body]
     }
     return $devices
@@ -750,12 +751,7 @@ proc ::ladis::size_buffer::size {spec clamp} {
     dict set bias E2 [device $pfet $sw $sl pb en vdd vdd]
     dict set bias S1 [device $pfet $sw $sl su en vdd vdd]
     set pull [rule startup_pull]
-    set count [dict get $pull count]
-    for {set k 0} {$k < $count} {incr k} {
-        set upper [expr {$k == $count - 1 ? "vdd" : "s2_[expr {$k + 1}]"}]
-        set lower [expr {$k == 0 ? "su" : "s2_$k"}]
-        dict set bias S2[format %c [expr {97 + $k}]] [device $pfet [dict get $pull w] [dict get $pull l] $lower nb $upper vdd]
-    }
+    set bias [dict merge $bias [stack S2 $pfet [dict get $pull w] su nb vdd vdd [dict get $pull count] [dict get $pull l]]]
     dict set bias S3 [device $nfet [dict get [rule startup_sense] w] [dict get [rule startup_sense] l] su nb vss vss]
     dict set bias S4 [device $nfet [dict get [rule startup_device] w] [dict get [rule startup_device] l] pb su sx vss]
     dict set bias S5 [device $nfet [dict get [rule startup_device] w] [dict get [rule startup_device] l] sx en vss vss]
