@@ -293,8 +293,9 @@ held for the plan, with the rule that the part must follow once it is built.
 Findings of the wake study
 --------------------------
 
-These cases were found in study runs of a sequenced tracking buffer on the branch ``wake``
-(``doc/studies/wake.md``), which is not built on main.
+These cases were found in study runs of a sequenced tracking buffer on the branch ``wake``,
+which is not built on main, and in study runs of main's extracted cells with the guard held
+by the standby gate (``doc/studies/wake.md``).
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +342,39 @@ These cases were found in study runs of a sequenced tracking buffer on the branc
        the tails, or their sources held near the active level), and the electrode charge of
        the wake-up equation counts the input devices' gate charge.
      - not fixed; the standby tails of main are held at the rails (MS5, MS6)
+   * - 5
+     - The input devices on the gate node are sized by area for the offset (190 x 20 um each),
+       and the channel charge that their tail current brings comes out of the pad. One device
+       taken from a floating source to its 280 nA needs 1.25 to 1.60 pC (nfet) and −0.47 to
+       −0.54 pC (pfet) at tt, and 950 x 4 um of the same area still needs 0.72 to 1.00 pC. On
+       the extracted block with the guard held at the gate node, 3.30 pC had flowed through an
+       ideal source at 1.65 V once the buffer had settled. With the electrode the charge stays
+       on the pad for about 2 ms, and 10 pA at the end of the wake time allows about 1 mV, or
+       10 to 20 fC. Keeping the tails on through standby would take 1.12 uA against the 20 nA
+       standby supply limit.
+     - The electrode wake row and input pairs sized by area for the offset exclude each other.
+       Meeting it needs pad-side input devices of a few tens of um² with an offset correction,
+       a change of the plan's sizing of the input pairs.
+     - not fixed; the plan's sizing stands, and the 35 us rows are not met
+   * - 6
+     - With the guard held at the gate node and the buffer on a private output with 20 pF, the
+       output came within 1 mV of the input 150 us after en at 1.65 V and was still 0.42 V off
+       at 200 us at 0.5 V, with 77 nA flowing from an ideal source while the internal nodes
+       slewed. A hand-over at 60 us left the guard 0.28 to 0.32 V from the pad.
+     - The hand-over waits for the buffer's own settling, so sequencing alone cannot bring the
+       present buffer within its share (row 1 gives the cause).
+     - not fixed; the sequenced buffer is not built
+   * - 7
+     - The start-up drives nb to 1.84 V against its final 0.826 V about 0.13 us after en, and
+       the tails' current through the input devices pushes the gate node up to 0.2 V from the
+       pad through the clamp's series resistor. A guard held at the gate node then forward-biases
+       a pad-side diode_pw2nd_05v5 by 0.1 V, where ngspice stops. S4 at 0.42 x 10 um lowers the
+       peak to 1.28 V.
+     - The start-up stops injecting before nb passes its level, and the wake bench runs with the
+       guard within 0.1 V of the pad.
+     - not fixed; ``bias_start`` reads the start time only, not the overshoot
+   * - 8
+     - The wake bench read the pad's current, which also carries the charging of the electrode's
+       10 pF, while the plan's row is the electrode's current.
+     - The electrode current is read in its resistor.
+     - fixed in ``ladis/bench.tcl`` (tests/bench.test, bench-4.3)

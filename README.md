@@ -46,7 +46,7 @@ The equations are in `ladis/size_buffer.tcl` and their values in `sizes.md`. The
 
 The start-up pulls its node up through sixteen series pfets (0.42 × 20 um each) whose gates are on nb. While the bias is off nb is low and the pull-up sets the start-up, and once nb is up S3 sinks the pull-up's 43 nA (the sizing's figure) and the start-up stays off. The start-up therefore holds whenever en is high and the bias is off, not only on a rising en.
 
-The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `bias_start.sp` (the bias from standby and from a forced off state), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp current swept into the whole block, en low and en high). `buffer_wake.sp` is written but does not run to its end on the extracted cells and is not in the sign-off configuration (`signoff/pending`). It runs an ideal source and a 100 MOhm, 10 pF electrode at 0.5 and 2.8 V and prints each wake time, the electrode current before en and the charge through the pad after it. Run by hand at tt on the schematic cells with the signed input_clamp netlist (`build/study`, outside CI), the current from the ideal source stayed above 10 pA to the end of the 100 us run at both levels, with 8.3 and 12.6 pC through the source, the electrode at 2.8 V passed 6.2 pC, and the electrode run at 0.5 V stopped 80 ns after en with a time step too small at a pad-side diode.
+The testbenches are written by `ladis/bench.tcl` and run by signoff on the extracted cells with input_clamp's guard load: `buffer_dc.sp` (offset, pad current and supply current over the 50 mV grid, en high and en low), `buffer_loop.sp` (loop gain of the unity feedback at 0.5, 1.65 and 2.8 V), `bias_start.sp` (the bias from standby and from a forced off state), `standby.sp` (pad current with en low, described below) and `clamp_standby.sp` (the clamp current swept into the whole block, en low and en high). `buffer_wake.sp` is written but does not run to its end on the extracted cells and is not in the sign-off configuration (`signoff/pending`). It runs an ideal source and a 100 MOhm, 10 pF electrode at 0.5 and 2.8 V and prints each wake time, the electrode current before en and the charge through the electrode after it. The electrode current is read in the electrode's resistor, and the standby operating point takes 1e15 Ohm at every node without the transient fallback, as in `bias_start.sp`. Run outside CI on the extracted cells of a sign-off run at tt, ss and ff, both sources stopped 65 to 97 ns after en at 0.5 V with a time step too small at a pad-side diode_pw2nd_05v5, where the guard had left the pad by 0.1 V during the start-up. At 2.8 V both ran to 100 us and read 96 to 99 us, with 12.2 to 12.6 pC through the ideal source. `doc/studies/wake.md` gives the causes.
 
 `buffer_loop.sp` reads the loop gain with the loop closed, at the tracking buffer's output, which the deck puts on the guard apart from the inverting input `fb`. A 0 V source and a current source between them carry a voltage injection and then a current injection at each level, and Middlebrook's double-injection formula T = (Tv·Ti − 1)/(Tv + Ti + 2), which Tian et al. (2001) showed to be exact, joins the two. A second copy of the block in the same deck breaks the loop at the same node at 1.65 V, closed at DC through 1e12 H and driven into `fb` through 1 F, and the deck prints the difference of the two margins, which the row `track_loop_agreement` holds to 5 degrees. The inductor also takes the 8.7 pF of the inverting input off the output, so the broken copy reads about 3 degrees less and a unity-gain frequency about 1.2 times higher. The deck used before read v(guard)/(v(gate) − v(guard)) with the pad driven, which counted the pad's direct path through the pad-to-guard capacitance and read 94 to 104 degrees on an earlier sizing.
 

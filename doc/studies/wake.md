@@ -64,3 +64,35 @@ The first way was tried on the buffer of main (`doc/studies/wake/autozero_buffer
 The internal nodes settle in a few microseconds, against 18 to 50 us with the long loads. The offset is not cancelled, for two reasons. The nulling is done with the output at the reference (0.87 V and 2.31 V here) instead of at the input, and at 0.5 V the sink drains sit at 0.23 to 0.27 V against a saturation voltage near 0.24 V, so the gain there is low and the nulled current shifts once the output moves to the input. And the start-up still drives nb to 1.15 V for about a microsecond, and the tails' current through the input devices pushes charge into the gate node. The next try should null with the output held at the input level, give the sinks more room through vcn, and limit the tails' current until the bias has settled.
 
 One effect stays whatever the nulling does. With the electrode on the pad, the pad sat 33 mV above its source from 3 us on, before any release, while the guard was still held. The input devices' gates are the gate node, and when their tails start, the gate charge of MP1 changes with its source (its n-well is at vdd, so it sits in moderate inversion at 0.5 V in). With about 40 pF on the pad side, 33 mV is about 1.3 pC, against the 5 fC that the wake-up may push through the electrode. The input pairs must therefore keep their operating point across standby, for example with a small standby current in the tails or with their sources held near their active level, and the wake-up equation should count this charge.
+
+## A hand-over on the extracted cells
+
+To see whether sequencing alone would let the present buffer meet its share, we held the guard at the gate node with the standby gate for the whole run and ran the buffer of main on a private output `drive` with 20 pF, joined to the guard by a transmission gate at a chosen time (`doc/studies/wake/handover_wake.sp`, on the extracted cells of a sign-off run with the signed input clamp, tt, 27 °C, ideal source, plain ngspice outside CI). With the hand-over never made, the run shows the buffer's own settling and the charge that its start takes from the pad.
+
+| Figure | 0.5 V in | 1.65 V in | 2.8 V in |
+|---|---|---|---|
+| nb at its peak, 0.13 us after en (final 0.826 V) | 1.84 V | 1.85 V | run stopped in standby at 0.32 us |
+| gate node minus pad during the start | −123 to +8 mV | −89 to +197 mV | |
+| drive minus pad at 100 us | 648 mV | −60 mV | |
+| drive minus pad at 200 us | 421 mV | 0.0 mV | |
+| current out of the pad at 100 us | −77 nA | −48 nA | |
+| net charge out of the pad, en to 200 us | −11.3 pC, not settled | 3.30 pC | |
+
+At 1.65 V the private output came within 1 mV of the input about 150 us after en, and the source current fell to 1.7 pA by 200 us. At 0.5 V the output was still 0.42 V off at 200 us and a steady 77 to 79 nA flowed from the source while the internal nodes slewed, because their movement reaches the pad through the input devices' gate capacitance. A hand-over at 60 us (the same deck with TRDY = 60u and the soft start-up of `bias_soft.spice`) joined the guard to an output 0.66 V off at 0.5 V and 0.49 V off at 1.65 V. The ideal-source run at 0.5 V stopped 30 ns later with a time step too small at a pad-side diode_pw2nd_05v5, and the runs at 1.65 V and with the electrode at 0.5 V ended at 150 us with the guard 0.32 V and 0.28 V from the pad. The start-up's overshoot of nb, through the tails, pushes the gate node up to 0.2 V from the pad through the clamp's series resistor. With the electrode at 2.8 V and the soft start-up, ngspice stopped 0.97 us after en with the guard 0.1 V above the pad, and so did a run at 0.5 V with the electrode in which the buffer of main drove the guard directly while the standby gate stayed on (0.1 us after en).
+
+So the hand-over cannot come before the buffer has settled on its own, and with the present loads that takes 150 us or more.
+
+## Gate charge of the input devices
+
+The pad-side input devices are large because the offset bound sets their area, and their gates are the gate node. Whatever the circuit around them does, the channel charge that their tail current brings must come from the pad. `doc/studies/wake/gate_charge.sp` takes one device of the drawn size from a floating source to its half of the tail current (280 nA) with its drain near its folding node's level, at tt and 27 °C.
+
+| Device | 0.5 V in | 1.65 V in | 2.8 V in |
+|---|---|---|---|
+| nfet 190 x 20 um | 1.25 pC | 1.49 pC | 1.60 pC |
+| pfet 190 x 20 um | −0.47 pC | −0.49 pC | −0.54 pC |
+| nfet 950 x 4 um, same area | 0.72 pC | 0.90 pC | 1.00 pC |
+| pfet 950 x 4 um, same area | run stopped | −0.31 pC | −0.34 pC |
+
+At 0.5 V the nfet's source is driven below vss here, which the tail cannot do, so its figure there is an upper bound. The block run above gives the net figure, 3.3 pC at 1.65 V once everything has settled.
+
+After the wake-up that charge stays on the pad and relaxes through the electrode with R_e·(C_e + C_c), about 2 ms. For the electrode current to be under 10 pA at the end of the wake time, the pad may sit no more than 1 mV from its source, so the net charge must stay under about 10 to 20 fC on 10 to 20 pF. The measured charge is a hundred times that. Shorter devices of the same area lower it by less than half, and keeping the tails at their active current through standby would take 1.12 uA against the 20 nA standby supply limit. With input devices sized by area for the offset, the electrode wake row cannot be met by any sequencing of this buffer. It needs input devices of a few tens of um², whose offset an offset correction then removes, which is a change of the plan's sizing of the input pairs.
