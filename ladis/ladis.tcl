@@ -5,7 +5,7 @@ namespace eval ::ladis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build]
 }
-foreach part {spec tables sizes emit size_clamp size_buffer schematic bench extract} {
+foreach part {spec tables sizes emit size_clamp size_buffer size_channel schematic bench extract} {
     source [file join $::ladis::root ladis $part.tcl]
 }
 
@@ -28,13 +28,14 @@ proc ::ladis::size {spec_file block} {
             return -options $options $buffer
         }
     }
-    set sizes [dict merge [dict get $clamp sizes] [dict get $buffer sizes]]
+    set channel [::ladis::size_channel::size $spec $buffer]
+    set sizes [dict merge [dict get $clamp sizes] [dict get $buffer sizes] [dict get $channel sizes]]
     set standby [::ladis::size_clamp::standby_guard $sizes $spec]
     set report [concat [dict get $clamp report] [dict get $buffer report] \
-        [list standby_guard_current [dict get $standby row]]]
+        [list standby_guard_current [dict get $standby row]] [dict get $channel report]]
     set predicted [dict merge [::ladis::size_clamp::predict $clamp $spec] [dict get $buffer predicted] \
-        [dict create standby [dict get $standby predicted]]]
-    set generator "ladis/size_clamp.tcl and ladis/size_buffer.tcl"
+        [dict create standby [dict get $standby predicted]] [dict get $channel predicted]]
+    set generator "ladis/size_clamp.tcl, ladis/size_buffer.tcl and ladis/size_channel.tcl"
     set files [dict create \
         sizes.tcl [::ladis::emit::dict_file $generator $spec_file $sizes] \
         sizes.md [::ladis::emit::sizes_md $generator $spec_file "Sizes of $block" $report] \
@@ -49,6 +50,7 @@ namespace eval ::ladis {
         tracking_buffer {inp out fb en en_b nb pb vdd vss}
         bias            {en en_b nb pb vdd vss}
         standby_gate    {gate guard well en en_b}
+        channel_buffer  {inp out en en_b nb pb vdd vss}
     }
 }
 

@@ -26,6 +26,16 @@ proc ::ladis::schematic::resistor {name x y entry} {
     return $text
 }
 
+proc ::ladis::schematic::capacitor {name x y entry} {
+    set model [string map {sky130_fd_pr__ {}} [dict get $entry model]]
+    set width [::ladis::emit::number [dict get $entry w]]
+    set length [::ladis::emit::number [dict get $entry l]]
+    set text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name model=$model W=$width L=$length MF=1 spiceprefix=X}\n"
+    append text "C {lab_pin.sym} $x [expr {$y - 30}] 0 0 {name=l_${name}_c0 lab=[dict get $entry c0]}\n"
+    append text "C {lab_pin.sym} $x [expr {$y + 30}] 0 0 {name=l_${name}_c1 lab=[dict get $entry c1]}\n"
+    return $text
+}
+
 proc ::ladis::schematic::ports {ports} {
     set text ""
     set y 0
@@ -68,6 +78,8 @@ proc ::ladis::schematic::cell {sizes cell ports} {
         set y [expr {($index / 10)*160}]
         if {[string match *res_* [dict get $entry model]]} {
             append text [resistor $name $x $y $entry]
+        } elseif {[string match *cap_mim* [dict get $entry model]]} {
+            append text [capacitor $name $x $y $entry]
         } else {
             append text [transistor $name $x $y $entry]
         }
