@@ -50,7 +50,7 @@ namespace eval ::ladis {
         tracking_buffer {inp out fb en en_b nb pb vdd vss}
         bias            {en en_b nb pb vdd vss}
         standby_gate    {gate guard well en en_b}
-        channel_buffer  {inp out en en_b nb pb vdd vss}
+        channel_buffer  {inp out fb en en_b nb pb vdd vss}
     }
 }
 

@@ -26,9 +26,9 @@ proc ::ladis::size_channel::devices {design} {
         MNS1 [device $nfet 4 $mirror_l sw sw vss vss] \
         MNS2 [device $nfet 4 $mirror_l tn sw vss vss] \
         MN1 [device $nfet $pair_w $pair_l tb inp tn vss $pair_nf] \
-        MN2 [device $nfet $pair_w $pair_l ta out tn vss $pair_nf] \
+        MN2 [device $nfet $pair_w $pair_l ta fb tn vss $pair_nf] \
         MP1 [device $pfet $pair_w $pair_l bb inp tp vdd $pair_nf] \
-        MP2 [device $pfet $pair_w $pair_l ba out tp vdd $pair_nf] \
+        MP2 [device $pfet $pair_w $pair_l ba fb tp vdd $pair_nf] \
         MP3 [device $pfet $top_w $top_l ta pb vdd vdd] \
         MP4 [device $pfet $top_w $top_l tb pb vdd vdd] \
         MP5 [device $pfet 20 1 la vcp ta vdd] \
