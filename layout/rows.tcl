@@ -7,6 +7,8 @@ namespace eval rows {
     variable spine_width 0.4
     variable spine_pitch 1.0
     variable channel_margin 0.5
+    # MiM plates come down to m1 this far under the capacitor
+    variable plate_reach 3.5
 
     variable pins {}
     variable channels [dict create]
@@ -98,6 +100,17 @@ proc rows::measure {name model parameters {turn 0}} {
         dict set device right_end [find_paint metal1 [expr {$bx1 - 10.0}] -$half [expr {$bx1 - 0.6}] $half]
         dict set device left_ring [find_paint metal1 $bx0 $by0 [expr {$bx0 + 0.55}] $by1]
         dict set device right_ring [find_paint metal1 [expr {$bx1 - 0.55}] $by0 $bx1 $by1]
+    } elseif {[string match *cap_mim_m3* $model]} {
+        # capacitor, top plate m4 and the bottom plate's end contact on its
+        # right, with room under the bottom edge for the plates' pins
+        variable plate_reach
+        lassign $bbox bx0 by0 bx1 by1
+        set cap [find_paint mimcap {*}$bbox]
+        lassign $cap cx0 cy0 cx1 cy1
+        dict set device cap $cap
+        dict set device top [find_paint metal4 $bx0 $by0 $cx1 $by1]
+        dict set device bottom [find_paint metal4 [expr {$cx1 + 0.5}] $by0 $bx1 $by1]
+        dict set device bbox [list $bx0 [expr {min($by0, $cy0 - $plate_reach)}] $bx1 $by1]
     }
     select cell $name
     delete
@@ -139,6 +152,34 @@ proc rows::fet_pins {device nets top bottom} {
     }
     lassign [at $device ring] x0 y0 x1 -
     pin [dict get $nets b] $bottom [expr {($x0 + $x1) / 2.0}] $y0 down
+}
+
+# Pins of a placed MiM capacitor, both plates dropping into the channel
+# below. Magic extracts the top plate first and LVS does not swap the
+# plates, so c0 goes on the top plate and c1 on the bottom plate (m3).
+proc rows::cap_pins {device nets channel} {
+    lassign [at $device top] x0 y0
+    plate_pin [dict get $nets c0] $channel [expr {$x0 + 0.5}] $y0 [lindex [at $device cap] 1]
+    lassign [at $device bottom] x0 y0 x1
+    plate_pin [dict get $nets c1] $channel [expr {($x0 + $x1) / 2.0}] $y0 [lindex [at $device cap] 1]
+}
+
+# m4 tab from a plate down to an m1 pad, one via at each step. Magic keeps
+# metal3 1.34 um from a capacitor (capm.11), so the m3 step ends 1.5 um
+# under it.
+proc rows::plate_pin {net channel x plate_y cap_y} {
+    variable plate_reach
+    set y1 [expr {$cap_y - $plate_reach + 0.2}]
+    set y2 [expr {$y1 + 0.8}]
+    set y3 [expr {$y2 + 0.8}]
+    layout::rect metal4 [expr {$x - 0.24}] [expr {$y3 - 0.2}] [expr {$x + 0.24}] [expr {$plate_y + 0.3}]
+    layout::rect via3 [expr {$x - 0.16}] [expr {$y3 - 0.16}] [expr {$x + 0.16}] [expr {$y3 + 0.16}]
+    layout::rect metal3 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y3 + 0.2}]
+    layout::rect via2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    layout::rect metal2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    layout::rect via1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+    layout::rect metal1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+    pin $net $channel $x $y1 down
 }
 
 proc rows::pin {net channel x y direction} {
