@@ -7,7 +7,7 @@ JOBS ?= 2
 SPEC := specs/sensor_input.tcl
 BLOCK := guarded_input
 # cells of the block, each with its schematic and layout script
-CELLS := input_clamp tracking_buffer bias standby_gate
+CELLS := input_clamp tracking_buffer bias standby_gate channel_buffer
 CONFIG := signoff/$(BLOCK).toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # c by default; rc shows the well resistance of Magic's diodes (README)
