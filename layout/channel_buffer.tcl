@@ -5,7 +5,8 @@ source [file join $root layout common.tcl]
 source [file join $root layout rows.tcl]
 set entries [layout::cell_setup $root channel_buffer]
 
-# Four transistor rows from the bottom, nfets below and pfets above, and
+# Five transistor rows from the bottom, nfets below and pfets above, the
+# stacked top sources in the last, and
 # the two compensation capacitors in a row of their own on top, so no rail
 # runs under their bottom plates. Those plates (m3) are on tb and bb. Every
 # matched pair stands side by side in the same orientation.
@@ -13,11 +14,12 @@ set rows {
     {MNS1 MNS2 MN3 MN4 MRPS MCPS MCN MRN1 MRN2 MVR1 MVR2}
     {MN1 MN2 MN5 MN6 MNF MNA MNO MSN}
     {MP1 MP2 MP5 MP6 MPF MPA MPO MSP}
-    {MPT MPS MP3 MP4 MRP1 MRP2 MRNS MCP MCNS MVRS}
+    {MPT MPS MRP1 MRP2 MRNS MCP MCNS MVRS}
+    {MP3a MP3b MP4a MP4b}
 }
 set capacitors {CCP CCN}
-set ports {inp out en en_b nb pb vdd vss}
-set uses {inp signal out signal en signal en_b signal nb signal pb signal vdd power vss ground}
+set ports {inp out fb en en_b nb pb vdd vss}
+set uses {inp signal out signal fb signal en signal en_b signal nb signal pb signal vdd power vss ground}
 
 # Entries against the floorplan
 set listed [concat {*}$rows $capacitors]
