@@ -13,10 +13,10 @@ namespace eval ::ladis::size_channel {
     # is linear once its error is within the input pair's linear range,
     # 2 / (gm/ID). phase_ratio puts the output pole at that multiple of the
     # unity-gain frequency; with the compensation into the cascodes' sources
-    # a study run at tt read 60 to 72 degrees with the pole near 1.1 times
-    # f_u. The bias cell delivers less than its sized unit (150 nA of the
-    # 210 nA tail at tt in that run), so the Miller capacitors are sized on
-    # bias_shortfall of the unit. The output devices slew with their gates
+    # the schematic cells as sized read 64 to 75 degrees at tt, ss and ff
+    # (doc/channel_buffer.md). The bias cell delivers less than its sized
+    # unit (147 to 153 nA of the 210 nA tail at tt in those runs), so the
+    # Miller capacitors are sized on bias_shortfall of the unit. The output devices slew with their gates
     # driven to class_ab_drive, which is what the class-AB pair leaves of
     # the rail. weak_fraction is the part of the weak-inversion gm/ID that
     # the output devices keep at their quiescent current. The MIM density
