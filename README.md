@@ -66,6 +66,30 @@ The testbenches are written by `ladis/bench.tcl` and run by signoff on the extra
 
 The figures of both tables come from `signoff run signoff/guarded_input.toml` in the tree of this change (`build/signoff/guarded_input/spec/buffer_loop` and `spec/bias_start`). The final supply current of the bias bench includes the tracking buffer, whose sink bias is still settling at 50 us.
 
+## Channel buffer testbenches
+
+The channel buffer drives `out`, which the block hands to the 8-to-1 multiplexer. It is placed as `Xchannel gate out out en en_b nb pb vdd vss channel_buffer`, so it follows the buffer gate node with its inverting input `fb` on its own output. Its load is the mux's sampling capacitor (the spec's 4 pF) behind the mux's on-resistance limit of 5 kOhm. Three more testbenches of `ladis/bench.tcl` hold the four cells of the block and the channel buffer.
+
+| Deck | What it runs | Figures |
+|---|---|---|
+| `channel_dc.sp` | the pad over the 50 mV grid from an ideal source, en high and then low, with the channel buffer on a supply source of its own | `error_max` (largest \|out − pad\|, mV), `idd_channel` (uA), `idd_channel_standby` (nA) |
+| `channel_settle.sp` | the pad held at 2.8 V and the load, precharged to 0.5 V, joined to out at 1 us, then the reverse | `t_settle_up`, `t_settle_down` and the larger, `t_settle` (us from the join) |
+| `channel_loop.sp` | the loop gain by double injection between out and fb, as in `buffer_loop.sp`, with the load on out, at 0.5, 1.65 and 2.8 V | each level's margin and unity-gain frequency, `phase_margin` (deg) and `ugf` (Hz), the lowest of each |
+
+The settling band is the spec's settling accuracy in LSBs of the input span at its bit count, 0.5 × 2.3 V / 4096 = 281 uV. The load is precharged by `.ic` and joined by an ideal switch in series with 5 kOhm. The final value is out just before the join, where the buffer sits at its DC point for the input and the load draws no DC current. The settling time is the last time that the load is outside the band, on a 2 ns step, so a load that has not settled reads the run's end (twice the slot time after the join) and never zero. The run keeps ngspice's abstol and chgtol, because those of the current benches stopped the time step at the join, and its reltol is a tenth of the band at 2.8 V. A DC sweep or a transient that stops early leaves ngspice a plot of the part that ran, and figures read from it can look like a pass, so both decks read a sweep or a run only if it reached its end. `tests/bench.test` runs the three decks on behavioural cells (`tests/cases/channel`) to check each figure, the worst-case picks and the stopped runs.
+
+The figures below were read outside signoff on the schematic channel buffer, bias, tracking buffer and standby gate with the signed input_clamp (the schematic clamp carries the kit's `rs_int`), at 3.3 V and 27 °C, with the kit's fet corner and the matching resistor and capacitor corner.
+
+| Corner | error_max | idd_channel | idd_channel_standby | t_settle up / down | Margin at 0.5 / 1.65 / 2.8 V | Lowest unity gain |
+|---|---|---|---|---|---|---|
+| tt | 0.144 mV | 1.067 uA | 74 fA | 5.22 / 2.90 us | 71.3 / 62.1 / 66.9° | 222 kHz |
+| ss | 0.052 mV | 1.018 uA | 61 fA | 6.89 / 3.14 us | 75.4 / 67.2 / 70.9° | 175 kHz |
+| ff | 0.254 mV | 1.189 uA | 139 fA | 4.02 / 2.77 us | 64.9 / 55.0 / 60.3° | 311 kHz |
+
+The rows hold the error to 3 mV, the settling time to 5 us, the margin to 45° and the channel buffer's own currents to 1.0 uA (the 3 uA active current less the tracking buffer's and bias's 2.0 uA) and 6 nA (0.3 of the standby current). The settling and active current rows are stretch rows, because the figures above miss them. So is the error under mismatch: in 40 mismatch samples at tt (the kit's `MC_MM_SWITCH`, seeds 1 to 40) `error_max` read 0.23 to 8.27 mV, 22 of them over 3 mV, and the largest errors sit at the bottom of the range, where the pfet pair carries the input. The channel buffer is not in the sign-off library until its layout is drawn, so signoff does not run these rows yet.
+
+The fault `channel_clip` feeds the output pfet MPO from the reference node r1 (2.45 V at tt) in place of vdd, so out cannot rise above r1. On the same schematic cells `error_max` read 347 mV at tt, 378 mV at ss and 317 mV at ff.
+
 ## Standby testbench
 
 While en is low the standby gate joins the guard to the gate node, so the pad carries whatever current the guard's junctions leave over. `standby.sp` joins the four cells as the block does, holds en low from the start and sweeps the pad over the 50 mV grid of the input range from an ideal source. It prints in pA the largest magnitude of the pad current (`iin_standby`), the current into the pad at the bottom, middle and top of the range (`iin_low`, `iin_middle`, `iin_high`) and the largest sum of the pad, supply, ground and enable currents (`isum_standby`). The sweep uses Gear integration with gmin and abstol of 1e-16 and chgtol of 1e-19, three decades under the 1 pA row. The row `standby_pad_current` holds `iin_standby` to 1 pA at 27 °C, so that a 100 MΩ electrode sits within 0.1 mV of its source when en rises, and `standby_current_sum` holds the sum to 0.1 pA. `buffer_dc.sp` runs the same standby sweep after its enabled one.
