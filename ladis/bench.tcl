@@ -611,10 +611,10 @@ rusage everything
 # settled reads the run's end.
 #
 # No current is read here, and the abstol and chgtol of current_options stop
-# the time step at the join, so the deck keeps ngspice's. The band is a few
-# times the default reltol at the top of the range, so reltol is a tenth of
-# the band there. A transient that stops early leaves a plot that ends
-# there, so each run is read only if it reached its end.
+# the time step at the join, so the deck keeps ngspice's. The default reltol
+# at the top of the range is ten times the band, so reltol is taken as a
+# tenth of the band there. A transient that stops early leaves a plot that
+# ends there, so each run is read only if it reached its end.
 proc ::ladis::bench::channel_settle {spec sizes source} {
     variable mux_resistance
     lassign [levels $spec] low - high
