@@ -29,7 +29,7 @@ namespace eval ::ladis::size_channel {
         class_ab_drive      2.3
         weak_fraction       0.8
         tail_units          1.5
-        top_fraction        1.0
+        top_fraction        0.95
         bias_fraction       0.125
         bias_branches       5
         mirror_length       10.0
@@ -198,10 +198,13 @@ proc ::ladis::size_channel::size {spec buffer} {
     set unit [expr {[dict get $buffer predicted buffer unit_current]*1e-9}]
     set tracking [expr {[dict get $buffer predicted buffer idd_active]*1e-6}]
 
-    # current left by the tracking buffer and the bias
-    set available [expr {$active_limit - $tracking}]
+    # current left by the tracking buffer and the bias, whose share the
+    # sign-off row track_active_current holds
+    set share [expr {[::ladis::size_buffer::rule active_share]*$active_limit}]
+    set available [expr {$active_limit - max($tracking, $share)}]
     if {$available <= 0} {
-        refuse channel_current [format "the tracking buffer and bias take %.3g A of the %.3g A active current" $tracking $active_limit]
+        refuse channel_current [format "the tracking buffer and bias take %.3g A of the %.3g A active current" \
+            [expr {max($tracking, $share)}] $active_limit]
     }
 
     # mux RC, class-AB slewing, linear settling
@@ -316,7 +319,7 @@ proc ::ladis::size_channel::size {spec buffer} {
     if {$supply > $available} {
         refuse channel_current [format "I = %.3g A over the %.3g A that the tracking buffer and bias leave" $supply $available]
     }
-    lappend report channel_current [list equation "I = I_tail + 2 I_top + bias branches + I_q <= I_active - I_tracking" \
+    lappend report channel_current [list equation "I = I_tail + 2 I_top + bias branches + I_q <= I_active - max(I_tracking, [::ladis::size_buffer::rule active_share] I_active)" \
         inputs [format "I_u = %.0f nA, I_tail = %.0f nA, I_top = %.0f nA, %d bias branches of %.0f nA, I_q = %.0f nA, I_tracking = %.3g A" \
             [expr {$unit*1e9}] [expr {$tail*1e9}] [expr {$top*1e9}] [rule bias_branches] [expr {[rule bias_fraction]*$unit*1e9}] \
             [expr {$quiescent*1e9}] $tracking] \

@@ -31,14 +31,17 @@ proc outputs {result} {
 }
 
 # Tightens one field step by step until the sizer refuses, and lists every
-# step whose output devices came out narrower than the step before.
+# step whose output devices came out narrower than the step before. The
+# sensor spec leaves the channel buffer 2.5 nA of current, so these steps
+# run with a 4 uA active current to leave room for tightening.
 proc narrower {field values} {
     global sensor
-    set before [outputs [channel $sensor]]
+    set base [dict replace $sensor supply_current {4e-6 20e-9}]
+    set before [outputs [channel $base]]
     set bad {}
     set sized 0
     foreach value $values {
-        if {[catch {channel [dict replace $sensor $field $value]} result]} break
+        if {[catch {channel [dict replace $base $field $value]} result]} break
         set now [outputs $result]
         foreach old $before new $now {
             if {$new < $old} {lappend bad $value $old $new}
@@ -102,7 +105,7 @@ test current-hand {the supply is I_tail + 2 I_top + five bias branches + I_q wit
     set result [channel $sensor]
     set unit 140e-9
     set quiescent [expr {[dict get $result predicted channel quiescent]*1e-9}]
-    set hand [expr {1.5*$unit + 2.0*1.5*$unit + 5*0.125*$unit + $quiescent}]
+    set hand [expr {1.5*$unit + 2.0*0.95*1.5*$unit + 5*0.125*$unit + $quiescent}]
     expr {abs($hand*1e6 - [dict get $result predicted channel idd_active]) < 1e-6}
 } -result 1
 
@@ -116,14 +119,19 @@ test refuse-no-current {no current left by the tracking buffer is refused by the
     channel $sensor [tracking_at 3.1e-6]
 } -returnCodes error -match glob -result {equation channel_current:*}
 
-test current-limit {1 nA less than the buffer needs is refused, 1 nA more is sized} -body {
+test current-limit {1 nA more than the buffer needs is sized, 1 nA less is refused} -body {
     set need [expr {[dict get [channel $sensor] predicted channel idd_active]*1e-6}]
     set results {}
     foreach margin {-1e-9 1e-9} {
-        lappend results [catch {channel $sensor [tracking_at [expr {3e-6 - $need - $margin}]]}]
+        lappend results [catch {channel $sensor [tracking_at [expr {3e-6 - $need + $margin}]]}]
     }
     set results
-} -result {1 0}
+} -result {0 1}
+
+test current-share {the tracking buffer's share of 0.7 is held back even when it draws less} -body {
+    set row [dict get [channel $sensor [tracking_at 1.5e-6]] report channel_current value]
+    string match {* of 9e-07 A} $row
+} -result 1
 
 test refuse-tree {a refused slot time leaves the tree byte-identical} -body {
     set folder [scratch_tree]

@@ -4,3 +4,4 @@ clamp_ss {gate_max 4.95401 gate_min -1.56636 guard_max 4.28875 guard_min -0.9887
 clamp_ff {gate_max 4.96349 gate_min -1.57558 guard_max 4.28875 guard_min -0.988747 pad_max 5.42141 pad_min -2.22065}
 buffer {offset_3sigma 1.07823 offset_systematic 0.0129571 wake_step 0.510084 guard_settling 31.2629 bias_start 7.78229 slew 718.989 guard_settling_electrode 13.2179 wake 739.989 electrode_charge 1.56719 idd_active 2.00346 idd_standby 0.0278991 unit_current 140.0}
 standby {net_cold 0.111838 extracted_cold 0.00696545 net_hot 157.427 extracted_hot 27.7546 extracted_hot_tt 27.7546}
+channel {settle 4.8316 unity_gain 200.752 error_3sigma 9.91392 error_systematic 8.1943e-06 idd_active 0.897707 quiescent 201.207}

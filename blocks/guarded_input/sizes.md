@@ -31,3 +31,10 @@
 | wake_time | t_bias + t_slew + t_guard + t_out <= 0.7 t_wake | t_out = 0 until the channel buffer is built, t_wake = 5e-05 s | 7.78 + 719.0 + 13.22 + 0 = 740.0 us against 35.0 us, not met: x slews on 70 nA | wake_time (reported, refuses nothing yet) |
 | electrode_charge | Q = k / (1 - k) V_step tau / R_e + q_standby <= 5.0 fC, q_standby = Cox W L (VDD - V_in,min - Vt) / 2 | k = 0.467, tau = 11.39 us, standby gate 1 / 0.5 um | 1.57 fC (guard settling 0.11, standby gate 1.46) | wake_time (3 pA left in the electrode) |
 | standby_guard_current | \|sum I_rev into the guard - sum I_rev out of it\| <= 1.0 pA at 27 C, guard at the pad | + outer_vdd 4960 um2, - outer_vss 4960 um2, + guard_pwell 16190 um2, - guard_nwell 10274 um2, - standby_gate_tub 84 um2, - tracking_buffer/MN6 3 um2, + tracking_buffer/MP6 6 um2; wells from the kit's ps2nw, ps2dn and pw2dn junctions over their outlines, drains as the diode of the same junction, worst of tt/ss/ff | 1.12e-13 A at 27 C (6.97e-15 A in the extracted junctions, 1.4e-11 A into the guard), 1.57e-10 A at 85 C (2.78e-11 A extracted) | standby pad current, electrode within 0.1 mV of its source before en rises |
+| channel_slewing | t_slew = C_L span / I_peak <= 0.1 t_slot, I_peak of the weaker output device at Vgs = 2.3 V | C_L = 4e-12 F, span = 2.30 V, L = 1.0 um, worst of tt/ss/ff | 0.016 us, nfet W = 14.5 um, pfet W = 29.0 um | channel_settle (charge of the load) |
+| channel_settling | t_rc + t_slew + tau ln(V_lin / band) <= t_slot, t_rc = R_mux C_L ln(span / band), V_lin = 2 / (gm/ID) of the input pair | R_mux = 5 kOhm, band = 281 uV, V_lin = 97.2 mV, t_slot = 5e-06 s | t_rc = 0.180 us, tau <= 0.785 us, f_u >= 203 kHz | channel_settle |
+| channel_output_pole | gm_out = 2 pi 1.2 f_u C_L, I_q = gm_out / (0.8 (gm/ID_n + gm/ID_p) in weak inversion) | f_u = 203 kHz, C_L = 4e-12 F | gm_out = 6.11 uS, I_q = 201 nA | channel_phase_margin |
+| channel_error | 3 sigma_os + span / A <= 10.0 mV, sigma_os^2 = 2 sigma(Vt)^2 of the pair + 2 (sigma(Vt) gm / gm1)^2 of the top sources and the mirror | one pair carrying the tail, L = 10 um, top sources 2 x 20 um in series on pb, mirror 2 / 20 um, A from the Early table | pair W = 12 um, 3 sigma = 9.914 mV, A = 2.81e+08, span / A = 0.0000 mV | channel_error (out minus pad) |
+| channel_compensation | C_m = gm1 / (2 pi f_u) / 2, one capacitor from out into each cascode's source | gm1 = 1.30 uS at 0.7 of I_tail / 2, 73 nA, f_u = 203 kHz, MIM 2 fF/um2 | C_m = 0.510 pF each, 15.9 x 15.9 um, 0.515 pF drawn, settling 4.83 us | channel_phase_margin and channel_settle |
+| channel_current | I = I_tail + 2 I_top + bias branches + I_q <= I_active - max(I_tracking, 0.7 I_active) | I_u = 140 nA, I_tail = 210 nA, I_top = 199 nA, 5 bias branches of 18 nA, I_q = 201 nA, I_tracking = 2e-06 A | 8.98e-07 A of 9e-07 A | channel_active_current |
+| channel_buffer | complementary pairs with the p tail switched to the n pair above vref, folded into cascodes, class-AB output with Miller capacitors into the cascodes' sources; the output pair's quiescent current mirrors a bias branch through the class-AB references | I_q / I_branch = 11.50 | pairs 12 / 10 um, tail W = 12 um, top sources 45.5 / 40 um, mirror 2.0 / 20 um, output p 29.0 / 1 um and n 14.5 / 1 um | channel buffer devices |
