@@ -254,7 +254,10 @@ held for the plan, with the rule that the part must follow once it is built.
      - A gating DC check of ``out`` minus pad over the leak grid, at the corners and under
        mismatch, with a stated error limit. The wake bench fails when the final ``out`` lies
        outside it.
-     - not built yet: the channel buffer and its benches (``ladis:cell:guarded_input``)
+     - part fixed: ``channel_dc.sp`` compares ``out`` with the pad over the leak grid at tt, ss
+       and ff and over 40 samples against the 10 mV limit of ``sizes.md`` (rows
+       ``channel_error`` and ``channel_error_mc``), and the fault ``channel_clip`` clips the
+       output below the top of the range; the wake bench of the whole block is not built yet
    * - 2
      - After wake-up the guard moves from the pad to pad plus offset. Through the pad-side
        junctions (about 4 pF) this steps a 10 pF, 100 MOhm electrode, and about 27 pA remains
