@@ -223,6 +223,43 @@ proc ::ladis::bench::loop_block {suffix} {
     return [string map [list @ $suffix] [join $lines \n]]
 }
 
+# Control runs of Tian's double injection at each level: a voltage and then
+# a current into the probe between the output and the inverting input. The
+# unity-gain frequency is divided as scale says (/1e3 for kHz).
+proc ::ladis::bench::double_injection {levels output probe scale} {
+    set runs {}
+    set margins {}
+    set frequencies {}
+    foreach level $levels name {low middle high} {
+        append runs [string map [list @LEVEL@ $level @NAME@ $name @OUTPUT@ $output @PROBE@ $probe @SCALE@ $scale] {
+alter vpad dc=@LEVEL@
+alter vinject acmag=1
+alter iinject acmag=0
+ac dec 20 1 1g
+let voltage_gain = -v(@OUTPUT@)/v(@PROBE@)
+set voltage_run = $curplot
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 20 1 1g
+let voltage_gain = {$voltage_run}.voltage_gain
+let current_gain = -(1 + i(vinject))/i(vinject)
+let loop = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac unity_@NAME@ when loop_db=0 fall=1
+meas ac phase_@NAME@ find loop_phase at=$&unity_@NAME@
+let margin_@NAME@ = 180 + phase_@NAME@
+let ugf_@NAME@ = unity_@NAME@@SCALE@
+print margin_@NAME@ ugf_@NAME@
+set margin_@NAME@ = $&margin_@NAME@
+set ugf_@NAME@ = $&ugf_@NAME@
+}]
+        lappend margins \$margin_$name
+        lappend frequencies \$ugf_$name
+    }
+    return [list $runs $margins $frequencies]
+}
+
 # Loop gain of the buffer's unity feedback with the pad held by an ideal
 # source at the bottom, middle and top of the input range. The loop stays
 # closed and is read at the buffer's output by Middlebrook's double injection,
@@ -239,37 +276,8 @@ proc ::ladis::bench::loop_block {suffix} {
 # capacitance off the output, so that copy reads a few degrees less margin
 # and a higher unity-gain frequency.
 proc ::ladis::bench::buffer_loop {spec sizes source} {
-    set runs {}
-    set margins {}
-    set frequencies {}
     lassign [levels $spec] - middle
-    foreach level [levels $spec] name {low middle high} {
-        append runs [string map [list @LEVEL@ $level @NAME@ $name] {
-alter vpad dc=@LEVEL@
-alter vinject acmag=1
-alter iinject acmag=0
-ac dec 20 1 1g
-let voltage_gain = -v(guard)/v(fbk)
-set voltage_run = $curplot
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 20 1 1g
-let voltage_gain = {$voltage_run}.voltage_gain
-let current_gain = -(1 + i(vinject))/i(vinject)
-let loop = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac unity_@NAME@ when loop_db=0 fall=1
-meas ac phase_@NAME@ find loop_phase at=$&unity_@NAME@
-let margin_@NAME@ = 180 + phase_@NAME@
-let ugf_@NAME@ = unity_@NAME@/1e3
-print margin_@NAME@ ugf_@NAME@
-set margin_@NAME@ = $&margin_@NAME@
-set ugf_@NAME@ = $&ugf_@NAME@
-}]
-        lappend margins \$margin_$name
-        lappend frequencies \$ugf_$name
-    }
+    lassign [double_injection [levels $spec] guard fbk /1e3] runs margins frequencies
     append runs \n[lowest phase_margin $margins] \n[lowest ugf $frequencies] "\nprint phase_margin ugf\n"
     append runs {
 alter vinject acmag=0
@@ -686,36 +694,7 @@ rusage everything
 # input range. Unity-gain frequencies in Hz.
 proc ::ladis::bench::channel_loop {spec sizes source} {
     variable mux_resistance
-    set runs {}
-    set margins {}
-    set frequencies {}
-    foreach level [levels $spec] name {low middle high} {
-        append runs [string map [list @LEVEL@ $level @NAME@ $name] {
-alter vpad dc=@LEVEL@
-alter vinject acmag=1
-alter iinject acmag=0
-ac dec 20 1 1g
-let voltage_gain = -v(out)/v(fb)
-set voltage_run = $curplot
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 20 1 1g
-let voltage_gain = {$voltage_run}.voltage_gain
-let current_gain = -(1 + i(vinject))/i(vinject)
-let loop = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac unity_@NAME@ when loop_db=0 fall=1
-meas ac phase_@NAME@ find loop_phase at=$&unity_@NAME@
-let margin_@NAME@ = 180 + phase_@NAME@
-let ugf_@NAME@ = unity_@NAME@
-print margin_@NAME@ ugf_@NAME@
-set margin_@NAME@ = $&margin_@NAME@
-set ugf_@NAME@ = $&ugf_@NAME@
-}]
-        lappend margins \$margin_$name
-        lappend frequencies \$ugf_$name
-    }
+    lassign [double_injection [levels $spec] out fb {}] runs margins frequencies
     append runs \n[lowest phase_margin $margins] \n[lowest ugf $frequencies] "\nprint phase_margin ugf\n"
     return [string map [list @SOURCE@ $source @LOW@ [lindex [levels $spec] 0] @BLOCK@ [channel_block fb] \
         @RESISTANCE@ [number $mux_resistance] @LOAD@ [number [dict get $spec load_capacitance]] \

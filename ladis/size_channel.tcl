@@ -65,8 +65,8 @@ proc ::ladis::size_channel::refuse {equation message} {
     return -code error -errorcode [list LADIS SIZE $equation] "equation $equation: $message"
 }
 
-proc ::ladis::size_channel::device {model width length d g s b {fingers 1}} {
-    return [dict create model $model w $width l $length nf $fingers d $d g $g s $s b $b]
+proc ::ladis::size_channel::device {args} {
+    return [::ladis::size_buffer::device {*}$args]
 }
 
 proc ::ladis::size_channel::capacitor {width length c0 c1} {
