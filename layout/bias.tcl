@@ -163,16 +163,6 @@ rows::set_spines $spine_nets 1.0
 set x_rows [expr {1.0 + [llength $spine_nets] * $rows::spine_pitch + 1.0}]
 
 # Vertical plan, bottom to top
-proc row_extent {devices names} {
-    set y0 0
-    set y1 0
-    foreach name $names {
-        lassign [dict get $devices $name bbox] - by0 - by1
-        set y0 [expr {min($y0, $by0)}]
-        set y1 [expr {max($y1, $by1)}]
-    }
-    return [list $y0 $y1]
-}
 set resistor_top 0.5
 foreach name $chain {
     lassign [dict get $devices $name bbox] - by0 - by1
@@ -181,7 +171,7 @@ foreach name $chain {
 rows::set_edge resistors_above $resistor_top
 set y [expr {$resistor_top + [rows::channel_height resistors_above] + [rows::channel_height below]}]
 rows::set_edge below $y
-lassign [row_extent $devices [concat $nfet_row $pfet_row]] ry0 ry1
+lassign [rows::extent $devices [concat $nfet_row $pfet_row]] ry0 ry1
 set row_y [expr {$y - $ry0}]
 set y [expr {$row_y + $ry1}]
 rows::set_edge above $y
@@ -190,7 +180,7 @@ set stack_ys {}
 foreach names $stack_rows index [lsearch -all $stack_rows *] {
     set y [expr {$y + [rows::channel_height $channel_above] + [rows::channel_height stack_below_$index]}]
     rows::set_edge stack_below_$index $y
-    lassign [row_extent $devices $names] sy0 sy1
+    lassign [rows::extent $devices $names] sy0 sy1
     lappend stack_ys [expr {$y - $sy0}]
     set y [expr {$y - $sy0 + $sy1}]
     set channel_above stack_above_$index
@@ -211,7 +201,7 @@ foreach {group well} [list $nfet_row pwell $pfet_row nwell] {
         rows::fet_pins $device [dict get $entries $name] above below
         set x [expr {$x + $bx1 - $bx0 + 0.5}]
     }
-    lassign [row_extent $devices $group] wy0 wy1
+    lassign [rows::extent $devices $group] wy0 wy1
     layout::rect $well $group_x0 [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
     set x [expr {$x + 1.5}]
 }
@@ -226,7 +216,7 @@ foreach names $stack_rows stack_y $stack_ys index [lsearch -all $stack_rows *] {
         rows::fet_pins $device [dict get $entries $name] stack_above_$index stack_below_$index
         set x [expr {$x + $bx1 - $bx0 + 0.5}]
     }
-    lassign [row_extent $devices $names] wy0 wy1
+    lassign [rows::extent $devices $names] wy0 wy1
     layout::rect nwell $x_rows [expr {$stack_y + $wy0}] [expr {$x - 0.5}] [expr {$stack_y + $wy1}]
 }
 

@@ -115,16 +115,6 @@ rows::set_spines $spine_nets 1.0
 set x_rows [expr {1.0 + [llength $spine_nets] * $rows::spine_pitch + 1.0}]
 
 # Vertical plan, bottom to top
-proc row_extent {devices names} {
-    set y0 0
-    set y1 0
-    foreach name $names {
-        lassign [dict get $devices $name bbox] - by0 - by1
-        set y0 [expr {min($y0, $by0)}]
-        set y1 [expr {max($y1, $by1)}]
-    }
-    return [list $y0 $y1]
-}
 set stack [concat $rows [list $capacitors]]
 set y 0.0
 set row_ys {}
@@ -134,7 +124,7 @@ foreach names $stack index [lsearch -all $stack *] {
     }
     set y [expr {$y + [rows::channel_height below_$index]}]
     rows::set_edge below_$index $y
-    lassign [row_extent $devices $names] ry0 ry1
+    lassign [rows::extent $devices $names] ry0 ry1
     lappend row_ys [expr {$y - $ry0}]
     set y [expr {$y - $ry0 + $ry1}]
     if {$index < $capacitor_row} {
@@ -152,7 +142,7 @@ foreach row $rows row_y [lrange $row_ys 0 end-1] well $wells index [lsearch -all
         rows::fet_pins $device [dict get $entries $name] above_$index below_$index
         set x [expr {$x + $bx1 - $bx0 + 0.5}]
     }
-    lassign [row_extent $devices $row] wy0 wy1
+    lassign [rows::extent $devices $row] wy0 wy1
     layout::rect $well $x_rows [expr {$row_y + $wy0}] [expr {$x - 0.5}] [expr {$row_y + $wy1}]
 }
 

@@ -118,6 +118,18 @@ proc rows::measure {name model parameters {turn 0}} {
     return $device
 }
 
+# lowest and highest y of the devices' boxes, as measured at the origin
+proc rows::extent {devices names} {
+    set y0 0
+    set y1 0
+    foreach name $names {
+        lassign [dict get $devices $name bbox] - by0 - by1
+        set y0 [expr {min($y0, $by0)}]
+        set y1 [expr {max($y1, $by1)}]
+    }
+    return [list $y0 $y1]
+}
+
 proc rows::put {device x y} {
     set cell [dict get $device cell]
     if {[dict get $device turn]} {
