@@ -71,7 +71,7 @@ proc ::ladis::netlist {spec_file block args} {
         }
         dict set files $cell.sym [::ladis::schematic::symbol [dict get $ports $cell]]
     }
-    foreach bench {buffer_dc buffer_loop buffer_wake bias_start clamp_standby standby channel_dc channel_settle channel_loop} {
+    foreach bench {buffer_dc buffer_loop buffer_wake bias_start clamp_standby standby channel_dc channel_standby channel_settle channel_loop} {
         dict set files $bench.sp [::ladis::bench::$bench $spec $sizes $spec_file]
     }
     ::ladis::emit::commit $folder $files

@@ -69,15 +69,16 @@ The figures of both tables come from `signoff run signoff/guarded_input.toml` in
 
 ## Channel buffer
 
-The channel buffer drives `out`, which the block hands to the 8-to-1 multiplexer. It is placed as `Xchannel gate out out en en_b nb pb vdd vss channel_buffer`, so it follows the buffer gate node with its inverting input `fb` on its own output. Its load is the mux's sampling capacitor (the spec's 4 pF) behind the mux's on-resistance limit of 5 kOhm. `ladis/size_channel.tcl` sizes it from the slot time, the settling band, the load and the current that the tracking buffer's share leaves, and `doc/channel_buffer.md` describes the circuit. Three testbenches of `ladis/bench.tcl` hold the four cells of the block and the channel buffer.
+The channel buffer drives `out`, which the block hands to the 8-to-1 multiplexer. It is placed as `Xchannel gate out out en en_b nb pb vdd vss channel_buffer`, so it follows the buffer gate node with its inverting input `fb` on its own output. Its load is the mux's sampling capacitor (the spec's 4 pF) behind the mux's on-resistance limit of 5 kOhm. `ladis/size_channel.tcl` sizes it from the slot time, the settling band, the load and the current that the tracking buffer's share leaves, and `doc/channel_buffer.md` describes the circuit. Four testbenches of `ladis/bench.tcl` hold the four cells of the block and the channel buffer.
 
 | Deck | What it runs | Figures |
 |---|---|---|
-| `channel_dc.sp` | the pad over the 50 mV grid from an ideal source, en high and then low, with the channel buffer on a supply source of its own | `error_max` (largest \|out − pad\|, mV), `idd_channel` (uA), `idd_channel_standby` (nA) |
+| `channel_dc.sp` | the pad over the 50 mV grid from an ideal source, en high, with the channel buffer on a supply source of its own | `error_max` (largest \|out − pad\|, mV), `idd_channel` (uA) |
+| `channel_standby.sp` | the same sweep with en low | `idd_channel_standby` (nA) |
 | `channel_settle.sp` | the pad held at 2.8 V and the load, precharged to 0.5 V, joined to out at 1 us, then the reverse | `t_settle_up`, `t_settle_down` and the larger, `t_settle` (us from the join) |
 | `channel_loop.sp` | the loop gain by double injection between out and fb, as in `buffer_loop.sp`, with the load on out, at 0.5, 1.65 and 2.8 V | each level's margin and unity-gain frequency, `phase_margin` (deg) and `ugf` (Hz), the lowest of each |
 
-The settling band is the spec's settling accuracy in LSBs of the input span at its bit count, 0.5 × 2.3 V / 4096 = 281 uV. The load is precharged by `.ic` and joined by an ideal switch in series with 5 kOhm. The final value is out just before the join, where the buffer sits at its DC point for the input and the load draws no DC current. The settling time is the last time that the load is outside the band, on a 2 ns step, so a load that has not settled reads the run's end (twice the slot time after the join) and never zero. The run keeps ngspice's abstol and chgtol, because those of the current benches stopped the time step at the join, and its reltol is a tenth of the band at 2.8 V. A DC sweep or a transient that stops early leaves ngspice a plot of the part that ran, and figures read from it can look like a pass, so these decks read a sweep or a run only if it reached its end. `tests/bench.test` runs the three decks on behavioural cells (`tests/cases/channel`) to check each figure, the worst-case picks and the stopped runs.
+The settling band is the spec's settling accuracy in LSBs of the input span at its bit count, 0.5 × 2.3 V / 4096 = 281 uV. The load is precharged by `.ic` and joined by an ideal switch in series with 5 kOhm. The final value is out just before the join, where the buffer sits at its DC point for the input and the load draws no DC current. The settling time is the last time that the load is outside the band, on a 2 ns step, so a load that has not settled reads the run's end (twice the slot time after the join) and never zero. The run keeps ngspice's abstol and chgtol, because those of the current benches stopped the time step at the join, and its reltol is a tenth of the band at 2.8 V. A DC sweep or a transient that stops early leaves ngspice a plot of the part that ran, and figures read from it can look like a pass, so these decks read a sweep or a run only if it reached its end. Signoff runs ngspice in its HSPICE compatibility mode (`hs a` in its run logs), where every level of the enabled sweep needed gmin stepping. The enabled sweep of the tt deck of a sign-off run took 35 s in that mode against 3.6 s in the default mode when it was run alone outside CI, so the standby sweep is a deck of its own and the 40 mismatch samples of the error run the enabled sweep alone. `tests/bench.test` runs the three decks on behavioural cells (`tests/cases/channel`) to check each figure, the worst-case picks and the stopped runs.
 
 The figures below come from `signoff run signoff/guarded_input.toml` on the extracted cells in the tree of this change (`build/signoff/guarded_input/spec/values.csv`).
 
@@ -91,7 +92,7 @@ The figures below come from `signoff run signoff/guarded_input.toml` on the extr
 
 The error limit is ladis's own and is stated with its reason in `sizes.md`. The error, its mismatch row, the margin and the standby current are binding. The settling time and the active current miss their rows, so both are stretch rows and are listed in `signoff/pending` with these figures. The sizing predicts 4.83 us of settling, a 3σ error of 9.7 mV and 0.90 uA. The 40 mismatch samples read at most 5.67 mV against the predicted 3σ of 9.7 mV. The largest of 40 samples of a normal spread sits near 2.2σ, which puts σ near 2.6 mV against the predicted 3.2 mV. The schematic cell with an ideal source on its input read 4.54 to 4.85 us of settling and 64 to 75° of margin (`doc/channel_buffer.md`), so the extracted cell's wiring (1.78 pF) and the path through the input clamp cost about 0.6 to 1 us.
 
-The fault `channel_clip` feeds the output pfet MPO from the reference node r1 in place of vdd, so out cannot rise to the top of the input range, and `channel_error` must fail with it.
+The fault `channel_clip` feeds the output pfet MPO through an added diode-connected pfet (1 × 10 um) from vdd, so out clips below the top of the input range, and `channel_error` must fail with it. In the sign-off run of this change the fault's copy read `error_max` of 67, 73 and 60 mV at tt, ss and ff (`build/signoff/guarded_input/faults/channel_clip`), against 0.15 to 0.19 mV on the clean cell.
 
 ## Standby testbench
 
