@@ -17,7 +17,7 @@ Neither pair covers 0.5 to 2.8 V alone, so both are used, but only one tail curr
 
 The n pair works into the top nodes ta and tb, which are fed by two stacked pfet sources on pb (MP3a/b, MP4a/b), and the p pair works into the bottom nodes ba and bb of an nfet mirror (MN3, MN4). Cascodes (MP5, MP6, MN5, MN6) carry the difference to the output branch. On the right a class-AB pair (MPA, MNA) sits between the gates of the output devices, gp and gn, and on the left a floating source of the same two devices (MPF, MNF) feeds the mirror. The class-AB pair's gates are set by two reference branches, so the output devices MPO and MNO carry a quiescent current that mirrors one bias branch through the ratios of MPO to MRP1 and of MNO to MRN1. A large error drives one output gate towards its rail while the other turns off, which is what delivers the load's charge at a channel change.
 
-The Miller capacitors (CCP and CCN, kit MIM) run from out into the cascodes' sources tb and bb rather than into the output gates. Into the gates, the class-AB pair's own conductance and the two capacitors formed a pole near the unity-gain frequency. Into the cascodes' sources the loop kept 64 to 75 degrees in the study runs below.
+The Miller capacitors (CCP and CCN, kit MIM) run from out into the cascodes' sources tb and bb rather than into the output gates. With the capacitors into the gates, the study runs that reached 150 kHz or more kept only 39 to 47 degrees, and the margin rose with the current in the class-AB references, so we take the pole to come from the class-AB pair's conductance against the two capacitors. Into the cascodes' sources the loop kept 64 to 75 degrees in the study runs below.
 
 In standby MSP and MSN hold gp at vdd and gn at vss, so both output devices are off and out floats.
 
