@@ -45,7 +45,6 @@ namespace eval ::ladis::size_channel {
         class_ab_pair       {p 2.0 n 1.0 l 2.0}
         reference_n_width   4.0
         reference_p_width   8.0
-        finger_max          20.0
         mim_density         2e-15
         mim_growth          0.15
         mim_side_min        5.0
@@ -74,9 +73,6 @@ proc ::ladis::size_channel::capacitor {width length c0 c1} {
     return [dict create model $mim w $width l $length c0 $c0 c1 $c1]
 }
 
-proc ::ladis::size_channel::fingers {width} {
-    return [expr {max(1, int(ceil($width/[rule finger_max] - 1e-9)))}]
-}
 
 proc ::ladis::size_channel::gmid {model process current width length} {
     return [::ladis::size_buffer::gmid $model $process 27 $current $width $length]
@@ -337,9 +333,9 @@ proc ::ladis::size_channel::size {spec buffer} {
     set ab_pw [dict get $ab p]
     set ab_nw [dict get $ab n]
     set ab_l [dict get $ab l]
-    set pair_nf [fingers $pair_w]
-    set out_nnf [fingers $out_nw]
-    set out_pnf [fingers $out_pw]
+    set pair_nf [::ladis::size_buffer::fingers $pair_w]
+    set out_nnf [::ladis::size_buffer::fingers $out_nw]
+    set out_pnf [::ladis::size_buffer::fingers $out_pw]
     set tail_w [expr {$rp*[rule tail_units]}]
     set cell [dict create \
         MPT [device $pfet $tail_w $ml tp pb vdd vdd] \
