@@ -80,7 +80,7 @@ The channel buffer drives `out`, which the block hands to the 8-to-1 multiplexer
 
 The settling band is the spec's settling accuracy in LSBs of the input span at its bit count, 0.5 × 2.3 V / 4096 = 281 uV. The load is precharged by `.ic` and joined by an ideal switch in series with 5 kOhm. The final value is out just before the join, where the buffer sits at its DC point for the input and the load draws no DC current. The settling time is the last time that the load is outside the band, on a 2 ns step, so a load that has not settled reads the run's end (twice the slot time after the join) and never zero. The run keeps ngspice's abstol and chgtol, because those of the current benches stopped the time step at the join, and its reltol is a tenth of the band at 2.8 V. A DC sweep or a transient that stops early leaves ngspice a plot of the part that ran, and figures read from it can look like a pass, so these decks read a sweep or a run only if it reached its end. Signoff runs ngspice in its HSPICE compatibility mode (`hs a` in its run logs), where every level of the enabled sweep needed gmin stepping. The enabled sweep of the tt deck of a sign-off run took 35 s in that mode against 3.6 s in the default mode when it was run alone outside CI, so the standby sweep is a deck of its own and the 40 mismatch samples of the error run the enabled sweep alone. `tests/bench.test` runs the three decks on behavioural cells (`tests/cases/channel`) to check each figure, the worst-case picks and the stopped runs.
 
-The figures below come from `signoff run signoff/guarded_input.toml` on the extracted cells in the tree of this change (`build/signoff/guarded_input/spec/values.csv`).
+The figures below come from `signoff run signoff/guarded_input.toml` on the extracted cells, in the CI run of 32a4d16 on a clean clone (`build/signoff/guarded_input/spec/values.csv`).
 
 | Row | Limit | tt | ss | ff | 40 samples at tt |
 |---|---|---|---|---|---|
