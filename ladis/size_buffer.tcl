@@ -691,7 +691,7 @@ proc ::ladis::size_buffer::size {spec clamp} {
     if {$standby > $standby_limit} {
         refuse standby_current [format "outer diode leakage %.3g A is over the %.3g A standby current" $standby $standby_limit]
     }
-    lappend report standby_current [list equation "I = reverse leakage of the outer diodes and the guard's wells at the rail; every bias branch is cut by en" \
+    lappend report standby_current [list equation "I = reverse leakage of the outer diodes and the guard's wells at the rail; en cuts every bias branch but the channel buffer's class-AB pair, whose gates vabp and vabn float with en low, so MPA and MNA conduct between gp and gn until those gates drift off" \
         inputs "outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off" \
         value [format "%.3g A" $standby] serves "standby_current (transistor leakage is measured by the supply bench)"]
 

@@ -85,18 +85,18 @@ The figures below come from `signoff run signoff/guarded_input.toml` on the extr
 | Row | Limit | tt | ss | ff | 40 samples at tt |
 |---|---|---|---|---|---|
 | channel_error, out minus pad | 10 mV | 0.150 mV | 0.182 mV | 0.188 mV | 0.14 to 5.67 mV |
-| channel_settle | 5 us | 5.16 us | 5.77 us | 5.82 us | |
+| channel_settle, ideal source on the pad | 5 us | 5.16 us | 5.77 us | 5.82 us | |
 | channel_phase_margin | 45° | 56.7° | 62.4° | 49.6° | |
 | channel_active_current | 0.9 uA | 0.902 uA | 0.909 uA | 0.958 uA | |
-| channel_standby_current | 6 nA | 0.08 pA | 0.06 pA | 0.14 pA | |
+| channel_standby_current, DC with en low | 6 nA | 0.08 pA | 0.06 pA | 0.14 pA | |
 
-The error limit is ladis's own and is stated with its reason in `sizes.md`. The error, its mismatch row, the margin and the standby current are binding. The settling time and the active current miss their rows, so both are stretch rows and are listed in `signoff/pending` with these figures. The sizing predicts 4.83 us of settling, a 3σ error of 9.7 mV and 0.90 uA. The 40 mismatch samples read at most 5.67 mV against the predicted 3σ of 9.7 mV. The largest of 40 samples of a normal spread sits near 2.2σ, which puts σ near 2.6 mV against the predicted 3.2 mV. The schematic cell with an ideal source on its input read 4.54 to 4.85 us of settling and 64 to 75° of margin (`doc/channel_buffer.md`), so the extracted cell's wiring (1.78 pF) and the path through the input clamp cost about 0.6 to 1 us.
+The error limit is ladis's own and is stated with its reason in `sizes.md`. The error, its mismatch row, the margin and the standby current are binding. The settling time and the active current miss their rows, so both are stretch rows and are listed in `signoff/pending` with these figures. The settling figures hold with an ideal source on the pad and the load behind 5 kOhm. With the electrode on the pad the settling takes longer (failing), because the buffer's input kicks the gate node and the pad at the join and the pad recovers slowly through the electrode. Behind a lower on-resistance than 5 kOhm out rings, and the settling takes longer too (failing). The standby current is a DC solution with en low. After en falls the class-AB gates vabp and vabn float and MPA and MNA conduct between gp and gn, so the block reaches that state only once those gates have drifted off (`doc/channel_buffer.md`). The sizing predicts 4.83 us of settling, a 3σ error of 9.7 mV and 0.90 uA. The 40 mismatch samples read at most 5.67 mV against the predicted 3σ of 9.7 mV. The largest of 40 samples of a normal spread sits near 2.2σ, which puts σ near 2.6 mV against the predicted 3.2 mV. The schematic cell with an ideal source on its input read 4.54 to 4.85 us of settling and 64 to 75° of margin (`doc/channel_buffer.md`), so the extracted cell's wiring (1.78 pF) and the path through the input clamp cost about 0.6 to 1 us.
 
 The fault `channel_clip` feeds the output pfet MPO through an added diode-connected pfet (1 × 10 um) from vdd, so out clips below the top of the input range, and `channel_error` must fail with it. In the sign-off run of this change the fault's copy read `error_max` of 67, 73 and 60 mV at tt, ss and ff (`build/signoff/guarded_input/faults/channel_clip`), against 0.15 to 0.19 mV on the clean cell.
 
 ## Standby testbench
 
-While en is low the standby gate joins the guard to the gate node, so the pad carries whatever current the guard's junctions leave over. `standby.sp` joins the four cells as the block does, holds en low from the start and sweeps the pad over the 50 mV grid of the input range from an ideal source. It prints in pA the largest magnitude of the pad current (`iin_standby`), the current into the pad at the bottom, middle and top of the range (`iin_low`, `iin_middle`, `iin_high`) and the largest sum of the pad, supply, ground and enable currents (`isum_standby`). The sweep uses Gear integration with gmin and abstol of 1e-16 and chgtol of 1e-19, three decades under the 1 pA row. The row `standby_pad_current` holds `iin_standby` to 1 pA at 27 °C, so that a 100 MΩ electrode sits within 0.1 mV of its source when en rises, and `standby_current_sum` holds the sum to 0.1 pA. `buffer_dc.sp` runs the same standby sweep after its enabled one.
+While en is low the standby gate joins the guard to the gate node, so the pad carries whatever current the guard's junctions leave over. `standby.sp` joins the four cells as the block does, holds en low from the start and sweeps the pad over the 50 mV grid of the input range from an ideal source. It prints in pA the largest magnitude of the pad current (`iin_standby`), the current into the pad at the bottom, middle and top of the range (`iin_low`, `iin_middle`, `iin_high`) and the largest sum of the pad, supply, ground and enable currents (`isum_standby`). The sweep uses Gear integration with gmin and abstol of 1e-16 and chgtol of 1e-19, three decades under the 1 pA row. The row `standby_pad_current` holds `iin_standby` to 1 pA at 27 °C, so that a 100 MΩ electrode sits within 0.1 mV of its source when en rises, once the pad has relaxed from the fall of en. That fall pulls the pad off its source through the input pairs' channel charge, as the wake study finds for the rising edge. The row `standby_current_sum` holds the sum to 0.1 pA. `buffer_dc.sp` runs the same standby sweep after its enabled one.
 
 `buffer_dc.sp` used to take one operating point a level, and these went wrong in the load stacks of the tracking buffer. In standby the p+ nodes between their off pfets sit at vdd on a few femtoamperes of leakage, and at 27 °C Newton moves them by about 10 mV from one iteration to the next. ngspice's test of 1 µV plus reltol times the voltage is then never met, so the direct iteration, gmin stepping and source stepping all failed, and ngspice fell back to a 10 µs transient whose last point it keeps as the operating point. That point had not settled. At tt its junction capacitance was still charging through vss, and 38.7 nA flowed through the pad. The sweep therefore takes a vntol of 20 mV, which those nodes meet while every current is still held by reltol and abstol, and it turns the transient fallback off (`optran 1 1 1 0 0 0`). A level that does not converge then stops the sweep and no figure is printed, which signoff reports as an ngspice error and a missing figure (`tests/bench.test` shows both on a node that has no operating point).
 
@@ -320,11 +320,11 @@ clamp_standby sweeps the same clamp current into the whole block. With en low th
 
 The buffer rows on the same run are in the table below. The offset is the largest |v(guard) - v(gate)| over the 50 mV grid, and the phase margin reads high by the method described above.
 
-| Corner | Offset | Active current | Standby current | Phase margin |
+| Corner | Offset | Active current | Standby current, DC with en low | Phase margin |
 |---|---|---|---|---|
 | tt | 0.031 mV | 1.560 uA | 0.019 nA | 88.8 deg |
 | ss | 0.031 mV | 1.425 uA | 0.016 nA | 89.1 deg |
 | ff | 0.033 mV | 1.762 uA | 0.028 nA | 88.4 deg |
 | tt, 40 mismatch samples | 0.616 mV worst | | | |
 
-The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 29.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.
+The standby current is a DC solution with en low, which the block reaches only once the channel buffer's class-AB gates vabp and vabn have drifted off after en falls (`doc/channel_buffer.md`). The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 29.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.

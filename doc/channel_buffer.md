@@ -1,6 +1,6 @@
 # Channel buffer
 
-The channel buffer takes the buffer gate node and drives the block's `out` into the 8-to-1 multiplexer, so the charge that the mux's 4 pF load brings at a channel change never reaches the guard. It is a unity-gain buffer with complementary input pairs, a folded summing stage with cascodes, and a class-AB common-source output. It runs on the bias cell's nb and pb and is cut by en.
+The channel buffer takes the buffer gate node and drives the block's `out` into the 8-to-1 multiplexer, so the mux's 4 pF load is charged from the output devices and not through the guard. Its input still kicks the gate node and the pad at a channel change (`ladis:misses:channel_settle`). It is a unity-gain buffer with complementary input pairs, a folded summing stage with cascodes, and a class-AB common-source output. It runs on the bias cell's nb and pb, which en cuts.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -19,7 +19,7 @@ The n pair works into the top nodes ta and tb, which are fed by two stacked pfet
 
 The Miller capacitors (CCP and CCN, kit MIM) run from out into the cascodes' sources tb and bb rather than into the output gates. With the capacitors into the gates, the study runs that reached 150 kHz or more kept only 39 to 47 degrees, and the margin rose with the current in the class-AB references, so we take the pole to come from the class-AB pair's conductance against the two capacitors. Into the cascodes' sources the loop kept 64 to 75 degrees in the study runs below.
 
-In standby MSP and MSN hold gp at vdd and gn at vss, so both output devices are off and out floats.
+In standby MSP and MSN hold gp at vdd and gn at vss, so both output devices are off and out floats. The class-AB pair's gates vabp and vabn float, so MPA and MNA conduct between gp and gn until those gates drift off. The block therefore misses its standby current row after en falls (`signoff/pending`).
 
 ## Sizing
 

@@ -22,7 +22,7 @@
 | input_leakage | sum Is (exp((V_sys + 3 sigma_os) / nVt) - 1) over the guard-to-pad and guard-to-gate junctions <= limit | pad-side, secondary and standby gate junctions, V = 1.091 mV | 3.29e-13 A at 27 C, 2.01e-10 A at 85 C, over the 1e-10 A hot limit within the active current share | input_current, input_current_85c |
 | bias_resistor | R = (Vgs(I_u, W) - Vgs(I_u, K W)) / I_u, 4 segments in series | K = 4, W = 4 um, L = 10 um, I_u = 140 nA, lowest delta Vgs of tt/ss/ff | R = 568 kOhm, 4 x 141.65 um at W = 0.35 um | bias current |
 | active_current | I = 2 I_u (beta multiplier) + I_tail + 2 I_sink + 3 I_u (cascode and sink bias) + start-up pull-up | I_u = 140 nA, pull-up 43.46 nA at its gate drive VDD - V_nb, share 0.7 of 3e-06 A | 2e-06 A | active_current |
-| standby_current | I = reverse leakage of the outer diodes and the guard's wells at the rail; every bias branch is cut by en | outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
+| standby_current | I = reverse leakage of the outer diodes and the guard's wells at the rail; en cuts every bias branch but the channel buffer's class-AB pair, whose gates vabp and vabn float with en low, so MPA and MNA conduct between gp and gn until those gates drift off | outer_vdd, outer_vss and the wells at the guard of input_clamp, transistors off | 2.79e-11 A | standby_current (transistor leakage is measured by the supply bench) |
 | standby_gate | smallest devices, both in wells at the guard | W = 1 um, L = 0.5 um | nfet and pfet 1 / 0.5 um | guard held at the pad in standby |
 | load_headroom | 2 / (gm/ID) of the load + that of its cascode <= VDD - V_in,max - margin towards vdd, V_in,min - margin towards vss, worst of tt/ss/ff at 0 C | VDD = 3.3 V, input 0.5 to 2.8 V, margin = 0.10 V, I_top = 630 nA, I_sink = 350 nA | top 0.243 + 0.117 V of 0.400 V, sink 0.236 + 0.099 V of 0.400 V | input_current and wake_time at the ends of the range (reported; the loads are not yet sized for least area) |
 | wake_bias | t_bias = (C_nb V_nb + C_pb V_pb) / I_start + ln(100) (C_nb / gm_nb + C_pb / gm_pb) | C_nb = 1.71 pF, C_pb = 1.91 pF from the gate areas, I_start = 4e-05 A of the start-up device at full drive, I_u = 140 nA | 7.78 us | wake_time |
