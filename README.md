@@ -90,7 +90,7 @@ The figures below come from `signoff run signoff/guarded_input.toml` on the extr
 | channel_active_current | 0.9 uA | 0.902 uA | 0.909 uA | 0.958 uA | |
 | channel_standby_current, DC with en low | 6 nA | 0.08 pA | 0.06 pA | 0.14 pA | |
 
-The error limit is ladis's own and is stated with its reason in `sizes.md`. The error, its mismatch row, the margin and the standby current are binding. The settling time and the active current miss their rows, so both are stretch rows and are listed in `signoff/pending` with these figures. The settling figures hold with an ideal source on the pad and the load behind 5 kOhm. With the electrode on the pad the settling takes longer (failing), because the buffer's input kicks the gate node and the pad at the join and the pad recovers slowly through the electrode. Behind a lower on-resistance than 5 kOhm out rings, and the settling takes longer too (failing). The standby current is a DC solution with en low. After en falls the class-AB gates vabp and vabn float and MPA and MNA conduct between gp and gn, so the block reaches that state only once those gates have drifted off (`doc/channel_buffer.md`). The sizing predicts 4.83 us of settling, a 3σ error of 9.7 mV and 0.90 uA. The 40 mismatch samples read at most 5.67 mV against the predicted 3σ of 9.7 mV. The largest of 40 samples of a normal spread sits near 2.2σ, which puts σ near 2.6 mV against the predicted 3.2 mV. The schematic cell with an ideal source on its input read 4.54 to 4.85 us of settling and 64 to 75° of margin (`doc/channel_buffer.md`), so the extracted cell's wiring (1.78 pF) and the path through the input clamp cost about 0.6 to 1 us.
+The error limit is ladis's own and is stated with its reason in `sizes.md`. The error, its mismatch row, the margin and the standby current are binding. The settling time and the active current miss their rows, so both are stretch rows and are listed in `signoff/pending` with these figures. The settling figures hold with an ideal source on the pad and the load behind 5 kOhm. With the electrode on the pad the settling takes longer (failing), because the buffer's input kicks the gate node and the pad at the join and the pad recovers slowly through the electrode. Behind a lower on-resistance than 5 kOhm out rings, and the settling takes longer too (failing). The standby current is a DC solution with en low, which the block reaches only once the class-AB gates vabp and vabn have drifted off after en falls (`doc/channel_buffer.md`). The sizing predicts 4.83 us of settling, a 3σ error of 9.7 mV and 0.90 uA. The 40 mismatch samples read at most 5.67 mV against the predicted 3σ of 9.7 mV. The largest of 40 samples of a normal spread sits near 2.2σ, which puts σ near 2.6 mV against the predicted 3.2 mV. The schematic cell with an ideal source on its input read 4.54 to 4.85 us of settling and 64 to 75° of margin (`doc/channel_buffer.md`), so the extracted cell's wiring (1.78 pF) and the path through the input clamp cost about 0.6 to 1 us.
 
 The fault `channel_clip` feeds the output pfet MPO through an added diode-connected pfet (1 × 10 um) from vdd, so out clips below the top of the input range, and `channel_error` must fail with it. In the sign-off run of this change the fault's copy read `error_max` of 67, 73 and 60 mV at tt, ss and ff (`build/signoff/guarded_input/faults/channel_clip`), against 0.15 to 0.19 mV on the clean cell.
 
@@ -327,4 +327,4 @@ The buffer rows on the same run are in the table below. The offset is the larges
 | ff | 0.033 mV | 1.762 uA | 0.028 nA | 88.4 deg |
 | tt, 40 mismatch samples | 0.616 mV worst | | | |
 
-The standby current is a DC solution with en low, which the block reaches only once the channel buffer's class-AB gates vabp and vabn have drifted off after en falls (`doc/channel_buffer.md`). The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 29.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.
+The standby current is that of the tracking buffer and the bias (`buffer_dc.sp` holds no channel buffer), a DC solution with en low. The block's supply reaches such a state only once the channel buffer's class-AB gates have drifted off after en falls (see Channel buffer). The offset bound is 1.497 mV (`sizes.md`), 2.1 uA the buffer's and bias's share of the active current, and 14 nA their share of the standby current. The bias unit current rose from 120 to 140 nA, because the matched arrays and the guard's p-well put 29.2 pF on the guard against 23.1 pF before. With the feedback opened (the fault `feedback_open`), the offset row read 123.18 to 128.53 mV in the same run.
